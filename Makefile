@@ -1,0 +1,39 @@
+export PDK := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+BUILD := $(CURDIR)/build
+
+CASES := $(basename $(notdir $(wildcard tests/cases/*.tcl)))
+LAYOUTS := $(CASES:%=build/gds/%.gds)
+SOURCES := $(wildcard lib/*.tcl) scripts/build_case.tcl scripts/cases.tcl
+
+.PHONY: all layouts signoff test unit clean
+.DELETE_ON_ERROR:
+
+all: layouts signoff
+
+layouts: $(LAYOUTS)
+
+# one run folder per case, since magic writes into its working folder
+build/gds/%.gds: tests/cases/%.tcl $(wildcard tests/cases/*.tcl) $(SOURCES)
+	rm -rf build/run/$* && mkdir -p build/run/$*
+	cd build/run/$* && CASE=$(CURDIR)/$< BUILD=$(BUILD) \
+		$(MAGIC) $(CURDIR)/scripts/build_case.tcl </dev/null >build.log 2>&1 \
+		|| { tail -20 build.log; exit 1; }
+	test -s build/spice/$*.spice
+
+signoff: layouts
+	signoff run signoff/mixer.toml
+
+unit: layouts
+	rm -rf build/run/unit && mkdir -p build/run/unit
+	cd build/run/unit && BUILD=$(BUILD) ROOT=$(CURDIR) \
+		$(MAGIC) $(CURDIR)/tests/tcl/all.tcl </dev/null 2>&1 | tee unit.log | grep -v '^\(Magic\|Starting\|Using\|WARNING\|Processing\|Switching\|Sourcing\|2 Magic\|Input style\|The following\|    pblock\|Scaled\|Loading\)'
+	grep -q '^all.tcl:.*Failed 0$$' build/run/unit/unit.log
+
+test: unit signoff
+
+clean:
+	rm -rf build

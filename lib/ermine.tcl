@@ -1,0 +1,45 @@
+namespace eval ermine {
+    variable libdir [file dirname [file normalize [info script]]]
+}
+
+# internal units are 5 nm
+proc ermine::iu {microns} {
+    return [expr {int(round($microns * 200.0))}]
+}
+
+proc ermine::um {internal} {
+    return [expr {$internal / 200.0}]
+}
+
+proc ermine::on_grid {microns step} {
+    set ratio [expr {$microns / $step}]
+    return [expr {abs($ratio - round($ratio)) < 1e-6}]
+}
+
+# paint one rectangle, corners in internal units
+proc ermine::rect {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# a port label over a painted patch, internal units
+proc ermine::pin {name layer x0 y0 x1 y1} {
+    ermine::rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    # port fails without a message when called from inside a namespace
+    uplevel #0 [list port make]
+}
+
+# terminals: net -> layer x0 y0 x1 y1, from internal units to um
+proc ermine::to_um {terminals} {
+    set result {}
+    dict for {net terminal} $terminals {
+        set rect [lmap value [lrange $terminal 1 4] {ermine::um $value}]
+        dict set result $net [list [lindex $terminal 0] {*}$rect]
+    }
+    return $result
+}
+
+foreach file {pair ring_sub} {
+    source [file join $ermine::libdir $file.tcl]
+}
