@@ -31,7 +31,7 @@ unit: layouts
 	rm -rf build/run/unit && mkdir -p build/run/unit
 	cd build/run/unit && BUILD=$(BUILD) ROOT=$(CURDIR) \
 		$(MAGIC) $(CURDIR)/tests/tcl/all.tcl </dev/null 2>&1 | tee unit.log | grep -v '^\(Magic\|Starting\|Using\|WARNING\|Processing\|Switching\|Sourcing\|2 Magic\|Input style\|The following\|    pblock\|Scaled\|Loading\)'
-	grep -q '^all.tcl:.*Failed 0$$' build/run/unit/unit.log
+	grep -q '^unit tests: [1-9][0-9]* passed, 0 failed, 0 skipped$$' build/run/unit/unit.log
 
 test: unit signoff
 

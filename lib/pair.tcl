@@ -219,10 +219,10 @@ proc ermine::pair_netlist {name params} {
     set fl [format %.3fu $l]
     set lines [list ".subckt $name D1 D2 G1 G2 S B"]
     for {set finger 0} {$finger < $fingers} {incr finger} {
-        lappend lines "XA$finger D1 G1 S B $type w=$fw l=$fl ng=1 m=1"
+        lappend lines "XA$finger D1 G1 S B $type w=$fw l=$fl ng=1"
     }
     for {set finger 0} {$finger < $fingers} {incr finger} {
-        lappend lines "XB$finger D2 G2 S B $type w=$fw l=$fl ng=1 m=1"
+        lappend lines "XB$finger D2 G2 S B $type w=$fw l=$fl ng=1"
     }
     lappend lines ".ends $name"
     return "[join $lines \n]\n"

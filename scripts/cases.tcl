@@ -8,3 +8,90 @@ proc read_case {path} {
     close $channel
     set sandbox [interp create -safe]
     set preset [$sandbox eval {info vars}]
+    set failed [catch {$sandbox eval $text} message]
+    if {$failed} {
+        interp delete $sandbox
+        error "case file $path does not parse: $message"
+    }
+    set case {}
+    foreach name [$sandbox eval {info vars}] {
+        if {$name in $preset} {
+            continue
+        }
+        if {$name ni {cell generator params inner}} {
+            interp delete $sandbox
+            error "case file $path sets $name, which is not a case setting"
+        }
+        dict set case $name [$sandbox eval [list set $name]]
+    }
+    interp delete $sandbox
+    foreach name {cell generator params} {
+        if {![dict exists $case $name]} {
+            error "case file $path does not set $name"
+        }
+    }
+    set expected [file rootname [file tail $path]]
+    if {[dict get $case cell] ne $expected} {
+        error "case file $path names cell [dict get $case cell], not $expected"
+    }
+    if {[catch {dict size [dict get $case params]}]} {
+        error "case file $path: params is not a list of names and values"
+    }
+    return $case
+}
+
+# draw one case into its own cell and return its netlist and result
+proc build_case {path} {
+    set case [read_case $path]
+    set cell [dict get $case cell]
+    set generator [dict get $case generator]
+    set params [dict get $case params]
+
+    switch -- $generator {
+        pair {
+            set netlist [ermine::pair_netlist $cell $params]
+            cellname create $cell
+            load $cell
+            select top cell
+            edit
+            set result [ermine::pair $params]
+            dict set result ports {D1 D2 G1 G2 S B}
+        }
+        ring_sub {
+            if {![dict exists $case inner]} {
+                error "case file $path: a ring case needs inner"
+            }
+            set inner_path [file join [file dirname $path] [dict get $case inner].tcl]
+            lassign [build_case $inner_path] inner_netlist inner_result
+            set inner [dict get $inner_result cell]
+            set ports [dict get $inner_result ports]
+
+            cellname create $cell
+            load $cell
+            select top cell
+            edit
+            units internal
+            box values 0 0 0 0
+            getcell $inner child 0 0 parent 0 0
+            set params [dict merge $params [list around [dict get $inner_result bbox]]]
+            set result [ermine::ring_sub $params]
+            set netlist "$inner_netlist[ermine::ring_sub_netlist $cell $params $inner $ports]"
+            dict set result ports $ports
+            dict set result inner $inner
+
+            # inner ports come up to the top cell, B goes on the ring
+            units internal
+            set terminals [dict merge [dict get $inner_result terminals] [dict get $result terminals]]
+            dict for {net terminal} $terminals {
+                ermine::pin $net [lindex $terminal 0] {*}[lmap value [lrange $terminal 1 4] {ermine::iu $value}]
+            }
+            dict set result terminals $terminals
+        }
+        default {
+            error "case file $path: unknown generator $generator"
+        }
+    }
+
+    dict set result cell $cell
+    return [list $netlist $result]
+}

@@ -1,0 +1,2 @@
+set cell noparams
+set generator pair

@@ -1,0 +1,55 @@
+namespace import -force tcltest::*
+
+# diffusion, metal1 and contacts on each side, read back from the layout
+foreach cell {ring_pair_min ring_pair_n77_l013} {
+    set result [read_result $cell]
+    readback_load [file join $build gds $cell.gds] $cell
+    set tiles [readback_tiles $cell]
+    dict for {side box} [ring_sides [dict get $result bbox] [dict get $result hole]] {
+        test ring-closed-$cell-$side "diffusion and metal1 cover the $side side of $cell" -body {
+            list [readback_cover $tiles {psubdiff psubdiffcont} $box] [readback_cover $tiles {metal1 psubdiffcont via1} $box]
+        } -result {1.0 1.0}
+
+        test ring-contacts-$cell-$side "contacts along the $side side of $cell" -body {
+            expr {[readback_cover $tiles psubdiffcont $box] > 0.1}
+        } -result 1
+    }
+}
+
+# the coverage helper must see a gap of one grid step
+test ring-gap-found {a 5 nm slot across one side is found} -body {
+    cellname create ring_slot
+    load ring_slot
+    select top cell
+    edit
+    set ring [ermine::ring_sub {around {0 0 4 3} gap 0.5 width 0.5 rows 1}]
+    units internal
+    box values 400 -200 401 -100
+    erase psd
+    erase psc
+    set tiles [readback_tiles ring_slot]
+    set sides [ring_sides [dict get $ring bbox] [dict get $ring hole]]
+    lmap side {bottom top left right} {
+        expr {[readback_cover $tiles {psubdiff psubdiffcont} [dict get $sides $side]] == 1.0}
+    }
+} -result {0 1 1 1}
+
+set good {around {0 0 4 3} gap 0.5 width 0.5 rows 1}
+foreach {name change message} {
+    missing-around {around {}} {*around "" must be four numbers*}
+    empty-box {around {4 0 0 3}} {*is an empty box*}
+    off-grid {around {0 0 4.002 3}} {*on the 5 nm grid*}
+    narrow {width 0.29} {*width 0.29 um is under the 0.30 um that 1 contact rows need*}
+    narrow-two-rows {width 0.62 rows 2} {*width 0.62 um is under the 0.64 um*}
+    close {gap 0.29} {*gap 0.29 um is under 0.3 um*}
+    rows {rows 0} {*rows "0" must be a whole number*}
+    unknown {fingers 4} {*unknown parameter fingers*}
+} {
+    test ring-bad-$name "ring_sub refuses $change" -body {
+        ermine::ring_check ring_sub [dict merge $good $change] {gap 0.5 width 0.5 rows 1}
+    } -returnCodes error -match glob -result $message
+}
+
+test ring-two-rows-fit {two contact rows fit in 0.64 um} -body {
+    dict get [ermine::ring_check ring_sub [dict merge $good {width 0.64 rows 2}] {gap 0.5 width 0.5 rows 1}] rows
+} -result 2
