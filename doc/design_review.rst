@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it, and a second review of the plan added findings 14 and 15. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. No finding is covered yet, because every one of them concerns a block or bench that is not built. The pair and substrate ring built so far are held to DRC, LVS and extraction by ``signoff run signoff/mixer.toml`` and to their read-back tests by ``make unit``, and none of the findings below touches them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A spiral from each of A and B to VSS tuned to 2fo shunts the differential RF at 2.4 GHz, and the tuned variant reads 4.0 to 6.5 dB against 9.7 to 10.0 dB without the spiral.
+     - blocking
+     - One centre-tapped spiral from A to B, its tap to VSS through a cap_cmim DC block, so common mode and differential mode see different inductances. The node divider is part of the sizing code.
+     - Covered when the gain bench runs on mixer_inject and mixer_tuned at tt, ss and ss with bcs passives.
+   * - 2
+     - W 40 um at 1.6 mA gives gm/Id of 8.1, 11.0 mS at ss and 125 C, and about 10 dB before losses.
+     - serious
+     - Transconductors of 70 to 80 um, sized from kit operating points at ss MOS with bcs passives. The design-size pair case is 76.8 um per device.
+     - Covered when the sizing code and its .op comparison are built.
+   * - 3
+     - Mirror fingers of 1.25 um against transconductor fingers of 5 um and a different Vds give 1.28 to 1.91 mA for a 1.6 mA target, and 4.05 mA of core current at ff.
+     - serious
+     - Transconductors drawn from the mirror's unit finger (2.4 um in pair_n77_l013), and the reference drain held near node A by a replica.
+     - Covered when the mirror and the gain bench are built.
+   * - 4
+     - No bias sets the pMOS bleed, which spans 13 to 87 percent over the width and LO common level at ss.
+     - serious
+     - Bleed designed to 40 to 50 percent at every corner, with the LO common level from a replica branch.
+     - Covered when the gain bench prints the bleed and the pMOS width sweep is run.
+   * - 5
+     - The cross-coupled pMOS pair latches once its gm passes the quad's, from 16 um at 0.8 V common level, and the tank bench would linearise a latched point.
+     - serious
+     - The sizing code holds gm of the pair under 0.7 of the quad's and clips the sweep there, the spiral shorts A to B at DC, and a kick bench runs with the LO off.
+     - Covered when the kick bench and the tank bench's node offset are built.
+   * - 6
+     - With a loaded Q near 0.3 the impedance magnitude is flat, its maximum sits at the bottom of the sweep, and a maximum search neither finds the tank nor catches the half-turn spiral.
+     - serious
+     - The peak is the last inductive-to-capacitive phase zero of the common-mode impedance between 2 and 12 GHz, and the sizing code uses the full lossy node admittance.
+     - Covered when the tank bench and the half_spiral fault are built.
+   * - 7
+     - ngspice's default FFT pads the record and applies a Hanning window, so IIP3 reads about -23 dBm whatever the design.
+     - serious
+     - No window, whole periods and bins taken by index on the 1 MHz grid, read again by numpy.
+     - Covered when the unit deck of ideal tones and the FFT cross-check are built.
+   * - 8
+     - One 1 us noise record gives one bin with a spread of -12.9 to +4.8 dB.
+     - serious
+     - 20 us records averaged over 0.5 to 1.5 MHz at tt, the record length a deck parameter.
+     - Covered when the noise bench is built.
+   * - 9
+     - One PSP instance per finger makes an extracted transient 7.9 times slower, and ngspice runs two threads by default.
+     - serious
+     - Merged fingers in the own extraction, and ``set num_threads=1`` in every run (already in ``signoff/mixer.toml``).
+     - Covered when a two-tone run on the extracted netlist is timed on two cores.
+   * - 10
+     - The planned CI runs take 71 minutes or more on two cores, past the 60-minute limit.
+     - blocking
+     - Findings 8 and 9, and the CI time measured on two cores before the benches join CI.
+     - Covered when a whole ``.ci/run`` with the benches is timed under ``taskset -c 0,1``.
+   * - 11
+     - Magic does not extract inductors, so every cell that holds a spiral fails signoff's parasitic step.
+     - blocking
+     - Each such cell names the project's own extraction as its ``extracted`` netlist, and its LVS runs on the kit's KLayout deck.
+     - Covered when the spiral's test cases pass lvs and pex in ``signoff run``.
+   * - 12
+     - The worst gain corner is ss MOS with bcs passives, which ``signoff sim --at`` can't set.
+     - serious
+     - A crossings configuration of its own, and gain sized at ss with bcs passives.
+     - Covered when the crossing runs are recorded.
+   * - 13
+     - The node holds 78 to 86 fF, not 150 to 250 fF, and two single-ended spirals would take 0.205 mm2.
+     - minor
+     - One centre-tapped spiral, whose plate capacitance is part of the node capacitance in the sizing code.
+     - Covered when the tile_area row is measured and the spiral model is held against a hand Wheeler value.
+   * - 14
+     - In common mode neighbouring turns of the centre-tapped spiral carry opposite currents. A 300 um spiral of 10 turns at 2 um width and space has k near 0.93 and only about 1 nH per node against the 6 to 11 nH needed, so the node resonates near 13 GHz. Fewer and wider turns give under 1.5 nH, and 6 nH per node would take about the whole tile.
+     - blocking
+     - A second spiral of about 3 to 5 nH between the centre tap and the DC block. Both node currents flow through it in common mode, so it counts twice per node there and not at all in differential mode. The half_spiral fault applies to it as well. This changes the plan's tank, so it is reviewed again before the spiral is built.
+     - Covered when the spiral model's Greenhouse sum gives the common-mode inductance and the tank bench reads the peak within 10 percent of 4.79 GHz.
+   * - 15
+     - The planned own extraction of mixer_tuned keeps no wiring resistance and merges fingers onto ideal nodes. A source resistance of 4 ohm with gm near 20 mS lowers gm by 8 percent (0.7 dB), so a layout read at 8.4 dB can be 7.7 dB in silicon.
+     - serious
+     - The own extraction keeps Magic's ``extresist`` resistors, and each merged terminal keeps an equivalent series resistance. A deliberately narrowed source wire must lower the simulated gain.
+     - Covered when the own extraction and its narrowed-wire case are built.
