@@ -1,5 +1,6 @@
 namespace eval ermine {
-    variable pair_types {sg13_lv_nmos sg13_lv_pmos}
+    # sg13_lv_pmos needs an n-well tie in place of the substrate row
+    variable pair_types {sg13_lv_nmos}
 }
 
 proc ermine::pair_check {params} {
@@ -57,7 +58,10 @@ proc ermine::pair_check {params} {
     if {[dict get $p dummies] < 0} {
         error "pair: dummies [dict get $p dummies] is negative"
     }
-    if {[dict get $p wiring] ni {straight cross}} {
+    if {[dict get $p wiring] eq "cross"} {
+        error "pair: wiring cross is not drawn yet"
+    }
+    if {[dict get $p wiring] ne "straight"} {
         error "pair: wiring [dict get $p wiring] is neither straight nor cross"
     }
     if {[dict get $p bus] < 0.3 || ![ermine::on_grid [dict get $p bus] 0.01]} {
@@ -197,10 +201,6 @@ proc ermine::pair {params} {
     }
     dict set terminals B [list metal1 0 0 $tap_height $tap_height]
 
-    # cross-coupling: each gate row to the other device's drain row on Metal3
-    if {$wiring eq "cross"} {
-        error "pair: wiring cross is not drawn yet"
-    }
     dict for {net terminal} $terminals {
         ermine::pin $net {*}$terminal
     }

@@ -90,6 +90,8 @@ foreach {name change message} {
     off-grid {w 0.305} {*w 0.305 um is off the 10 nm grid*}
     negative-dummies {dummies -1} {*dummies -1 is negative*}
     wiring {wiring diagonal} {*wiring diagonal is neither*}
+    cross {wiring cross} {*wiring cross is not drawn yet*}
+    pmos {type sg13_lv_pmos} {*type sg13_lv_pmos is not a device of this library*}
     not-number {l short} {*l "short" is not a number*}
     not-integer {fingers 4.0} {*fingers "4.0" is not an integer*}
     unknown {gap 1} {*unknown parameter gap*}

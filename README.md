@@ -59,12 +59,12 @@ Two matched devices in common-centroid order. Two-finger units (source, drain, s
 
 | parameter | default | meaning |
 |---|---|---|
-| type | sg13_lv_nmos | kit device (sg13_lv_pmos is accepted by the check and drawn in a later step) |
+| type | sg13_lv_nmos | kit device; sg13_lv_pmos is refused until the pair gets an n-well tie |
 | w | none | finger width in um, at least 0.3 and on the 10 nm grid |
 | l | 0.13 | gate length in um, at least 0.13 and on the 10 nm grid |
 | fingers | none | fingers per device, a multiple of 4 |
 | dummies | 2 | dummy fingers at each end |
-| wiring | straight | `straight`; `cross` is drawn in a later step |
+| wiring | straight | `straight`; `cross` is refused until it is drawn |
 | bus | 0.3 | width of the Metal2 buses in um |
 
 | port | description |
