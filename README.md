@@ -101,7 +101,7 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, 
 | ring_pair_min | ring_sub | pair_min inside, gap 0.5, width 0.5, 1 row | 46.55 |
 | ring_pair_n77_l013 | ring_sub | pair_n77_l013 inside, gap 0.6, width 0.84, 2 rows | 349.62 |
 
-The transconductor case uses 2.4 um fingers, the unit finger that the mirror will share. The areas are signoff's `CELL.area_um2` figures from `bash .ci/run` on a clean clone at commit d17ac96, where every cell passed drc, lvs and pex.
+The transconductor case uses 2.4 um fingers, the unit finger that the mirror will share. The areas are signoff's `CELL.area_um2` figures from `bash .ci/run` on a clean clone at commit 61e7dbd, where every cell passed drc, lvs and pex.
 
 ## Unit tests
 
