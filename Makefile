@@ -30,8 +30,9 @@ signoff: layouts
 unit: layouts
 	rm -rf build/run/unit && mkdir -p build/run/unit
 	cd build/run/unit && BUILD=$(BUILD) ROOT=$(CURDIR) \
-		$(MAGIC) $(CURDIR)/tests/tcl/all.tcl </dev/null 2>&1 | tee unit.log | grep -v '^\(Magic\|Starting\|Using\|WARNING\|Processing\|Switching\|Sourcing\|2 Magic\|Input style\|The following\|    pblock\|Scaled\|Loading\)'
-	grep -q '^unit tests: [1-9][0-9]* passed, 0 failed, 0 skipped$$' build/run/unit/unit.log
+		$(MAGIC) $(CURDIR)/tests/tcl/all.tcl </dev/null >unit.log 2>&1; \
+		status=$$?; grep '^\(==== \|---- \|unit tests\)' unit.log; \
+		test $$status = 0 && grep -q '^unit tests: [1-9][0-9]* passed, 0 failed, 0 skipped$$' unit.log
 
 test: unit signoff
 

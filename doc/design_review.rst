@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it, and a second review of the plan added findings 14 and 15. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. No finding is covered yet, because every one of them concerns a block or bench that is not built. The pair and substrate ring built so far are held to DRC, LVS and extraction by ``signoff run signoff/mixer.toml`` and to their read-back tests by ``make unit``, and none of the findings below touches them.
+Each row gives a failing case found before design work, its severity, the fix, and the test or run that covers it. Findings 14 and 15 came from a second reading of the design. No finding is covered yet, because every test named below belongs to a block or bench that is not built. Findings 2 and 3 set the width and finger of the design-size pair case (pair_n77_l013), but their tests come with the sizing code and the mirror. The pair and substrate ring cells are held to DRC, LVS and extraction by ``signoff run signoff/mixer.toml`` and to their read-back tests by ``make unit``.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +58,7 @@ The plan was reviewed before design work by working concrete cases through it, a
      - Merged fingers in the own extraction, and ``set num_threads=1`` in every run (already in ``signoff/mixer.toml``).
      - Covered when a two-tone run on the extracted netlist is timed on two cores.
    * - 10
-     - The planned CI runs take 71 minutes or more on two cores, past the 60-minute limit.
+     - The CI runs first counted for the benches take 71 minutes or more on two cores, past the 60-minute limit.
      - blocking
      - Findings 8 and 9, and the CI time measured on two cores before the benches join CI.
      - Covered when a whole ``.ci/run`` with the benches is timed under ``taskset -c 0,1``.
@@ -78,12 +78,12 @@ The plan was reviewed before design work by working concrete cases through it, a
      - One centre-tapped spiral, whose plate capacitance is part of the node capacitance in the sizing code.
      - Covered when the tile_area row is measured and the spiral model is held against a hand Wheeler value.
    * - 14
-     - In common mode neighbouring turns of the centre-tapped spiral carry opposite currents. A 300 um spiral of 10 turns at 2 um width and space has k near 0.93 and only about 1 nH per node against the 6 to 11 nH needed, so the node resonates near 13 GHz. Fewer and wider turns give under 1.5 nH, and 6 nH per node would take about the whole tile.
+     - In common mode neighbouring turns of the centre-tapped spiral carry opposite currents. A 300 um spiral of 10 turns at 2 um width and space has k near 0.93 and only about 1 nH per node against the 6 to 11 nH needed, so the node resonates near 13 GHz. Fewer and wider turns give under 1.5 nH, and 6 nH per node would take about the whole tile. These figures come from a Greenhouse sum of straight filaments over a square spiral, run once with numpy in a scratch folder and not committed (k 0.926, 1.03 nH per node, 12.8 GHz at 150 fF). The spiral model's own Greenhouse sum will replace them.
      - blocking
-     - A second spiral of about 3 to 5 nH between the centre tap and the DC block. Both node currents flow through it in common mode, so it counts twice per node there and not at all in differential mode. The half_spiral fault applies to it as well. This changes the plan's tank, so it is reviewed again before the spiral is built.
+     - A second spiral of about 3 to 5 nH between the centre tap and the DC block. Both node currents flow through it in common mode, so it counts twice per node there and not at all in differential mode. The half_spiral fault applies to it as well. The tank changes with it, so the new tank must be reviewed in the same way before the spiral is built.
      - Covered when the spiral model's Greenhouse sum gives the common-mode inductance and the tank bench reads the peak within 10 percent of 4.79 GHz.
    * - 15
-     - The planned own extraction of mixer_tuned keeps no wiring resistance and merges fingers onto ideal nodes. A source resistance of 4 ohm with gm near 20 mS lowers gm by 8 percent (0.7 dB), so a layout read at 8.4 dB can be 7.7 dB in silicon.
+     - An own extraction of mixer_tuned with ``extract`` and ``ext2spice`` alone keeps no wiring resistance and merges fingers onto ideal nodes. A source resistance of 4 ohm with gm near 20 mS lowers gm by 8 percent (0.7 dB, by hand from gm / (1 + gm Rs)), so a layout read at 8.4 dB can be 7.7 dB in silicon.
      - serious
      - The own extraction keeps Magic's ``extresist`` resistors, and each merged terminal keeps an equivalent series resistance. A deliberately narrowed source wire must lower the simulated gain.
      - Covered when the own extraction and its narrowed-wire case are built.

@@ -158,7 +158,6 @@ proc ermine::pair {params} {
         set x [expr {int(round($ox + ($finger - ($count - 1) / 2.0) * $pitch))}]
         set kind [lindex $order $finger]
         set pad_bot [expr {$oy + $diff_top + 28}]
-        set pad_top [expr {$oy + $diff_top + 60}]
         if {$kind eq "D"} {
             continue
         }

@@ -1,5 +1,3 @@
-# usage: CASE=tests/cases/NAME.tcl BUILD=build magic -dnull -noconsole -rcfile RC scripts/build_case.tcl
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib ermine.tcl]
 source [file join $root scripts cases.tcl]

@@ -80,7 +80,6 @@ proc build_case {path} {
             dict set result inner $inner
 
             # inner ports come up to the top cell, B goes on the ring
-            units internal
             set terminals [dict merge [dict get $inner_result terminals] [dict get $result terminals]]
             dict for {net terminal} $terminals {
                 ermine::pin $net [lindex $terminal 0] {*}[lmap value [lrange $terminal 1 4] {ermine::iu $value}]

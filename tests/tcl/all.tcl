@@ -1,6 +1,6 @@
-# run under magic from an empty folder: BUILD and ROOT name the build and project folders
-
 package require tcltest
+
+# set by make, which runs this in an empty folder
 set root $env(ROOT)
 set build $env(BUILD)
 source [file join $root lib ermine.tcl]

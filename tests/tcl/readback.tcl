@@ -1,5 +1,3 @@
-# helpers that read a built cell back from its GDS, in a scratch folder
-
 proc readback_load {gds cell} {
     if {![file readable $gds]} {
         error "layout $gds is missing"

@@ -34,7 +34,7 @@ Every rule of the Makefile sets `PDK=ihp-sg13g2`, because the machines set it to
 | Tcl and tcltest | 8.6.16 | unit tests, run inside Magic |
 | Python with numpy, scipy, pytest | 3.11 | measurement code to come; installed by `.ci/run` |
 
-Every tool named in the request is served on the build machine, so none is replaced. The process kit is read from `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` by default).
+Magic, KLayout, ngspice and xschem are all served on the build machine, so none is replaced by another package. The process kit is read from `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` by default).
 
 ## Sign-off
 
@@ -109,6 +109,6 @@ The transconductor case uses 2.4 um fingers, the unit finger that the mirror wil
 
 ## Known limits
 
-- The generators cover the pair and the substrate ring only. Every other part of the request stands as a row in `signoff/pending`.
+- The generators cover the pair and the substrate ring only. Every other block, bench, check and view stands as a row in `signoff/pending`.
 - `ermine::pair` refuses fingers under 0.3 um, where the kit's generator draws a dogbone diffusion that a shared row cannot use.
 - Magic's `port` command fails without a message when it is called from inside a namespace, so `ermine::pin` runs it at the global level.
