@@ -40,6 +40,6 @@ proc ermine::to_um {terminals} {
     return $result
 }
 
-foreach file {pair ring_sub} {
+foreach file {row pair quad ring_sub ring_nwell} {
     source [file join $ermine::libdir $file.tcl]
 }

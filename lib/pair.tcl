@@ -1,6 +1,5 @@
 namespace eval ermine {
-    # sg13_lv_pmos needs an n-well tie in place of the substrate row
-    variable pair_types {sg13_lv_nmos}
+    variable pair_types {sg13_lv_nmos sg13_lv_pmos}
 }
 
 proc ermine::pair_check {params} {
@@ -19,53 +18,16 @@ proc ermine::pair_check {params} {
     if {[dict get $p type] ni $pair_types} {
         error "pair: type [dict get $p type] is not a device of this library ($pair_types)"
     }
-    foreach key {w l bus} {
-        set value [dict get $p $key]
-        if {![string is double -strict $value]} {
-            error "pair: $key \"$value\" is not a number"
-        }
-    }
-    foreach key {fingers dummies} {
-        set value [dict get $p $key]
-        if {![string is integer -strict $value]} {
-            error "pair: $key \"$value\" is not an integer"
-        }
-    }
-    set w [dict get $p w]
-    set l [dict get $p l]
+    ermine::finger_check pair $p
     set fingers [dict get $p fingers]
-    if {$w < 0.15} {
-        error "pair: w $w um is under the kit's minimum finger width of 0.15 um"
-    }
-    # narrower fingers get a dogbone diffusion from the kit's generator
-    if {$w < 0.3} {
-        error "pair: w $w um is under 0.3 um, where the kit's generator draws a dogbone that this row cannot share"
-    }
-    if {$l < 0.13} {
-        error "pair: l $l um is under the kit's minimum length of 0.13 um"
-    }
-    foreach key {w l} {
-        if {![ermine::on_grid [dict get $p $key] 0.01]} {
-            error "pair: $key [dict get $p $key] um is off the 10 nm grid, so the row could not be centred on the 5 nm grid"
-        }
-    }
     if {$fingers % 2 != 0} {
         error "pair: fingers $fingers is odd; each device needs an even number of fingers"
     }
     if {$fingers < 4 || $fingers % 4 != 0} {
         error "pair: fingers $fingers is not a multiple of 4, which the A B B A order of two-finger units needs"
     }
-    if {[dict get $p dummies] < 0} {
-        error "pair: dummies [dict get $p dummies] is negative"
-    }
-    if {[dict get $p wiring] eq "cross"} {
-        error "pair: wiring cross is not drawn yet"
-    }
-    if {[dict get $p wiring] ne "straight"} {
+    if {[dict get $p wiring] ni {straight cross}} {
         error "pair: wiring [dict get $p wiring] is neither straight nor cross"
-    }
-    if {[dict get $p bus] < 0.3 || ![ermine::on_grid [dict get $p bus] 0.01]} {
-        error "pair: bus [dict get $p bus] um must be at least 0.3 um on the 10 nm grid"
     }
     return $p
 }
@@ -82,146 +44,141 @@ proc ermine::pair_order {fingers dummies} {
 }
 
 # A B B A in two-finger units (source, drain, source), so both centroids
-# sit on the vertical axis and both row ends are source
+# sit on the vertical axis and both row ends are source. Cross wiring joins
+# each gate row to the other device's drain row with Metal3 straps at both
+# ends, so the cell stays a mirror image of itself.
 proc ermine::pair {params} {
     set p [ermine::pair_check $params]
     dict with p {}
     set order [ermine::pair_order $fingers $dummies]
     set count [llength $order]
+    set pmos [expr {$type eq "sg13_lv_pmos"}]
+    set cross [expr {$wiring eq "cross"}]
 
     set saved_units [units]
     units internal
 
-    # kit device, one row of gates with poly contacts on top
-    set device [magic::gencell_makecell sg13g2::$type w $w l $l nf $count \
-        guard 0 gate_ring 0 conn_gates 0 topc 1 botc 0 \
-        viasrc 0 viadrn 0 viagate 0 full_metal 1 doports 0]
-
-    # geometry of the kit's generator, in internal units of 5 nm
-    set wi [ermine::iu $w]
-    set li [ermine::iu $l]
-    set pitch [expr {$li + 76}]
-    set diff_top [expr {-19 + $wi / 2}]
-    set diff_bot [expr {-19 - $wi / 2}]
+    set device [ermine::kit_device $type $w $l $count top]
+    set geometry [ermine::row_geometry $w $l]
+    set pitch [dict get $geometry pitch]
     set bus_i [ermine::iu $bus]
-    set row_step [expr {$bus_i + 50}]
+    set offsets [ermine::row_offsets $geometry $bus_i]
+    set step [dict get $offsets step]
+    set rows [dict create S [dict get $offsets sd] G1 [dict get $offsets gate]]
+    dict set rows D1 [expr {[dict get $rows S] - $step}]
+    dict set rows D2 [expr {[dict get $rows S] - 2 * $step}]
+    dict set rows G2 [expr {[dict get $rows G1] + $step}]
     set half_row [expr {$count * $pitch / 2}]
 
-    # routing rows: gates above, sources and drains below
-    set gate_row(1) [expr {$diff_top + 60 + 60 + $bus_i / 2}]
-    set gate_row(2) [expr {$gate_row(1) + $row_step}]
-    set sd_row(S) [expr {$diff_bot + 14 - 60 - $bus_i / 2}]
-    set sd_row(D1) [expr {$sd_row(S) - $row_step}]
-    set sd_row(D2) [expr {$sd_row(D1) - $row_step}]
-
-    # substrate tap row under the buses, contacts centred in it
+    # n-well margin of a pMOS pair, room for the cross straps
+    set well [expr {$pmos ? 62 : 0}]
+    set straps [expr {$cross ? 210 : 0}]
     set tap_height 100
     set tap_space 60
-
-    # shift so that the lower left corner is at the origin
-    set ox [expr {$half_row + 16 + 14}]
-    set oy [expr {-($sd_row(D2) - $bus_i / 2) + $tap_height + $tap_space}]
+    set ox [expr {$well + $straps + $half_row + 30}]
+    set oy [expr {-([dict get $rows D2] - $bus_i / 2) + $tap_height + $tap_space + $well}]
     set width [expr {2 * $ox}]
-    ermine::rect psd 0 0 $width $tap_height
-    ermine::rect m1 0 0 $width $tap_height
-    ermine::rect psc 24 34 [expr {$width - 24}] 66
+    set height [expr {$oy + [dict get $rows G2] + $bus_i / 2}]
 
-    box values 0 0 0 0
-    getcell $device child 0 0 parent $ox $oy
+    # bulk tap row under the buses
+    if {$pmos} {
+        ermine::rect nwell 0 0 $width [expr {$oy + [dict get $geometry diff_top] + 62}]
+        set tap nsd
+        set tap_contact nsc
+    } else {
+        set tap psd
+        set tap_contact psc
+    }
+    set tap_x1 [expr {$width - $well}]
+    ermine::rect $tap $well $well $tap_x1 [expr {$well + $tap_height}]
+    ermine::rect m1 $well $well $tap_x1 [expr {$well + $tap_height}]
+    ermine::rect $tap_contact [expr {$well + 24}] [expr {$well + 34}] [expr {$tap_x1 - 24}] [expr {$well + 66}]
 
-    # diffusion columns and the net of each: the middle of a unit is its drain
-    set column_net {}
+    # diffusion columns: the middle of a unit is its drain
+    set columns {}
     for {set column 0} {$column <= $count} {incr column} {
         set active [expr {$column - $dummies}]
         if {$active > 0 && $active < 2 * $fingers && $active % 2 == 1} {
             set kind [lindex $order [expr {$column - 1}]]
-            lappend column_net [expr {$kind eq "A" ? "D1" : "D2"}]
+            lappend columns [expr {$kind eq "A" ? "D1" : "D2"}]
         } else {
-            lappend column_net S
+            lappend columns S
         }
     }
+    set gates [lmap kind $order {string map {D - A G1 B G2} $kind}]
+    set spans [ermine::row $device $w $l $columns $gates $rows $ox $oy 1]
 
-    # sources and drains down to their rows
-    set spans {}
-    for {set column 0} {$column <= $count} {incr column} {
-        set x [expr {$ox + ($column - $count / 2.0) * $pitch}]
-        set x [expr {int(round($x))}]
-        set net [lindex $column_net $column]
-        set y [expr {$oy + $sd_row($net)}]
-        ermine::rect m1 [expr {$x - 26}] [expr {$y - 30}] [expr {$x + 26}] [expr {$oy + $diff_bot + 20}]
-        ermine::rect via1 [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
-        dict lappend spans $net $x
+    # buses on Metal2; cross wiring runs G1 and D2 to the outer straps
+    set reach [dict create]
+    if {$cross} {
+        set inner [expr {$well + 150}]
+        set outer [expr {$well + 30}]
+        dict set reach D1 $inner
+        dict set reach G2 $inner
+        dict set reach D2 $outer
+        dict set reach G1 $outer
     }
-
-    # gates up to their rows; dummy gates join their own row end
-    for {set finger 0} {$finger < $count} {incr finger} {
-        set x [expr {int(round($ox + ($finger - ($count - 1) / 2.0) * $pitch))}]
-        set kind [lindex $order $finger]
-        set pad_bot [expr {$oy + $diff_top + 28}]
-        if {$kind eq "D"} {
+    set terminals {}
+    foreach net {S D1 D2 G1 G2} {
+        set y [expr {$oy + [dict get $rows $net]}]
+        if {[dict exists $reach $net]} {
+            set strap [dict get $reach $net]
+            set box [ermine::bus [dict get $spans $net] $y $bus_i [expr {$strap - 30}] [expr {$width - $strap + 30}]]
+        } else {
+            set box [ermine::bus [dict get $spans $net] $y $bus_i]
+        }
+        if {$cross && $net in {G1 G2}} {
             continue
         }
-        set row [expr {$kind eq "A" ? 1 : 2}]
-        set y [expr {$oy + $gate_row($row)}]
-        ermine::rect m1 [expr {$x - 26}] $pad_bot [expr {$x + 26}] [expr {$y + 30}]
-        ermine::rect via1 [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
-        dict lappend spans G$row $x
+        lassign $box x0 y0
+        dict set terminals $net [list metal2 $x0 $y0 [expr {$x0 + $bus_i}] [expr {$y0 + $bus_i}]]
     }
-    # the kit widens gate pads with the length
-    set pad_half [expr {max(26, ($li - 8) / 2)}]
-    if {$dummies > 0} {
-        foreach side {left right} {
-            if {$side eq "left"} {
-                set column 0
-                set finger [expr {$dummies - 1}]
-            } else {
-                set column $count
-                set finger [expr {$count - $dummies}]
+    if {$cross} {
+        foreach {gate drain} {G1 D2 G2 D1} {
+            set strap [dict get $reach $gate]
+            set ya [expr {$oy + [dict get $rows $gate]}]
+            set yb [expr {$oy + [dict get $rows $drain]}]
+            foreach x [list $strap [expr {$width - $strap}]] {
+                ermine::rect m3 [expr {$x - 30}] [expr {min($ya, $yb) - 30}] [expr {$x + 30}] [expr {max($ya, $yb) + 30}]
+                ermine::via2 $x $ya
+                ermine::via2 $x $yb
             }
-            set xc [expr {int(round($ox + ($column - $count / 2.0) * $pitch))}]
-            set xg [expr {int(round($ox + ($finger - ($count - 1) / 2.0) * $pitch))}]
-            set x0 [expr {min($xc - 26, $xg - $pad_half)}]
-            set x1 [expr {max($xc + 26, $xg + $pad_half)}]
-            ermine::rect m1 $x0 [expr {$oy + $diff_top + 28}] $x1 [expr {$oy + $diff_top + 60}]
-            ermine::rect m1 [expr {$xc - 26}] [expr {$oy + $diff_top - 14}] [expr {$xc + 26}] [expr {$oy + $diff_top + 60}]
         }
     }
-
-    # buses on Metal2
-    set terminals {}
-    set label_x [expr {$ox - $half_row}]
-    foreach {net y} [list S $sd_row(S) D1 $sd_row(D1) D2 $sd_row(D2) G1 $gate_row(1) G2 $gate_row(2)] {
-        set xs [lsort -integer [dict get $spans $net]]
-        set y [expr {$oy + $y}]
-        set x0 [expr {[lindex $xs 0] - 30}]
-        set x1 [expr {[lindex $xs end] + 30}]
-        ermine::rect m2 $x0 [expr {$y - $bus_i / 2}] $x1 [expr {$y + $bus_i / 2}]
-        dict set terminals $net [list metal2 $x0 [expr {$y - $bus_i / 2}] [expr {$x0 + $bus_i}] [expr {$y + $bus_i / 2}]]
-    }
-    dict set terminals B [list metal1 0 0 $tap_height $tap_height]
+    dict set terminals B [list metal1 $well $well [expr {$well + $tap_height}] [expr {$well + $tap_height}]]
 
     dict for {net terminal} $terminals {
         ermine::pin $net {*}$terminal
     }
 
-    set height [expr {$oy + $gate_row(2) + $bus_i / 2}]
     units {*}$saved_units
+    set ports [expr {$cross ? {D1 D2 S B} : {D1 D2 G1 G2 S B}}]
     return [dict create bbox [list 0 0 [ermine::um $width] [ermine::um $height]] \
-        axis [ermine::um $ox] order $order terminals [ermine::to_um $terminals] device $device]
+        axis [ermine::um $ox] order $order terminals [ermine::to_um $terminals] \
+        device $device ports $ports bulk B]
 }
 
-# ports D1 D2 G1 G2 S B; the dummies are left out, as LVS drops them
+# ports D1 D2 G1 G2 S B, or D1 D2 S B when cross-coupled; the dummies are
+# left out, as LVS drops them
 proc ermine::pair_netlist {name params} {
     set p [ermine::pair_check $params]
     dict with p {}
     set fw [format %.3fu $w]
     set fl [format %.3fu $l]
-    set lines [list ".subckt $name D1 D2 G1 G2 S B"]
-    for {set finger 0} {$finger < $fingers} {incr finger} {
-        lappend lines "XA$finger D1 G1 S B $type w=$fw l=$fl ng=1"
+    if {$wiring eq "cross"} {
+        set lines [list ".subckt $name D1 D2 S B"]
+        set gate(A) D2
+        set gate(B) D1
+    } else {
+        set lines [list ".subckt $name D1 D2 G1 G2 S B"]
+        set gate(A) G1
+        set gate(B) G2
     }
     for {set finger 0} {$finger < $fingers} {incr finger} {
-        lappend lines "XB$finger D2 G2 S B $type w=$fw l=$fl ng=1"
+        lappend lines "XA$finger D1 $gate(A) S B $type w=$fw l=$fl ng=1"
+    }
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        lappend lines "XB$finger D2 $gate(B) S B $type w=$fw l=$fl ng=1"
     }
     lappend lines ".ends $name"
     return "[join $lines \n]\n"

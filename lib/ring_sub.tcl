@@ -115,7 +115,11 @@ proc ermine::ring_sub {params} {
 # A ring is a wire, so its netlist holds no element: the subcircuit passes
 # the inner cell's ports through, and the ring's own port is the inner
 # cell's bulk.
-proc ermine::ring_sub_netlist {name params inner ports} {
-    ermine::ring_check ring_sub $params {gap 0.5 width 0.5 rows 1}
+proc ermine::ring_netlist {kind name params inner ports} {
+    ermine::ring_check $kind $params {gap 0.5 width 0.5 rows 1}
     return ".subckt $name $ports\nXinner $ports $inner\n.ends $name\n"
+}
+
+proc ermine::ring_sub_netlist {name params inner ports} {
+    return [ermine::ring_netlist ring_sub $name $params $inner $ports]
 }

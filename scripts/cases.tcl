@@ -48,16 +48,15 @@ proc build_case {path} {
     set params [dict get $case params]
 
     switch -- $generator {
-        pair {
-            set netlist [ermine::pair_netlist $cell $params]
+        pair - quad {
+            set netlist [ermine::${generator}_netlist $cell $params]
             cellname create $cell
             load $cell
             select top cell
             edit
-            set result [ermine::pair $params]
-            dict set result ports {D1 D2 G1 G2 S B}
+            set result [ermine::$generator $params]
         }
-        ring_sub {
+        ring_sub - ring_nwell {
             if {![dict exists $case inner]} {
                 error "case file $path: a ring case needs inner"
             }
@@ -74,12 +73,16 @@ proc build_case {path} {
             box values 0 0 0 0
             getcell $inner child 0 0 parent 0 0
             set params [dict merge $params [list around [dict get $inner_result bbox]]]
-            set result [ermine::ring_sub $params]
-            set netlist "$inner_netlist[ermine::ring_sub_netlist $cell $params $inner $ports]"
+            set result [ermine::$generator $params]
+            set netlist "$inner_netlist[ermine::${generator}_netlist $cell $params $inner $ports]"
             dict set result ports $ports
             dict set result inner $inner
+            dict set result bulk [dict get $inner_result bulk]
 
-            # inner ports come up to the top cell, B goes on the ring
+            # inner ports come up to the top cell, the bulk goes on the ring
+            set ring_terminal [dict get $result terminals B]
+            dict unset result terminals B
+            dict set result terminals [dict get $inner_result bulk] $ring_terminal
             set terminals [dict merge [dict get $inner_result terminals] [dict get $result terminals]]
             dict for {net terminal} $terminals {
                 ermine::pin $net [lindex $terminal 0] {*}[lmap value [lrange $terminal 1 4] {ermine::iu $value}]

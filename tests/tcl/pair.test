@@ -1,7 +1,7 @@
 namespace import -force tcltest::*
 
-set pair_cases {pair_min pair_n77_l013 pair_n8_l050}
-set all_cases {pair_min pair_n77_l013 pair_n8_l050 ring_pair_min ring_pair_n77_l013}
+set pair_cases {pair_min pair_n77_l013 pair_n8_l050 pmos_pair_n8 pmos_pair_n20}
+set all_cases [lmap path [lsort [glob [file join $root tests cases *.tcl]]] {file rootname [file tail $path]}]
 
 test pair-order-1 {four fingers each, one dummy per end} -body {
     ermine::pair_order 4 1
@@ -16,10 +16,13 @@ foreach cell $pair_cases {
     set params [dict get [read_case [file join $root tests cases $cell.tcl]] params]
     set fingers [dict get $params fingers]
     set dummies [dict get $params dummies]
+    set cross [expr {[dict exists $params wiring] && [dict get $params wiring] eq "cross"}]
+    set gate_of(A) [expr {$cross ? "D2" : "G1"}]
+    set gate_of(B) [expr {$cross ? "D1" : "G2"}]
 
     set expected [lrepeat $dummies S]
     for {set unit 0} {$unit < $fingers} {incr unit} {
-        set gate [expr {$unit % 4 == 0 || $unit % 4 == 3 ? "G1" : "G2"}]
+        set gate [expr {$unit % 4 == 0 || $unit % 4 == 3 ? $gate_of(A) : $gate_of(B)}]
         lappend expected $gate $gate
     }
     lappend expected {*}[lrepeat $dummies S]
@@ -40,16 +43,43 @@ foreach cell $pair_cases {
     } -result [list [expr {4 * $dummies}] S]
 
     test pair-readback-centroid-$cell "both devices centred on one axis in $cell" -body {
-        set sum(G1) 0
-        set sum(G2) 0
+        set sum($gate_of(A)) 0
+        set sum($gate_of(B)) 0
         foreach finger [readback_fingers [file join $build gds $cell.gds] $cell] {
             lassign $finger x gate
             if {$gate ne "S"} {
                 set sum($gate) [expr {$sum($gate) + $x}]
             }
         }
-        expr {$sum(G1) == $sum(G2)}
+        expr {$sum($gate_of(A)) == $sum($gate_of(B))}
     } -result 1
+
+    test pair-readback-bulk-$cell "every finger of $cell on the tap row" -body {
+        lsort -unique [lmap finger [readback_fingers [file join $build gds $cell.gds] $cell] {lindex $finger 5}]
+    } -result B
+}
+
+# the cross-coupled drains: each device's gate on the other's drain
+foreach cell {pmos_pair_n8 pmos_pair_n20} {
+    test pair-readback-cross-$cell "gates of $cell on the other device's drain" -body {
+        set pairs {}
+        foreach finger [readback_fingers [file join $build gds $cell.gds] $cell] {
+            lassign $finger x gate source drain
+            if {$gate ne "S"} {
+                lappend pairs [join [lsort [list $source $drain]] ,]/$gate
+            }
+        }
+        lsort -unique $pairs
+    } -result {D1,S/D2 D2,S/D1}
+}
+
+foreach {cell type} {pmos_pair_n8 pmos pmos_pair_n20 pmos ring_pmos_pair_n8 pmos pair_min nmos} {
+    test pair-type-$cell "$cell holds only the intended device type" -body {
+        set channel [open [file join $build spice $cell.spice]]
+        set text [read $channel]
+        close $channel
+        lsort -unique [regexp -all -inline {sg13_lv_[np]mos} $text]
+    } -result sg13_lv_$type
 }
 
 foreach cell $all_cases {
@@ -90,8 +120,7 @@ foreach {name change message} {
     off-grid {w 0.305} {*w 0.305 um is off the 10 nm grid*}
     negative-dummies {dummies -1} {*dummies -1 is negative*}
     wiring {wiring diagonal} {*wiring diagonal is neither*}
-    cross {wiring cross} {*wiring cross is not drawn yet*}
-    pmos {type sg13_lv_pmos} {*type sg13_lv_pmos is not a device of this library*}
+    hv {type sg13_hv_nmos} {*type sg13_hv_nmos is not a device of this library*}
     not-number {l short} {*l "short" is not a number*}
     not-integer {fingers 4.0} {*fingers "4.0" is not an integer*}
     unknown {gap 1} {*unknown parameter gap*}
@@ -108,6 +137,15 @@ test pair-bad-missing {pair refuses a missing finger width} -body {
 test pair-bad-netlist {the netlist proc checks too} -body {
     ermine::pair_netlist bad {w 0.3 fingers 3}
 } -returnCodes error -match glob -result {*fingers 3 is odd*}
+
+test pair-accepts-pmos-cross {pMOS and cross wiring pass the check} -body {
+    dict get [ermine::pair_check [dict merge $good {type sg13_lv_pmos wiring cross}]] wiring
+} -result cross
+
+test pair-netlist-cross {cross wiring: gate of A on D2, of B on D1, no gate ports} -body {
+    set lines [split [string trim [ermine::pair_netlist pair_x [dict merge $good {type sg13_lv_pmos wiring cross}]]] \n]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 5]
+} -result {{.subckt pair_x D1 D2 S B} {XA0 D1 D2 S B sg13_lv_pmos w=0.300u l=0.130u ng=1} {XB0 D2 D1 S B sg13_lv_pmos w=0.300u l=0.130u ng=1}}
 
 test pair-netlist {one line per finger, dummies left out} -body {
     set lines [split [string trim [ermine::pair_netlist pair_x $good]] \n]

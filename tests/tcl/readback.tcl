@@ -13,7 +13,7 @@ proc readback_load {gds cell} {
     select top cell
 }
 
-# fingers of the flattened cell as {x gate source drain}, sorted along the row
+# fingers of the flattened cell as {x gate source drain y bulk}, sorted along the row
 proc readback_fingers {gds cell} {
     readback_load $gds $cell
     set flat ${cell}_readback
@@ -41,7 +41,7 @@ proc readback_ext {path} {
             set fields [regexp -all -inline {"[^"]*"|\S+} $line]
             set terminals [lmap field [lsearch -all -inline -regexp $fields {^"}] {string trim $field \"}]
             lassign $terminals bulk gate source drain
-            lappend fingers [list [lindex $fields 3] $gate $source $drain]
+            lappend fingers [list [lindex $fields 3] $gate $source $drain [lindex $fields 4] $bulk]
         }
     }
     close $channel

@@ -1,19 +1,34 @@
 namespace import -force tcltest::*
 
 # diffusion, metal1 and contacts on each side, read back from the layout
-foreach cell {ring_pair_min ring_pair_n77_l013} {
+foreach {cell diffusion contact} {
+    ring_pair_min psubdiff psubdiffcont
+    ring_pair_n77_l013 psubdiff psubdiffcont
+    ring_quad_n20_l013 psubdiff psubdiffcont
+    ring_pmos_pair_n8 nsubdiff nsubdiffcont
+    ring_pmos_pair_n20 nsubdiff nsubdiffcont
+} {
     set result [read_result $cell]
     readback_load [file join $build gds $cell.gds] $cell
     set tiles [readback_tiles $cell]
-    dict for {side box} [ring_sides [dict get $result bbox] [dict get $result hole]] {
+    set outer [expr {[dict exists $result diffusion] ? [dict get $result diffusion] : [dict get $result bbox]}]
+    dict for {side box} [ring_sides $outer [dict get $result hole]] {
         test ring-closed-$cell-$side "diffusion and metal1 cover the $side side of $cell" -body {
-            list [readback_cover $tiles {psubdiff psubdiffcont} $box] [readback_cover $tiles {metal1 psubdiffcont via1} $box]
+            list [readback_cover $tiles [list $diffusion $contact] $box] [readback_cover $tiles [list metal1 $contact via1] $box]
         } -result {1.0 1.0}
 
         test ring-contacts-$cell-$side "contacts along the $side side of $cell" -body {
-            expr {[readback_cover $tiles psubdiffcont $box] > 0.1}
+            expr {[readback_cover $tiles $contact $box] > 0.1}
         } -result 1
     }
+}
+
+# the n-well covers the ring and everything inside it
+foreach cell {ring_pmos_pair_n8 ring_pmos_pair_n20} {
+    test ring-well-$cell "n-well under the whole of $cell" -body {
+        set tiles [readback_tiles $cell]
+        readback_cover $tiles nwell [lmap value [dict get [read_result $cell] bbox] {ermine::iu $value}]
+    } -result 1.0
 }
 
 # the coverage helper must see a gap of one grid step
@@ -49,6 +64,10 @@ foreach {name change message} {
         ermine::ring_check ring_sub [dict merge $good $change] {gap 0.5 width 0.5 rows 1}
     } -returnCodes error -match glob -result $message
 }
+
+test ring-nwell-bad-narrow {ring_nwell refuses a width under its contact row} -body {
+    ermine::ring_nwell_netlist bad [dict merge $good {width 0.29}] inner {A B}
+} -returnCodes error -match glob -result {ring_nwell: width 0.29 um is under*}
 
 test ring-two-rows-fit {two contact rows fit in 0.64 um} -body {
     dict get [ermine::ring_check ring_sub [dict merge $good {width 0.64 rows 2}] {gap 0.5 width 0.5 rows 1}] rows

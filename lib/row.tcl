@@ -1,0 +1,161 @@
+# One row of kit fingers with its Metal1 stubs and Via1 cuts, shared by the
+# pair and the quad. All figures are internal units of 5 nm. With flip -1 the
+# row is drawn upside down: gate contacts below, source and drain stubs above.
+
+proc ermine::row_geometry {w l} {
+    set wi [ermine::iu $w]
+    set li [ermine::iu $l]
+    return [dict create \
+        pitch [expr {$li + 76}] \
+        diff_top [expr {-19 + $wi / 2}] \
+        diff_bot [expr {-19 - $wi / 2}] \
+        pad_half [expr {max(26, ($li - 8) / 2)}]]
+}
+
+# a rectangle given in row coordinates, placed at (cx, cy) and flipped in y
+proc ermine::row_rect {layer cx cy flip x0 y0 x1 y1} {
+    set ya [expr {$cy + $flip * $y0}]
+    set yb [expr {$cy + $flip * $y1}]
+    ermine::rect $layer [expr {$cx + $x0}] [expr {min($ya, $yb)}] [expr {$cx + $x1}] [expr {max($ya, $yb)}]
+}
+
+# y of a Metal2 row in row coordinates: sd rows count down from the
+# diffusion, gate rows count up from the gate pads
+proc ermine::row_offsets {geometry bus_i} {
+    dict with geometry {}
+    set step [expr {$bus_i + 50}]
+    return [dict create \
+        sd [expr {$diff_bot + 14 - 60 - $bus_i / 2}] \
+        gate [expr {$diff_top + 60 + 60 + $bus_i / 2}] \
+        step $step]
+}
+
+# columns: net of each diffusion column, left to right, one more than the
+# fingers. gates: net of each finger, or - for a dummy, which is strapped to
+# the column at its end of the row. rows: net -> y of its Metal2 row in row
+# coordinates. Returns net -> x of every Via1 placed, in parent coordinates.
+proc ermine::row {device w l columns gates rows cx cy flip} {
+    set geometry [ermine::row_geometry $w $l]
+    dict with geometry {}
+    set count [llength $gates]
+    if {[llength $columns] != $count + 1} {
+        error "row: [llength $columns] columns for $count fingers"
+    }
+
+    box values 0 0 0 0
+    getcell $device child 0 0 parent $cx $cy
+    set spans {}
+
+    # sources and drains to their rows
+    for {set column 0} {$column <= $count} {incr column} {
+        set x [expr {int(round(($column - $count / 2.0) * $pitch))}]
+        set net [lindex $columns $column]
+        if {![dict exists $rows $net]} {
+            continue
+        }
+        set y [dict get $rows $net]
+        ermine::row_rect m1 $cx $cy $flip [expr {$x - 26}] [expr {$y - 30}] [expr {$x + 26}] [expr {$diff_bot + 20}]
+        ermine::row_rect via1 $cx $cy $flip [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+        dict lappend spans $net [expr {$cx + $x}]
+    }
+
+    # gates to their rows
+    for {set finger 0} {$finger < $count} {incr finger} {
+        set net [lindex $gates $finger]
+        if {$net eq "-"} {
+            continue
+        }
+        set x [expr {int(round(($finger - ($count - 1) / 2.0) * $pitch))}]
+        set y [dict get $rows $net]
+        ermine::row_rect m1 $cx $cy $flip [expr {$x - 26}] [expr {$diff_top + 28}] [expr {$x + 26}] [expr {$y + 30}]
+        ermine::row_rect via1 $cx $cy $flip [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+        dict lappend spans $net [expr {$cx + $x}]
+    }
+
+    # dummy gates strapped over their pads to the end column
+    set left 0
+    while {$left < $count && [lindex $gates $left] eq "-"} {
+        incr left
+    }
+    set right 0
+    while {$right < $count && [lindex $gates end-$right] eq "-"} {
+        incr right
+    }
+    foreach {column finger} [list 0 [expr {$left - 1}] $count [expr {$count - $right}]] {
+        if {$finger < 0 || $finger >= $count || [lindex $gates $finger] ne "-"} {
+            continue
+        }
+        set xc [expr {int(round(($column - $count / 2.0) * $pitch))}]
+        set xg [expr {int(round(($finger - ($count - 1) / 2.0) * $pitch))}]
+        set x0 [expr {min($xc - 26, $xg - $pad_half)}]
+        set x1 [expr {max($xc + 26, $xg + $pad_half)}]
+        ermine::row_rect m1 $cx $cy $flip $x0 [expr {$diff_top + 28}] $x1 [expr {$diff_top + 60}]
+        ermine::row_rect m1 $cx $cy $flip [expr {$xc - 26}] [expr {$diff_top - 14}] [expr {$xc + 26}] [expr {$diff_top + 60}]
+    }
+    return $spans
+}
+
+# a Metal2 bus over the Via1 cuts of one net, 30 beyond the outer cuts
+proc ermine::bus {xs y bus_i {from ""} {to ""}} {
+    set xs [lsort -integer $xs]
+    set x0 [expr {$from eq "" ? [lindex $xs 0] - 30 : $from}]
+    set x1 [expr {$to eq "" ? [lindex $xs end] + 30 : $to}]
+    ermine::rect m2 $x0 [expr {$y - $bus_i / 2}] $x1 [expr {$y + $bus_i / 2}]
+    return [list $x0 [expr {$y - $bus_i / 2}] $x1 [expr {$y + $bus_i / 2}]]
+}
+
+# a Via2 cut with its Metal3 pad
+proc ermine::via2 {x y} {
+    ermine::rect via2 [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+}
+
+proc ermine::via3 {x y} {
+    ermine::rect via3 [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+}
+
+# finger width, length, dummies and bus width, common to every row generator
+proc ermine::finger_check {name p} {
+    foreach key {w l bus} {
+        set value [dict get $p $key]
+        if {![string is double -strict $value]} {
+            error "$name: $key \"$value\" is not a number"
+        }
+    }
+    foreach key {fingers dummies} {
+        set value [dict get $p $key]
+        if {![string is integer -strict $value]} {
+            error "$name: $key \"$value\" is not an integer"
+        }
+    }
+    set w [dict get $p w]
+    set l [dict get $p l]
+    if {$w < 0.15} {
+        error "$name: w $w um is under the kit's minimum finger width of 0.15 um"
+    }
+    # narrower fingers get a dogbone diffusion from the kit's generator
+    if {$w < 0.3} {
+        error "$name: w $w um is under 0.3 um, where the kit's generator draws a dogbone that this row cannot share"
+    }
+    if {$l < 0.13} {
+        error "$name: l $l um is under the kit's minimum length of 0.13 um"
+    }
+    foreach key {w l} {
+        if {![ermine::on_grid [dict get $p $key] 0.01]} {
+            error "$name: $key [dict get $p $key] um is off the 10 nm grid, so the row could not be centred on the 5 nm grid"
+        }
+    }
+    if {[dict get $p dummies] < 0} {
+        error "$name: dummies [dict get $p dummies] is negative"
+    }
+    if {[dict get $p bus] < 0.3 || ![ermine::on_grid [dict get $p bus] 0.01]} {
+        error "$name: bus [dict get $p bus] um must be at least 0.3 um on the 10 nm grid"
+    }
+}
+
+# the kit's device with one row of poly contacts, on top or at the bottom
+proc ermine::kit_device {type w l count side} {
+    set top [expr {$side eq "top"}]
+    return [magic::gencell_makecell sg13g2::$type w $w l $l nf $count \
+        guard 0 gate_ring 0 conn_gates 0 topc $top botc [expr {!$top}] \
+        viasrc 0 viadrn 0 viagate 0 full_metal 1 doports 0]
+}

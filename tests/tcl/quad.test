@@ -1,0 +1,96 @@
+namespace import -force tcltest::*
+
+test quad-order {each row: dummies, then the two switches of one source} -body {
+    ermine::quad_order 2 1
+} -result {A {D M3 M3 M4 M4 D} B {D M6 M6 M5 M5 D}}
+
+# each finger read back as {row gate source-drain}, left to right in each row
+proc quad_readback {cell} {
+    set fingers [readback_fingers [file join $::build gds $cell.gds] $cell]
+    set ys [lsort -integer -unique [lmap finger $fingers {lindex $finger 4}]]
+    if {[llength $ys] != 2} {
+        error "$cell: fingers on [llength $ys] rows, not 2"
+    }
+    set rows {}
+    foreach finger $fingers {
+        lassign $finger x gate source drain y
+        set row [expr {$y == [lindex $ys 1] ? "A" : "B"}]
+        dict lappend rows $row [list $x $gate [lsort [list $source $drain]]]
+    }
+    return $rows
+}
+
+# the switch that a finger's gate and terminals make
+proc quad_switch {gate terminals} {
+    set key $gate/[join $terminals ,]
+    set names {LOP/A,IFP M3 LON/A,IFN M4 LON/B,IFP M5 LOP/B,IFN M6 A/A,A dummy B/B,B dummy}
+    if {[dict exists $names $key]} {
+        return [dict get $names $key]
+    }
+    return "wrong($key)"
+}
+
+foreach cell {quad_min quad_n20_l013} {
+    set params [dict get [read_case [file join $root tests cases $cell.tcl]] params]
+    set fingers [dict get $params fingers]
+    set dummies [dict get $params dummies]
+    set ends [lrepeat $dummies dummy]
+
+    test quad-readback-order-$cell "switches and dummies along both rows of $cell" -body {
+        set rows [quad_readback $cell]
+        lmap row {A B} {
+            lmap finger [dict get $rows $row] {quad_switch [lindex $finger 1] [lindex $finger 2]}
+        }
+    } -result [list [concat $ends [lrepeat $fingers M3] [lrepeat $fingers M4] $ends] \
+        [concat $ends [lrepeat $fingers M6] [lrepeat $fingers M5] $ends]]
+
+    # the mirror maps M3 onto M4 and M6 onto M5, LOP onto LON
+    set params [dict merge {l 0.13} $params]
+    test quad-readback-mirror-$cell "each finger of $cell has its mirror image on the other LO net" -body {
+        set result [read_result $cell]
+        set axis2 [expr {2 * [ermine::iu [dict get $result axis]]}]
+        set faults {}
+        dict for {row row_fingers} [quad_readback $cell] {
+            set by_x {}
+            foreach finger $row_fingers {
+                dict set by_x [lindex $finger 0] [quad_switch [lindex $finger 1] [lindex $finger 2]]
+            }
+            dict for {x switch} $by_x {
+                # the device's x is the left edge of its gate
+                set mirror [expr {$axis2 - $x - [ermine::iu [dict get $params l]]}]
+                set image [expr {[dict exists $by_x $mirror] ? [dict get $by_x $mirror] : "none"}]
+                set expected [dict get {M3 M4 M4 M3 M5 M6 M6 M5 dummy dummy} $switch]
+                if {$image ne $expected} {
+                    lappend faults "$row $x $switch $image"
+                }
+            }
+        }
+        set faults
+    } -result {}
+}
+
+set good {w 0.3 l 0.13 fingers 2 dummies 1}
+foreach {name change message} {
+    odd-fingers {fingers 3} {*fingers 3 must be even*}
+    no-fingers {fingers 0} {*fingers 0 must be even and at least 2*}
+    narrow-finger {w 0.14} {*w 0.14 um is under the kit's minimum*}
+    short-gate {l 0.12} {*l 0.12 um is under the kit's minimum*}
+    off-grid {l 0.135} {*l 0.135 um is off the 10 nm grid*}
+    negative-dummies {dummies -2} {*dummies -2 is negative*}
+    narrow-bus {bus 0.2} {*bus 0.2 um must be at least 0.3 um*}
+    type {type nokit} {*unknown parameter type*}
+    garbled {w wide} {*w "wide" is not a number*}
+} {
+    test quad-bad-$name "quad refuses $change" -body {
+        ermine::quad_check [dict merge $good $change]
+    } -returnCodes error -match glob -result $message
+}
+
+test quad-bad-missing {quad refuses a missing finger count} -body {
+    ermine::quad_check {w 0.3}
+} -returnCodes error -result {quad: parameter fingers is missing}
+
+test quad-netlist {four switches with their nets, dummies left out} -body {
+    set lines [split [string trim [ermine::quad_netlist quad_x $good]] \n]
+    list [lindex $lines 0] [llength $lines] [lindex $lines 1] [lindex $lines 3] [lindex $lines 5] [lindex $lines 7]
+} -result {{.subckt quad_x IFP IFN LOP LON A B VSS} 10 {XM30 IFP LOP A VSS sg13_lv_nmos w=0.300u l=0.130u ng=1} {XM40 IFN LON A VSS sg13_lv_nmos w=0.300u l=0.130u ng=1} {XM50 IFP LON B VSS sg13_lv_nmos w=0.300u l=0.130u ng=1} {XM60 IFN LOP B VSS sg13_lv_nmos w=0.300u l=0.130u ng=1}}
