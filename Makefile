@@ -1,7 +1,9 @@
+SHELL := /bin/bash
 export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
+PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD := $(CURDIR)/build
 
@@ -9,10 +11,11 @@ CASES := $(basename $(notdir $(wildcard tests/cases/*.tcl)))
 LAYOUTS := $(CASES:%=build/gds/%.gds)
 SOURCES := $(wildcard lib/*.tcl) scripts/build_case.tcl scripts/cases.tcl
 
-.PHONY: all layouts signoff test unit clean
+.PHONY: all layouts signoff test unit check pytest clean
 .DELETE_ON_ERROR:
 
-all: layouts signoff
+all: layouts check
+	$(MAKE) signoff
 
 layouts: $(LAYOUTS)
 
@@ -24,6 +27,16 @@ build/gds/%.gds: tests/cases/%.tcl $(wildcard tests/cases/*.tcl) $(SOURCES)
 		|| { tail -20 build.log; exit 1; }
 	test -s build/spice/$*.spice
 
+# ring closure and symmetry of the built cells
+check: layouts
+	$(PYTHON_EXE) -B checks/layout_check.py --config checks/layout.toml --gds build/gds
+
+pytest: layouts
+	$(PYTHON_EXE) -B -m pytest -q -p no:cacheprovider tests/python 2>&1 | tee build/pytest.log; \
+		test $${PIPESTATUS[0]} = 0
+
+# signoff empties its own folder only, but runs last so that a failing
+# own check is seen first
 signoff: layouts
 	signoff run signoff/mixer.toml
 
@@ -34,7 +47,8 @@ unit: layouts
 		status=$$?; grep '^\(==== \|---- \|unit tests\)' unit.log; \
 		test $$status = 0 && grep -q '^unit tests: [1-9][0-9]* passed, 0 failed, 0 skipped$$' unit.log
 
-test: unit signoff
+test: unit check pytest
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

@@ -45,9 +45,36 @@ proc ermine::ring_check {name params defaults} {
     return $p
 }
 
-# closed ring of diffusion with contact rows and metal1 over it; rows of
-# contacts stop short of the corners, so that the cut arrays of two sides
-# never come closer than the contact space
+# Single cuts of 0.16 um spread evenly from x0 (or y0) to the far end, no
+# closer than the contact space. Drawn one by one, because Magic centres its
+# own cut array in a long contact and leaves up to a pitch at the ends,
+# which would make a missing cut look like a corner.
+proc ermine::cut_row {layer x0 y0 end direction} {
+    set cut 32
+    set start [expr {$direction eq "x" ? $x0 : $y0}]
+    set length [expr {$end - $start}]
+    set count [expr {($length + 36) / 68}]
+    if {$count < 2} {
+        error "ring: a contact row of [ermine::um $length] um has room for fewer than two cuts"
+    }
+    set stride [expr {double($length - $cut) / ($count - 1)}]
+    # the far half is counted from the far end, so the row is its own mirror image
+    for {set index 0} {$index < $count} {incr index} {
+        if {2 * $index < $count} {
+            set along [expr {$start + int(floor($index * $stride))}]
+        } else {
+            set along [expr {$end - $cut - int(floor(($count - 1 - $index) * $stride))}]
+        }
+        if {$direction eq "x"} {
+            ermine::rect $layer $along $y0 [expr {$along + $cut}] [expr {$y0 + $cut}]
+        } else {
+            ermine::rect $layer $x0 $along [expr {$x0 + $cut}] [expr {$along + $cut}]
+        }
+    }
+}
+
+# closed ring of diffusion with contact rows and metal1 over it; the side
+# rows of contacts stop a contact space short of the full-length rows
 proc ermine::ring_draw {name params diffusion contact} {
     set p [ermine::ring_check $name $params {gap 0.5 width 0.5 rows 1}]
     dict with p {}
@@ -83,19 +110,15 @@ proc ermine::ring_draw {name params diffusion contact} {
     set space 36
     set stack [expr {$rows * $cut + ($rows - 1) * $space}]
     set first [expr {($width_i - $stack) / 2}]
-    set corner_clear [expr {$width_i + $space}]
+    set corner_clear [expr {$width_i - $first + $space}]
     for {set row 0} {$row < $rows} {incr row} {
         set offset [expr {$first + $row * ($cut + $space)}]
         # bottom and top rows run the full length
-        ermine::rect $contact [expr {$outer_x0 + $first}] [expr {$outer_y0 + $offset}] \
-            [expr {$outer_x1 - $first}] [expr {$outer_y0 + $offset + $cut}]
-        ermine::rect $contact [expr {$outer_x0 + $first}] [expr {$outer_y1 - $offset - $cut}] \
-            [expr {$outer_x1 - $first}] [expr {$outer_y1 - $offset}]
+        ermine::cut_row $contact [expr {$outer_x0 + $first}] [expr {$outer_y0 + $offset}] [expr {$outer_x1 - $first}] x
+        ermine::cut_row $contact [expr {$outer_x0 + $first}] [expr {$outer_y1 - $offset - $cut}] [expr {$outer_x1 - $first}] x
         # left and right rows stop a contact space short of them
-        ermine::rect $contact [expr {$outer_x0 + $offset}] [expr {$outer_y0 + $corner_clear}] \
-            [expr {$outer_x0 + $offset + $cut}] [expr {$outer_y1 - $corner_clear}]
-        ermine::rect $contact [expr {$outer_x1 - $offset - $cut}] [expr {$outer_y0 + $corner_clear}] \
-            [expr {$outer_x1 - $offset}] [expr {$outer_y1 - $corner_clear}]
+        ermine::cut_row $contact [expr {$outer_x0 + $offset}] [expr {$outer_y0 + $corner_clear}] [expr {$outer_y1 - $corner_clear}] y
+        ermine::cut_row $contact [expr {$outer_x1 - $offset - $cut}] [expr {$outer_y0 + $corner_clear}] [expr {$outer_y1 - $corner_clear}] y
     }
 
     units {*}$saved_units
