@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row gives a failing case found before design work, its severity, the fix, and the test or run that covers it. Findings 14 and 15 came from a second reading of the design. No finding is covered yet, because every test named below belongs to a block or bench that is not built. Findings 2 and 3 set the width and finger of the design-size pair case (pair_n77_l013), but their tests come with the sizing code and the mirror. The pair and substrate ring cells are held to DRC, LVS and extraction by ``signoff run signoff/mixer.toml`` and to their read-back tests by ``make unit``.
+Each row gives a failing case found before design work, its severity, the fix, and the test or run that covers it. Findings 14 and 15 came from a second reading of the design. No finding is covered yet, because every test named below belongs to a block or bench that is not built. Findings 2 and 3 set the width and finger of the design-size pair case (pair_n77_l013), but their tests come with the sizing code and the mirror. Findings 5 and 6 concern the cross-coupled pMOS pair and the quad, which are now drawn, but not yet the benches that cover them. The pair, quad and ring cells are held to DRC, LVS and extraction by ``signoff run signoff/mixer.toml``, to their read-back tests by ``make unit`` and to ring closure and symmetry by ``make check``.
 
 .. list-table::
    :header-rows: 1
@@ -36,12 +36,12 @@ Each row gives a failing case found before design work, its severity, the fix, a
      - The cross-coupled pMOS pair latches once its gm passes the quad's, from 16 um at 0.8 V common level, and the tank bench would linearise a latched point.
      - serious
      - The sizing code holds gm of the pair under 0.7 of the quad's and clips the sweep there, the spiral shorts A to B at DC, and a kick bench runs with the LO off.
-     - Covered when the kick bench and the tank bench's node offset are built.
+     - The cross-coupled pair is drawn by ``ermine::pair`` with ``wiring cross`` (cases pmos_pair_n8 and pmos_pair_n20, 8 and 20 um per device, each also in an n-well ring), and its read-back test finds each device's gate on the other's drain. The latch itself is covered when the sizing code, the kick bench and the tank bench's node offset are built.
    * - 6
      - With a loaded Q near 0.3 the impedance magnitude is flat, its maximum sits at the bottom of the sweep, and a maximum search neither finds the tank nor catches the half-turn spiral.
      - serious
      - The peak is the last inductive-to-capacitive phase zero of the common-mode impedance between 2 and 12 GHz, and the sizing code uses the full lossy node admittance.
-     - Covered when the tank bench and the half_spiral fault are built.
+     - The quad that loads the node is drawn by ``ermine::quad`` at the design size (quad_n20_l013, 20 um per switch), so its extracted netlist can give the node capacitance and conductance. The finding itself is covered when the tank bench and the half_spiral fault are built.
    * - 7
      - ngspice's default FFT pads the record and applies a Hanning window, so IIP3 reads about -23 dBm whatever the design.
      - serious

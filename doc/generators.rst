@@ -1,0 +1,164 @@
+Generators
+==========
+
+Every generator is one Tcl proc in its own file under ``lib/``, loaded into the namespace ``ermine`` by ``lib/ermine.tcl``. A generator draws into Magic's edit cell on the 5 nm grid with the lower left corner of its bounding box at the origin, and returns a dict with the bounding box (``bbox``, in um), the mirror axis where the cell has one (``axis``), the port order of its netlist (``ports``), the name of its bulk port (``bulk``) and each terminal as ``layer x0 y0 x1 y1`` in um. Port labels are placed on metal drawn in the cell itself. A second proc of the same file, ``ermine::NAME_netlist CELL PARAMS``, writes the matching ``.subckt`` with one kit device per finger. Dummies are left out of the netlist, because LVS drops shorted devices.
+
+Transistors come from the kit's Magic generator (``magic::gencell_makecell sg13g2::TYPE``) as one row of fingers with poly contacts on one side. ``lib/row.tcl`` places such a row, drops a Metal1 stub and a Via1 cut from every diffusion column and every gate to its Metal2 row, and straps dummy gates to the column at their end of the row. The pair and the quad are both drawn with it.
+
+ermine::pair
+------------
+
+Two matched devices in common-centroid order. Two-finger units (source, drain, source) are placed A B B A along the row, so both centroids lie on the vertical axis and both row ends are source. Dummy fingers at both ends have gate, source and drain on S. A bulk tap row under the buses ties the substrate (nMOS) or the n-well (pMOS), so the cell meets LU.b and LU.a on its own. Drains and the source run on Metal2 rows below the devices and the gates on Metal2 rows above them.
+
+With ``wiring cross`` each gate row is joined to the other device's drain row by Metal3 straps at both ends of the row (G1 to D2 on the outer strap, G2 to D1 on the inner one). The straps are repeated at both ends, so the cell stays a mirror image of itself. This is the cross-coupled pMOS injection pair MP1, MP2 of the mixer, with S and B both on VDD in use.
+
+A pMOS pair sits in one n-well rectangle that covers the row and the tap row, 0.31 um beyond the diffusion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - meaning
+   * - type
+     - sg13_lv_nmos
+     - sg13_lv_nmos or sg13_lv_pmos
+   * - w
+     - none
+     - finger width in um, at least 0.3 and on the 10 nm grid
+   * - l
+     - 0.13
+     - gate length in um, at least 0.13 and on the 10 nm grid
+   * - fingers
+     - none
+     - fingers per device, a multiple of 4
+   * - dummies
+     - 2
+     - dummy fingers at each end
+   * - wiring
+     - straight
+     - ``straight``, or ``cross`` for gate of A on D2 and gate of B on D1
+   * - bus
+     - 0.3
+     - width of the Metal2 rows in um, at least 0.3
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - description
+   * - D1, D2
+     - drains of devices A and B
+   * - G1, G2
+     - gates of devices A and B (straight wiring only)
+   * - S
+     - common source, also the dummies
+   * - B
+     - bulk, the tap row on Metal1
+
+ermine::quad
+------------
+
+The cross-coupled switching quad of a Gilbert cell, four sg13_lv_nmos switches of equal size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - switch
+     - drain
+     - gate
+     - source
+   * - M3
+     - IFP
+     - LOP
+     - A
+   * - M4
+     - IFN
+     - LON
+     - A
+   * - M5
+     - IFP
+     - LON
+     - B
+   * - M6
+     - IFN
+     - LOP
+     - B
+
+The quad is two rows of fingers mirrored in y about a routing channel. The upper row holds M3 on the left and M4 on the right, both on source A. The lower row holds M6 on the left and M5 on the right, both on source B, with its poly contacts at the bottom. Each row has its dummies at both ends, strapped to its own source. The Metal2 source buses (A, B) and the drain buses run in the channel, and the LO buses run along the top and bottom edges.
+
+Mirrored about the vertical axis, the layout maps M3 onto M4 and M6 onto M5. LOP then lies wholly on the left and LON wholly on the right, joined top to bottom by a Metal3 strap each, so the two LO nets are mirror images with the same length, layers, vias and coupling to A, B and their own IF side. A net that crosses the axis is mapped onto itself, so a layout in which the mirror exchanges two nets can't have either of them cross the axis. In a Gilbert quad one pair of exchanged nets must cross, and this generator lets IFP and IFN do so because they carry only the IF. They cross in the channel on four Metal3 straps, IFP joined on Metal3 and IFN on Metal4, with every metal shape mirrored. Only the four Via2 cuts that land the straps on the drain buses have no mirror image, and the symmetry check allows exactly those (``checks/layout.toml``).
+
+A p+ tap row along the bottom edge ties the substrate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - meaning
+   * - w
+     - none
+     - finger width in um, at least 0.3 and on the 10 nm grid
+   * - l
+     - 0.13
+     - gate length in um, at least 0.13 and on the 10 nm grid
+   * - fingers
+     - none
+     - fingers per switch, even and at least 2
+   * - dummies
+     - 2
+     - dummy fingers at each end of each row
+   * - bus
+     - 0.3
+     - width of the Metal2 buses in um, at least 0.3
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - description
+   * - IFP, IFN
+     - Metal3, Metal4
+     - IF outputs, on the crossover
+   * - LOP, LON
+     - Metal3
+     - LO inputs, on the left and right straps
+   * - A, B
+     - Metal2
+     - source nodes, to the transconductors and the tank
+   * - VSS
+     - Metal1
+     - substrate, the tap row
+
+ermine::ring_sub
+----------------
+
+A closed p+ substrate ring (pSD diffusion, contact rows and Metal1 on all four sides) around a box. Rows of contacts on the left and right sides stop a contact space short of the top and bottom rows, so that the cut arrays of two sides never come closer than the contact space.
+
+ermine::ring_nwell
+------------------
+
+A closed n+ ring in n-well, drawn as the substrate ring with n+ diffusion. The n-well covers the ring and its whole hole, 0.31 um beyond the diffusion, so the ring is the well tie of the pMOS devices inside and their own wells merge with it.
+
+Both rings take the same parameters and have one port, named after the bulk port of the cell inside (B for a pair, VSS for a quad), on Metal1 at the lower left corner. A ring is a wire, so its netlist is a subcircuit that passes the inner cell's ports through.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - meaning
+   * - around
+     - none
+     - box to surround, ``x0 y0 x1 y1`` in um (the case builder passes the inner cell's bounding box)
+   * - gap
+     - 0.5
+     - space from the box to the inside of the ring in um, at least 0.3
+   * - width
+     - 0.5
+     - ring width in um, wide enough for the contact rows
+   * - rows
+     - 1
+     - contact rows across the width

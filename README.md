@@ -7,11 +7,11 @@ ermine-cells is a library of Magic Tcl layout generators for the IHP SG13G2 proc
 Two commands are used on a fresh machine:
 
 ```
-make          # builds every layout and netlist from source, then runs the sign-off
-make test     # runs the unit tests, then the same sign-off run
+make          # builds every layout and netlist from source, runs the own checks, then the sign-off
+make test     # runs the unit tests and the own checks, then the same sign-off run
 ```
 
-`.ci/run` installs what these need (Debian packages and PyPI packages), calls `make test`, prints the open rows of `signoff/pending`, and ends with the unit test totals. It passes with an empty `HOME`.
+`.ci/run` installs what these need (Debian packages and PyPI packages), calls `make test`, prints the open rows of `signoff/pending`, and ends with the totals of the tcltest and pytest tests. It passes with an empty `HOME`.
 
 Every rule of the Makefile sets `PDK=ihp-sg13g2`, because the machines set it to another kit. Each layout is built by its own Magic run in `build/run/CELL/`, so `make -j` is safe.
 
@@ -32,7 +32,7 @@ Every rule of the Makefile sets `PDK=ihp-sg13g2`, because the machines set it to
 | xschem | 3.4.7 | schematics and testbenches (none yet) |
 | signoff | 1.6c | the project's sign-off |
 | Tcl and tcltest | 8.6.16 | unit tests, run inside Magic |
-| Python with numpy, scipy, pytest | 3.11 | measurement code to come; installed by `.ci/run` |
+| Python with klayout, numpy, scipy, pytest | 3.11 | the ring and symmetry check and its tests (`$PYTHON_EXE`, or python3 when it is unset); pytest, numpy and scipy installed by `.ci/run` |
 
 Magic, KLayout, ngspice and xschem are all served on the build machine, so none is replaced by another package. The process kit is read from `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` by default).
 
@@ -51,43 +51,14 @@ and commit the result. `signoff/pending` starts from the locked pending list. Ro
 
 ## Generators
 
-Every generator is one proc in its own file under `lib/`, loaded into the namespace `ermine` by `lib/ermine.tcl`. A generator draws into Magic's edit cell on the 5 nm grid and returns a dict with the bounding box (`bbox`, in um) and each terminal as `layer x0 y0 x1 y1` in um. Port labels are placed on metal drawn in the cell itself.
+Every generator is one proc in its own file under `lib/`, loaded into the namespace `ermine` by `lib/ermine.tcl`. The parameters, ports and drawing of each one are in [doc/generators.rst](doc/generators.rst).
 
-### ermine::pair
-
-Two matched devices in common-centroid order. Two-finger units (source, drain, source) are placed A B B A along the row, dummy fingers at both ends have gate, source and drain on S, and a row of substrate contacts under the buses ties the bulk, so the cell meets LU.b on its own. Drains and the source run on Metal2 buses below the row and the gates on Metal2 buses above it.
-
-| parameter | default | meaning |
+| generator | file | draws |
 |---|---|---|
-| type | sg13_lv_nmos | kit device; sg13_lv_pmos is refused until the pair gets an n-well tie |
-| w | none | finger width in um, at least 0.3 and on the 10 nm grid |
-| l | 0.13 | gate length in um, at least 0.13 and on the 10 nm grid |
-| fingers | none | fingers per device, a multiple of 4 |
-| dummies | 2 | dummy fingers at each end |
-| wiring | straight | `straight`; `cross` is refused until it is drawn |
-| bus | 0.3 | width of the Metal2 buses in um |
-
-| port | description |
-|---|---|
-| D1, D2 | drains of devices A and B |
-| G1, G2 | gates of devices A and B |
-| S | common source, also the dummies |
-| B | bulk, the substrate contact row (Metal1) |
-
-`ermine::pair_netlist NAME PARAMS` writes `.subckt NAME D1 D2 G1 G2 S B` with one kit device per finger. The dummies are left out, since LVS drops shorted dummies.
-
-### ermine::ring_sub
-
-A closed p+ substrate ring (pSD diffusion, contact rows and Metal1 on all four sides) around a box.
-
-| parameter | default | meaning |
-|---|---|---|
-| around | none | box to surround, `x0 y0 x1 y1` in um |
-| gap | 0.5 | space from the box to the inside of the ring in um, at least 0.3 |
-| width | 0.5 | ring width in um, wide enough for the contact rows |
-| rows | 1 | contact rows across the width |
-
-The ring has one port, B, on Metal1 at its lower left corner. A ring is a wire, so `ermine::ring_sub_netlist` writes a subcircuit that only passes the inner cell's ports through, with the ring on the inner cell's B.
+| ermine::pair | lib/pair.tcl | two matched nMOS or pMOS devices, A B B A with dummies, wired straight or cross-coupled |
+| ermine::quad | lib/quad.tcl | cross-coupled switching quad, LO nets mirror images of each other |
+| ermine::ring_sub | lib/ring_sub.tcl | closed p+ substrate ring around a box |
+| ermine::ring_nwell | lib/ring_nwell.tcl | closed n+ ring in an n-well that covers the ring and its hole |
 
 ## Test cases
 
@@ -100,15 +71,34 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, 
 | pair_n8_l050 | pair | w 1.0, l 0.5, 8 fingers per device, 2 dummies | 88.184 |
 | ring_pair_min | ring_sub | pair_min inside, gap 0.5, width 0.5, 1 row | 46.55 |
 | ring_pair_n77_l013 | ring_sub | pair_n77_l013 inside, gap 0.6, width 0.84, 2 rows | 349.62 |
+| quad_min | quad | w 0.3, l 0.13, 2 fingers per switch, 1 dummy per end | 29.117 |
+| quad_n20_l013 | quad | w 2.0, l 0.13, 10 fingers per switch (20 um), 2 dummies | 136.89 |
+| ring_quad_n20_l013 | ring_sub | quad_n20_l013 inside, gap 0.6, width 0.84, 2 rows | 213.76 |
+| pmos_pair_n8 | pair | sg13_lv_pmos, cross, w 2.0, l 0.13, 4 fingers per device (8 um), 2 dummies | 56.577 |
+| pmos_pair_n20 | pair | sg13_lv_pmos, cross, w 2.5, l 0.13, 8 fingers per device (20 um), 2 dummies | 88.442 |
+| ring_pmos_pair_n8 | ring_nwell | pmos_pair_n8 inside, gap 0.5, width 0.5, 1 row | 103.61 |
+| ring_pmos_pair_n20 | ring_nwell | pmos_pair_n20 inside, gap 0.6, width 0.84, 2 rows | 170.38 |
 
-The transconductor case uses 2.4 um fingers, the unit finger that the mirror will share. The areas are signoff's `CELL.area_um2` figures from `bash .ci/run` on a clean clone at commit 61e7dbd, where every cell passed drc, lvs and pex.
+The transconductor case uses 2.4 um fingers, the unit finger that the mirror will share. The areas are signoff's `CELL.area_um2` figures from `signoff run signoff/mixer.toml` at commit AREA_COMMIT, where every cell passed drc, lvs and pex.
+
+## Own checks
+
+`checks/layout_check.py` (KLayout Python, `make check`) reads the built GDS of every cell in `checks/layout.toml` and checks what R-C extraction can't see.
+
+| check | passes when |
+|---|---|
+| ring closure | each p+ tie ring (substrate) and n+ tie ring (n-well) expected in the cell is one diffusion polygon with one hole, its Metal1 is one loop with one hole, its contacts grown by 0.18 um merge into one loop, every gate of the cell lies inside a ring, and no ring is empty |
+| symmetry | every drawn layer from Activ to Metal5, mirrored about the vertical centre line of the drawn layers, equals itself, except for an area that the cell's entry allows on a named layer with a reason |
+
+It prints what it read and the worst mismatch of each cell with its place, and exits 1 on a finding and 2 when a check can't run (a missing or unreadable GDS, a missing cell or layer, a bad configuration). A 5 nm slot across a ring's diffusion or Metal1, one missing contact, or a finger moved by 5 nm is found. The quad's entry allows 0.29 um2 of Via2, because its IF crossover has four Via2 cuts with no mirror image (0.2888 um2 with their missing images, doc/generators.rst). The fault `ring_gap` in `signoff/mixer.toml` removes one side of every ring from the ring generator, and `signoff run` shows the check finding it.
 
 ## Unit tests
 
-`make unit` runs `tests/tcl/*.test` with tcltest inside Magic. The tests read the built GDS back: the finger order and the dummies from a flat extraction of each pair, the centroids of both devices, every port label on metal drawn in the top cell, and the coverage of each side of each ring by diffusion, contacts and Metal1 from the flattened tiles. They also check the generators' refusal of every bad parameter and the build's refusal of bad case files. The bounding box and terminal grid test reads the dict that the generator returned, not the layout.
+`make unit` runs `tests/tcl/*.test` with tcltest inside Magic, and `make pytest` runs `tests/python` on the own checks, drawing its own small GDS fixtures. The tests read the built GDS back: the finger order, the dummies and the bulk from a flat extraction of each pair and quad, the centroids of both pair devices, the cross-coupled gates, the mirror image of every quad finger on the other LO net, every port label on metal drawn in the top cell, and the coverage of each side of each ring by diffusion, contacts and Metal1 (and of a well ring by n-well) from the flattened tiles. They also check the generators' refusal of every bad parameter and the build's refusal of bad case files. The bounding box and terminal grid test reads the dict that the generator returned, not the layout.
 
 ## Known limits
 
-- The generators cover the pair and the substrate ring only. Every other block, bench, check and view stands as a row in `signoff/pending`.
-- `ermine::pair` refuses fingers under 0.3 um, where the kit's generator draws a dogbone diffusion that a shared row cannot use.
+- The generators cover the pair, the quad and the two rings. Every other block, bench, check and view stands as a row in `signoff/pending`.
+- `ermine::pair` and `ermine::quad` refuse fingers under 0.3 um, where the kit's generator draws a dogbone diffusion that a shared row cannot use.
+- A contact row whose length leaves room for fewer than two cuts is refused by the ring generators.
 - Magic's `port` command fails without a message when it is called from inside a namespace, so `ermine::pin` runs it at the global level.
