@@ -79,7 +79,7 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, 
 | ring_pmos_pair_n8 | ring_nwell | pmos_pair_n8 inside, gap 0.5, width 0.5, 1 row | 103.61 |
 | ring_pmos_pair_n20 | ring_nwell | pmos_pair_n20 inside, gap 0.6, width 0.84, 2 rows | 170.38 |
 
-The transconductor case uses 2.4 um fingers, the unit finger that the mirror will share. The areas are signoff's `CELL.area_um2` figures from `signoff run signoff/mixer.toml` at commit AREA_COMMIT, where every cell passed drc, lvs and pex.
+The transconductor case uses 2.4 um fingers, the unit finger that the mirror will share. The areas are signoff's `CELL.area_um2` figures from `bash .ci/run` on a clean clone at commit 935f98b, where every cell passed drc, lvs and pex.
 
 ## Own checks
 
