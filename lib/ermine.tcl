@@ -40,6 +40,9 @@ proc ermine::to_um {terminals} {
     return $result
 }
 
-foreach file {row pair quad ring_sub ring_nwell} {
-    source [file join $ermine::libdir $file.tcl]
+# one generator per file; the procs only refer to each other when called
+foreach file [lsort [glob -directory $ermine::libdir *.tcl]] {
+    if {[file tail $file] ne "ermine.tcl"} {
+        source $file
+    }
 }
