@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row gives a failing case found before design work, its severity, the fix, and the test or run that covers it. Findings 14 and 15 came from a second reading of the design. No finding is covered yet, because every test named below belongs to a block or bench that is not built. Findings 2 and 3 set the width and finger of the design-size pair case (pair_n77_l013), but their tests come with the sizing code and the mirror. Findings 5 and 6 concern the cross-coupled pMOS pair and the quad, which are now drawn, but not yet the benches that cover them. The pair, quad and ring cells are held to DRC, LVS and extraction by ``signoff run signoff/mixer.toml``, to their read-back tests by ``make unit`` and to ring closure and symmetry by ``make check``.
+Each row gives a failing case found before design work, its severity, the fix, and the test or run that covers it. Findings 14 and 15 came from a second reading of the design. No finding is covered in full yet, because most tests named below belong to a block or bench that is not built. Findings 2 and 3 set the width and finger of the design-size pair case (pair_n77_l013), and the mirror cases share its finger. The tests of finding 2 come with the sizing code, and finding 3 is covered so far only at tt and only for the mirror's ratio. Findings 5 and 6 concern the cross-coupled pMOS pair and the quad, which are now drawn, but not yet the benches that cover them. The pair, mirror, quad and ring cells are held to DRC, LVS and extraction by ``signoff run signoff/mixer.toml``, to their read-back tests by ``make unit`` and to ring closure and symmetry by ``make check``.
 
 .. list-table::
    :header-rows: 1
@@ -20,13 +20,13 @@ Each row gives a failing case found before design work, its severity, the fix, a
    * - 2
      - W 40 um at 1.6 mA gives gm/Id of 8.1, 11.0 mS at ss and 125 C, and about 10 dB before losses.
      - serious
-     - Transconductors of 70 to 80 um, sized from kit operating points at ss MOS with bcs passives. The design-size pair case is 76.8 um per device.
+     - Transconductors of 70 to 80 um, sized from kit operating points at ss MOS with bcs passives. The design-size pair case is 76.8 um per device, in 64 fingers of 1.2 um.
      - Covered when the sizing code and its .op comparison are built.
    * - 3
      - Mirror fingers of 1.25 um against transconductor fingers of 5 um and a different Vds give 1.28 to 1.91 mA for a 1.6 mA target, and 4.05 mA of core current at ff.
      - serious
-     - Transconductors drawn from the mirror's unit finger (2.4 um in pair_n77_l013), and the reference drain held near node A by a replica.
-     - Covered when the mirror and the gain bench are built.
+     - Transconductors drawn from the mirror's unit finger (1.2 um in pair_n77_l013 and the mirror cases), and the reference drain held near node A by a replica.
+     - The mirror is drawn by ``ermine::mirror`` in the same 1.2 um fingers as the design-size transconductor case pair_n77_l013 (64 fingers, 76.8 um). In mirror_1to32, 50 uA into the reference unit gives 1.600 mA out of 64 fingers in ngspice at tt with the output held at the reference's voltage (``make unit``, test mirror-ngspice-mirror_1to32). The replica that holds the reference drain near node A, and the current at every corner, are covered when the sizing code and the gain bench are built.
    * - 4
      - No bias sets the pMOS bleed, which spans 13 to 87 percent over the width and LO common level at ss.
      - serious

@@ -3,7 +3,7 @@ Generators
 
 Every generator is one Tcl proc in its own file under ``lib/``, loaded into the namespace ``ermine`` by ``lib/ermine.tcl``. A generator draws into Magic's edit cell on the 5 nm grid with the lower left corner of its bounding box at the origin, and returns a dict with the bounding box (``bbox``, in um), the mirror axis where the cell has one (``axis``), the port order of its netlist (``ports``), the name of its bulk port (``bulk``) and each terminal as ``layer x0 y0 x1 y1`` in um. Port labels are placed on metal drawn in the cell itself. A second proc of the same file, ``ermine::NAME_netlist CELL PARAMS``, writes the matching ``.subckt`` with one kit device per finger. Dummies are left out of the netlist, because LVS drops shorted devices.
 
-Transistors come from the kit's Magic generator (``magic::gencell_makecell sg13g2::TYPE``) as one row of fingers with poly contacts on one side. ``lib/row.tcl`` places such a row, drops a Metal1 stub and a Via1 cut from every diffusion column and every gate to its Metal2 row, and straps dummy gates to the column at their end of the row. The pair and the quad are both drawn with it.
+Transistors come from the kit's Magic generator (``magic::gencell_makecell sg13g2::TYPE``) as one row of fingers with poly contacts on one side. ``lib/row.tcl`` places such a row, drops a Metal1 stub and a Via1 cut from every diffusion column and every gate to its Metal2 row, and straps dummy gates to the column at their end of the row. The pair, the mirror and the quad are drawn with it, and the pair and the mirror share its cell of one row over a bulk tap row.
 
 ermine::pair
 ------------
@@ -131,6 +131,62 @@ A p+ tap row along the bottom edge ties the substrate.
    * - VSS
      - Metal1
      - substrate, the tap row
+
+ermine::mirror
+--------------
+
+An interdigitated current mirror of ratio 1:N, drawn in the same two-finger units as the pair (source, drain, source). The order of units along the row is a palindrome, so the centroids of the reference and the output lie on the same vertical axis. A single reference unit sits in the middle of the row, which needs an even ratio. Otherwise the reference units are spread evenly over each half. Dummy fingers at both ends have gate, source and drain on S, and the bulk tap row is drawn as for the pair.
+
+The mirror and the transconductor pair take the same finger width and length, so the transconductors run at the mirror's current density. The design-size cases use 1.2 um fingers. With 50 uA into one reference unit of two fingers, 64 output fingers (76.8 um) carry 1.6 mA, and the pair case pair_n77_l013 draws each transconductor in the same 64 fingers.
+
+With ``wiring diode`` the gate row is strapped to the reference drain row by Metal3 straps at both ends of the row, as in the cross-coupled pair. With ``wiring gate`` the gate is a port of its own, for a reference whose drain is held at the level of the quad's source node by a replica.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - meaning
+   * - type
+     - sg13_lv_nmos
+     - sg13_lv_nmos or sg13_lv_pmos
+   * - w
+     - none
+     - finger width in um, at least 0.3 and on the 10 nm grid
+   * - l
+     - 0.13
+     - gate length in um, at least 0.13 and on the 10 nm grid
+   * - ratio
+     - none
+     - output units per reference unit
+   * - units
+     - 1 for an even ratio, else 2
+     - reference units of two fingers each; ratio and units may not both be odd
+   * - dummies
+     - 2
+     - dummy fingers at each end
+   * - wiring
+     - diode
+     - ``diode``, or ``gate`` for a separate gate port
+   * - bus
+     - 0.3
+     - width of the Metal2 rows in um, at least 0.3
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - description
+   * - REF
+     - reference drain, also the gate with diode wiring
+   * - OUT
+     - output drain
+   * - G
+     - common gate (gate wiring only)
+   * - S
+     - common source, also the dummies
+   * - B
+     - bulk, the tap row on Metal1
 
 ermine::ring_sub
 ----------------

@@ -159,3 +159,103 @@ proc ermine::kit_device {type w l count side} {
         guard 0 gate_ring 0 conn_gates 0 topc $top botc [expr {!$top}] \
         viasrc 0 viadrn 0 viagate 0 full_metal 1 doports 0]
 }
+
+# A cell of one row of fingers over a bulk tap row. below: source and
+# drain rows, nearest the devices first. above: gate rows, nearest first.
+# straps: pairs of rows joined by Metal3 straps at both ends of the row, the
+# first pair outermost, so the cell stays a mirror image of itself. Returns
+# the cell's size, the centre of the row and a terminal on every row.
+proc ermine::row_cell {type w l bus columns gates below above straps} {
+    set count [llength $gates]
+    set pmos [expr {$type eq "sg13_lv_pmos"}]
+    set device [ermine::kit_device $type $w $l $count top]
+    set geometry [ermine::row_geometry $w $l]
+    set bus_i [ermine::iu $bus]
+    set offsets [ermine::row_offsets $geometry $bus_i]
+    set step [dict get $offsets step]
+    set rows {}
+    foreach net $below index [lsearch -all $below *] {
+        dict set rows $net [expr {[dict get $offsets sd] - $index * $step}]
+    }
+    foreach net $above index [lsearch -all $above *] {
+        dict set rows $net [expr {[dict get $offsets gate] + $index * $step}]
+    }
+    set half_row [expr {$count * [dict get $geometry pitch] / 2}]
+
+    # n-well margin of a pMOS row, room for the straps
+    set well [expr {$pmos ? 62 : 0}]
+    set strap_count [expr {[llength $straps] / 2}]
+    set margin [expr {$strap_count > 0 ? 120 * $strap_count - 30 : 0}]
+    set tap_height 100
+    set tap_space 60
+    set ox [expr {$well + $margin + $half_row + 30}]
+    set oy [expr {-([dict get $rows [lindex $below end]] - $bus_i / 2) + $tap_height + $tap_space + $well}]
+    set width [expr {2 * $ox}]
+    set height [expr {$oy + [dict get $rows [lindex $above end]] + $bus_i / 2}]
+
+    # bulk tap row under the buses
+    if {$pmos} {
+        ermine::rect nwell 0 0 $width [expr {$oy + [dict get $geometry diff_top] + 62}]
+        set tap nsd
+        set tap_contact nsc
+    } else {
+        set tap psd
+        set tap_contact psc
+    }
+    set tap_x1 [expr {$width - $well}]
+    ermine::rect $tap $well $well $tap_x1 [expr {$well + $tap_height}]
+    ermine::rect m1 $well $well $tap_x1 [expr {$well + $tap_height}]
+    ermine::rect $tap_contact [expr {$well + 24}] [expr {$well + 34}] [expr {$tap_x1 - 24}] [expr {$well + 66}]
+
+    set spans [ermine::row $device $w $l $columns $gates $rows $ox $oy 1]
+
+    # buses on Metal2, the strapped ones out to their straps
+    set reach {}
+    set x [expr {$well + 30}]
+    foreach {first second} $straps {
+        dict set reach $first $x
+        dict set reach $second $x
+        incr x 120
+    }
+    set terminals {}
+    dict for {net y} $rows {
+        set y [expr {$oy + $y}]
+        if {[dict exists $reach $net]} {
+            set strap [dict get $reach $net]
+            set box [ermine::bus [dict get $spans $net] $y $bus_i [expr {$strap - 30}] [expr {$width - $strap + 30}]]
+        } else {
+            set box [ermine::bus [dict get $spans $net] $y $bus_i]
+        }
+        lassign $box x0 y0
+        dict set terminals $net [list metal2 $x0 $y0 [expr {$x0 + $bus_i}] [expr {$y0 + $bus_i}]]
+    }
+    foreach {first second} $straps {
+        set strap [dict get $reach $first]
+        set ya [expr {$oy + [dict get $rows $first]}]
+        set yb [expr {$oy + [dict get $rows $second]}]
+        foreach x [list $strap [expr {$width - $strap}]] {
+            ermine::rect m3 [expr {$x - 30}] [expr {min($ya, $yb) - 30}] [expr {$x + 30}] [expr {max($ya, $yb) + 30}]
+            ermine::via2 $x $ya
+            ermine::via2 $x $yb
+        }
+    }
+    dict set terminals B [list metal1 $well $well [expr {$well + $tap_height}] [expr {$well + $tap_height}]]
+    return [dict create width $width height $height ox $ox terminals $terminals device $device]
+}
+
+# diffusion columns of two-finger units: the middle of a unit is its drain,
+# named by drains, the rest is the source
+proc ermine::unit_columns {order dummies drains} {
+    set count [llength $order]
+    set active_fingers [expr {$count - 2 * $dummies}]
+    set columns {}
+    for {set column 0} {$column <= $count} {incr column} {
+        set active [expr {$column - $dummies}]
+        if {$active > 0 && $active < $active_fingers && $active % 2 == 1} {
+            lappend columns [dict get $drains [lindex $order [expr {$column - 1}]]]
+        } else {
+            lappend columns S
+        }
+    }
+    return $columns
+}

@@ -1,4 +1,4 @@
-# 76.8 um per device in 2.4 um fingers, the unit finger of the mirror
+# 76.8 um per device in 1.2 um fingers, the unit finger of the mirror
 set cell pair_n77_l013
 set generator pair
-set params {w 2.4 l 0.13 fingers 32 dummies 2}
+set params {w 1.2 l 0.13 fingers 64 dummies 2}

@@ -56,6 +56,7 @@ Every generator is one proc in its own file under `lib/`, loaded into the namesp
 | generator | file | draws |
 |---|---|---|
 | ermine::pair | lib/pair.tcl | two matched nMOS or pMOS devices, A B B A with dummies, wired straight or cross-coupled |
+| ermine::mirror | lib/mirror.tcl | interdigitated 1:N current mirror with dummies, common-centroid |
 | ermine::quad | lib/quad.tcl | cross-coupled switching quad, LO nets mirror images of each other |
 | ermine::ring_sub | lib/ring_sub.tcl | closed p+ substrate ring around a box |
 | ermine::ring_nwell | lib/ring_nwell.tcl | closed n+ ring in an n-well that covers the ring and its hole |
@@ -67,10 +68,10 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, 
 | cell | generator | parameters | area (um2) |
 |---|---|---|---|
 | pair_min | pair | w 0.3, l 0.13, 4 fingers per device, 1 dummy per end | 22.987 |
-| pair_n77_l013 | pair | w 2.4, l 0.13, 32 fingers per device (76.8 um), 2 dummies | 221.1 |
+| pair_n77_l013 | pair | w 1.2, l 0.13, 64 fingers per device (76.8 um), 2 dummies | AREA |
 | pair_n8_l050 | pair | w 1.0, l 0.5, 8 fingers per device, 2 dummies | 88.184 |
 | ring_pair_min | ring_sub | pair_min inside, gap 0.5, width 0.5, 1 row | 46.55 |
-| ring_pair_n77_l013 | ring_sub | pair_n77_l013 inside, gap 0.6, width 0.84, 2 rows | 349.62 |
+| ring_pair_n77_l013 | ring_sub | pair_n77_l013 inside, gap 0.6, width 0.84, 2 rows | AREA |
 | quad_min | quad | w 0.3, l 0.13, 2 fingers per switch, 1 dummy per end | 29.117 |
 | quad_n20_l013 | quad | w 2.0, l 0.13, 10 fingers per switch (20 um), 2 dummies | 136.89 |
 | ring_quad_n20_l013 | ring_sub | quad_n20_l013 inside, gap 0.6, width 0.84, 2 rows | 213.76 |
@@ -78,8 +79,12 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, 
 | pmos_pair_n20 | pair | sg13_lv_pmos, cross, w 2.5, l 0.13, 8 fingers per device (20 um), 2 dummies | 88.442 |
 | ring_pmos_pair_n8 | ring_nwell | pmos_pair_n8 inside, gap 0.5, width 0.5, 1 row | 103.61 |
 | ring_pmos_pair_n20 | ring_nwell | pmos_pair_n20 inside, gap 0.6, width 0.84, 2 rows | 170.38 |
+| mirror_1to1 | mirror | w 1.2, l 0.13, ratio 1, 2 reference units, 2 dummies | AREA |
+| mirror_1to8 | mirror | w 1.2, l 0.13, ratio 8, 1 reference unit, 2 dummies | AREA |
+| mirror_1to32 | mirror | w 1.2, l 0.13, ratio 32, 1 reference unit (64 output fingers, 76.8 um), 2 dummies | AREA |
+| mirror_1to8_gate | mirror | as mirror_1to8 with 2 reference units and the gate as a port | AREA |
 
-The transconductor case uses 2.4 um fingers, the unit finger that the mirror will share. The areas are signoff's `CELL.area_um2` figures from `bash .ci/run` on a clean clone at commit 935f98b, where every cell passed drc, lvs and pex.
+The transconductor case and the mirrors share one 1.2 um finger, so that 50 uA into one reference unit of two fingers sets 1.6 mA in 64 transconductor fingers. The areas are signoff's `CELL.area_um2` figures from `bash .ci/run` on a clean clone at commit 935f98b, where every cell passed drc, lvs and pex.
 
 ## Own checks
 
@@ -94,11 +99,11 @@ It prints what it read and the worst mismatch of each cell with its place, and e
 
 ## Unit tests
 
-`make unit` runs `tests/tcl/*.test` with tcltest inside Magic, and `make pytest` runs `tests/python` on the own checks, drawing its own small GDS fixtures. The tests read the built GDS back: the finger order, the dummies and the bulk from a flat extraction of each pair and quad, the centroids of both pair devices, the cross-coupled gates, the mirror image of every quad finger on the other LO net, every port label on metal drawn in the top cell, and the coverage of each side of each ring by diffusion, contacts and Metal1 (and of a well ring by n-well) from the flattened tiles. They also check the generators' refusal of every bad parameter and the build's refusal of bad case files. The bounding box and terminal grid test reads the dict that the generator returned, not the layout.
+`make unit` runs `tests/tcl/*.test` with tcltest inside Magic, and `make pytest` runs `tests/python` on the own checks, drawing its own small GDS fixtures. The tests read the built GDS back: the finger order, the dummies and the bulk from a flat extraction of each pair, mirror and quad, the centroids of both pair devices, the cross-coupled gates, the mirror image of every quad finger on the other LO net, every port label on metal drawn in the top cell, and the coverage of each side of each ring by diffusion, contacts and Metal1 (and of a well ring by n-well) from the flattened tiles. They also check the generators' refusal of every bad parameter and the build's refusal of bad case files. The bounding box and terminal grid test reads the dict that the generator returned, not the layout.
 
 ## Known limits
 
-- The generators cover the pair, the quad and the two rings. Every other block, bench, check and view stands as a row in `signoff/pending`.
+- The generators cover the pair, the mirror, the quad and the two rings. Every other block, bench, check and view stands as a row in `signoff/pending`.
 - `ermine::pair` and `ermine::quad` refuse fingers under 0.3 um, where the kit's generator draws a dogbone diffusion that a shared row cannot use.
 - A contact row whose length leaves room for fewer than two cuts is refused by the ring generators.
 - Magic's `port` command fails without a message when it is called from inside a namespace, so `ermine::pin` runs it at the global level.
