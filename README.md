@@ -99,7 +99,7 @@ It prints what it read and the worst mismatch of each cell with its place, and e
 
 ## Unit tests
 
-`make unit` runs `tests/tcl/*.test` with tcltest inside Magic, and `make pytest` runs `tests/python` on the own checks, drawing its own small GDS fixtures. The tests read the built GDS back: the finger order, the dummies and the bulk from a flat extraction of each pair, mirror and quad, the centroids of both pair devices, the cross-coupled gates, the mirror image of every quad finger on the other LO net, every port label on metal drawn in the top cell, and the coverage of each side of each ring by diffusion, contacts and Metal1 (and of a well ring by n-well) from the flattened tiles. They also check the generators' refusal of every bad parameter and the build's refusal of bad case files. The bounding box and terminal grid test reads the dict that the generator returned, not the layout.
+`make unit` runs `tests/tcl/*.test` with tcltest inside Magic, and `make pytest` runs `tests/python` on the own checks, drawing its own small GDS fixtures. The tests read the built GDS back: the finger order, the dummies and the bulk from a flat extraction of each pair, mirror and quad, the centroids of both pair devices, the cross-coupled gates, the mirror image of every quad finger on the other LO net, every port label on metal drawn in the top cell, and the coverage of each side of each ring by diffusion, contacts and Metal1 (and of a well ring by n-well) from the flattened tiles. The ratio of mirror_1to8 and mirror_1to32 is simulated in ngspice at tt from their netlists, 50 uA into REF with OUT held at the voltage of REF, and must lie within 2 percent of 8 and 32. They also check the generators' refusal of every bad parameter and the build's refusal of bad case files. The bounding box and terminal grid test reads the dict that the generator returned, not the layout.
 
 ## Known limits
 
