@@ -172,6 +172,8 @@ proc ermine::res_array {params} {
         getcell $device child 0 0 parent $cx $cy
         if {[lindex $order $index] eq "D"} {
             ermine::rect m1 [expr {$cx - 40}] 0 [expr {$cx + 40}] [expr {$cy + $half_l + 60}]
+            # a lone head pad of a narrow unit is under the Metal2 area rule M2.d
+            ermine::rect m2 [expr {$cx - $pad_half}] [lindex $bottom_band 0] [expr {$cx + $pad_half}] [lindex $top_band 1]
         }
     }
 
