@@ -1,3 +1,7 @@
+# Magic finds an rppd only under EXTBlock, which the resistor arrays draw in
+# their own top cell, so the kit's resistor cells are read flat
+gds flatglob rppd_*
+
 proc readback_load {gds cell} {
     if {![file readable $gds]} {
         error "layout $gds is missing"
