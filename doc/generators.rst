@@ -162,3 +162,108 @@ Both rings take the same parameters and have one port, named after the bulk port
    * - rows
      - 1
      - contact rows across the width
+
+ermine::res_array
+-----------------
+
+A row of rppd units of one size from the kit's generator (``magic::gencell_makecell sg13g2::rppd`` with ``bar 0`` and no guard ring), joined in series or in parallel, with dummy units at both ends. The units stand side by side at the kit's own spacing of 0.48 um, and each keeps the poly contacts, Via1 cuts and Metal2 pads that the kit draws on its heads. Metal2 straps over these pads join the units. In series the string runs down the first unit and up the second, so each strap joins two neighbouring heads, alternately at the bottom and at the top. In parallel one Metal2 bus joins all top heads (A) and another all bottom heads (B). A tap takes the strap after the given number of units from A as port TAP.
+
+A p+ tap row along the bottom edge is the substrate terminal of every unit. Each dummy is tied to it by a Metal1 strap down its length, and a Metal2 strap joins the dummy's two head pads, because a lone pad of a narrow unit is under the Metal2 area rule. Both ends of a dummy are then on VSS, so LVS drops it, and the netlist leaves it out.
+
+Magic writes rppd without EXTBlock (111/0), and without that layer neither the kit's LVS nor Magic's own GDS reader finds a resistor. The generator therefore sets the cell property ``MASKHINTS_EXTBLOCK``, which Magic's GDS output writes as EXTBlock, to one box that encloses the poly of every unit by 0.18 um. A box per unit would leave gaps of 0.12 um, under the EXTBlock space of 0.31 um.
+
+The nominal value comes from the kit's ngspice models at the typical corner (``res_typ`` in cornerRES.lib, the rppd subcircuit and its r3_cmc model in resistors_mod.lib). A unit of w by l um has
+
+    R = 260 l / (w + 0.012) + 70 / w ohm,
+
+with a sheet resistance of 260 ohm, a width 6 nm wider in the subcircuit and another 6 nm in the model, and an end resistance of 35e-6 ohm m over the drawn width at each end. The array has ``units`` times that in series and one ``units``-th in parallel. The generator returns it as ``value``, and ``ermine::res_array_value PARAMS`` gives it without drawing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - meaning
+   * - type
+     - rppd
+     - rppd, the only resistor of the library
+   * - w
+     - none
+     - unit width in um, at least 0.5 and on the 10 nm grid
+   * - l
+     - none
+     - unit length in um, at least 0.5 and on the 10 nm grid
+   * - units
+     - none
+     - active units, at least 1
+   * - wiring
+     - series
+     - ``series`` or ``parallel``
+   * - dummies
+     - 1
+     - dummy units at each end
+   * - tap
+     - 0
+     - units between A and TAP in series wiring, from 1 to units - 1, or 0 for no tap
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - description
+   * - A
+     - Metal2
+     - first end, the top head of the first unit (series) or the top bus (parallel)
+   * - B
+     - Metal2
+     - second end, the free head of the last unit (series) or the bottom bus (parallel)
+   * - TAP
+     - Metal2
+     - the strap after ``tap`` units from A, only with a tap
+   * - VSS
+     - Metal1
+     - substrate, the tap row, also the dummies
+
+ermine::cap_array
+-----------------
+
+A row of cap_cmim units of one size from the kit's generator (``magic::gencell_makecell sg13g2::cap_cmim``), all in parallel. The kit's generator is called without a guard ring, since ``guard 1`` would make the unit a cap_rfcmim. The units stand at the kit's own spacing, their Metal5 bottom plates 0.6 um apart, and Metal5 strips fill these gaps, so the bottom plates form one plate (BOT). A TopMetal1 bar takes each top plate up to a TopMetal1 strap above the row, where two TopVia1 cuts land the strap on a Metal5 pad that carries the port TOP. The strap stays 1.7 um from the top plates, clear of the TopMetal1 notch rule.
+
+The nominal value comes from the cmim_core model of capacitors_mod.lib at the typical corner (``cap_typ`` in cornerCAP.lib), 1.5 fF/um2 over the plate and 0.04 fF/um along its edge, so a unit of w by l um has
+
+    C = 1.5 w l + 0.08 (w + l) fF.
+
+The array has ``units`` times that. The 55 mOhm in series with each unit is left out. The generator returns the value in fF as ``value``, and ``ermine::cap_array_value PARAMS`` gives it without drawing. The cell has no substrate port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - meaning
+   * - type
+     - cap_cmim
+     - cap_cmim, the only capacitor of the library
+   * - w
+     - none
+     - plate width along the row in um, from 2 to 30 and on the 10 nm grid
+   * - l
+     - none
+     - plate length across the row in um, from 2 to 30 and on the 10 nm grid
+   * - units
+     - none
+     - units in parallel, at least 1
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - description
+   * - TOP
+     - Metal5
+     - top plates, on the pad under the TopMetal1 strap; first on each netlist line
+   * - BOT
+     - Metal5
+     - bottom plates, at the lower left corner

@@ -68,9 +68,7 @@ proc ermine::cap_array_value {params} {
 # Kit cap_cmim units in one row at the kit's own spacing. Metal5 strips
 # fill the gaps between their bottom plates, and TopMetal1 bars take each
 # top plate up to a strap above the row, where TopVia1 lands it on a Metal5
-# pad for the TOP port. The strips and bars only abut the kit's plates:
-# Metal5 painted over a mimcap in the same plane would take its place when
-# the cell is flattened.
+# pad for the TOP port.
 proc ermine::cap_array {params} {
     set p [ermine::cap_array_check $params]
     dict with p {}

@@ -145,6 +145,7 @@ proc ermine::res_array {params} {
 
     set w_i [ermine::iu $w]
     set half_l [expr {[ermine::iu $l] / 2}]
+    # the kit's spacing of 0.48 um between units
     set pitch [expr {$w_i + 96}]
     set pad_half [expr {$w_i / 2 - 14}]
     set head 86
@@ -177,8 +178,9 @@ proc ermine::res_array {params} {
         }
     }
 
-    # Magic leaves EXTBlock off rppd in its GDS, so it is asked for here as
-    # a mask hint, one box over every head so that no notch is left between units
+    # Magic leaves EXTBlock off rppd in its GDS, so it is asked for as a
+    # mask hint: one box over the whole row, since boxes per unit would stand
+    # closer than EXTB.b allows
     set left [expr {$margin - $extblock}]
     set right [expr {$width - $margin + $extblock}]
     set low [expr {$cy - $half_l - $head - $extblock}]
