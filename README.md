@@ -28,7 +28,7 @@ Every rule of the Makefile sets `PDK=ihp-sg13g2`, because the machines set it to
 |---|---|---|
 | Magic | 8.3.629 | layout generators, read-back in the unit tests |
 | KLayout | 0.30.8 | the kit's DRC and LVS decks, through signoff |
-| ngspice | 45 | simulation, through signoff (no bench yet) |
+| ngspice | 45 | value checks of the arrays in the unit tests, and simulation through signoff (no bench yet) |
 | xschem | 3.4.7 | schematics and testbenches (none yet) |
 | signoff | 1.6c | the project's sign-off |
 | Tcl and tcltest | 8.6.16 | unit tests, run inside Magic |
@@ -59,6 +59,8 @@ Every generator is one proc in its own file under `lib/`, loaded into the namesp
 | ermine::quad | lib/quad.tcl | cross-coupled switching quad, LO nets mirror images of each other |
 | ermine::ring_sub | lib/ring_sub.tcl | closed p+ substrate ring around a box |
 | ermine::ring_nwell | lib/ring_nwell.tcl | closed n+ ring in an n-well that covers the ring and its hole |
+| ermine::res_array | lib/res_array.tcl | rppd units in series or in parallel with dummies at both ends, a tap on request |
+| ermine::cap_array | lib/cap_array.tcl | cap_cmim units in parallel in one row |
 
 ## Test cases
 
@@ -78,8 +80,17 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, 
 | pmos_pair_n20 | pair | sg13_lv_pmos, cross, w 2.5, l 0.13, 8 fingers per device (20 um), 2 dummies | 88.442 |
 | ring_pmos_pair_n8 | ring_nwell | pmos_pair_n8 inside, gap 0.5, width 0.5, 1 row | 103.61 |
 | ring_pmos_pair_n20 | ring_nwell | pmos_pair_n20 inside, gap 0.6, width 0.84, 2 rows | 170.38 |
+| res_if_load | res_array | rppd w 2.0, l 12.1, 4 units in parallel (399.65 ohm), 1 dummy per end | 216.11 |
+| res_lo_bias | res_array | rppd w 1.0, l 5.0, 12 units in series (16.255 kohm), tap after 4 units from A, 1 dummy per end | 151.53 |
+| res_min | res_array | rppd w 0.5, l 0.5, 2 units in series (787.81 ohm), 1 dummy per end | 11.275 |
+| cap_dc_block | cap_array | cap_cmim 25.8 by 25.8 um, 5 units (5.013 pF) | 4108.3 |
+| cap_if_load | cap_array | cap_cmim 25.8 by 25.8 um, 4 units (4.010 pF) | 3283 |
+| cap_unit | cap_array | cap_cmim 12 by 8 um, 1 unit (145.6 fF) | 159.72 |
+| cap_min | cap_array | cap_cmim 2 by 2 um, 2 units (12.64 fF) | 42.7 |
 
-The transconductor case uses 2.4 um fingers, the unit finger that the mirror will share. The areas are signoff's `CELL.area_um2` figures from `bash .ci/run` on a clean clone at commit 935f98b, where every cell passed drc, lvs and pex.
+The transconductor case uses 2.4 um fingers, the unit finger that the mirror will share. The areas are signoff's `CELL.area_um2` figures from `bash .ci/run` on a clean clone at commit 935f98b, where every cell passed drc, lvs and pex. The areas of the array cases are from `signoff run signoff/mixer.toml --only drc,lvs,pex` at commit 03b9ca9, where every cell passed the same three checks.
+
+The IF load of each side is res_if_load with cap_if_load across it, which puts the IF pole at 99 MHz. The LO bias divider res_lo_bias runs from VDD at A to VSS at B, so its tap sits at two thirds of VDD, 0.8 V from 1.2 V, and it draws 74 uA. The values in parentheses are the nominal values at the typical corner (doc/generators.rst).
 
 ## Own checks
 
@@ -94,11 +105,13 @@ It prints what it read and the worst mismatch of each cell with its place, and e
 
 ## Unit tests
 
-`make unit` runs `tests/tcl/*.test` with tcltest inside Magic, and `make pytest` runs `tests/python` on the own checks, drawing its own small GDS fixtures. The tests read the built GDS back: the finger order, the dummies and the bulk from a flat extraction of each pair and quad, the centroids of both pair devices, the cross-coupled gates, the mirror image of every quad finger on the other LO net, every port label on metal drawn in the top cell, and the coverage of each side of each ring by diffusion, contacts and Metal1 (and of a well ring by n-well) from the flattened tiles. They also check the generators' refusal of every bad parameter and the build's refusal of bad case files. The bounding box and terminal grid test reads the dict that the generator returned, not the layout.
+`make unit` runs `tests/tcl/*.test` with tcltest inside Magic, and `make pytest` runs `tests/python` on the own checks, drawing its own small GDS fixtures. The tests read the built GDS back: the finger order, the dummies and the bulk from a flat extraction of each pair and quad, the unit order, dummies, sizes and string of each resistor array and the units of each MIM array from the same extraction, the centroids of both pair devices, the cross-coupled gates, the mirror image of every quad finger on the other LO net, every port label on metal drawn in the top cell, and the coverage of each side of each ring by diffusion, contacts and Metal1 (and of a well ring by n-well) from the flattened tiles. They also check the generators' refusal of every bad parameter and the build's refusal of bad case files. Each array case's netlist is run in ngspice at the typical corner, one thread, in its own folder under `build/run/ngspice/`, and its resistance (operating point) or capacitance (AC at 1 MHz) must lie within 2 percent of the nominal value. A missing model, an ngspice error or a figure that the run does not print fails such a test, and four tests hold the check to that. The bounding box and terminal grid test reads the dict that the generator returned, not the layout.
 
 ## Known limits
 
-- The generators cover the pair, the quad and the two rings. Every other block, bench, check and view stands as a row in `signoff/pending`.
+- The generators cover the pair, the quad, the two rings and the two passive arrays. Every other block, bench, check and view stands as a row in `signoff/pending`.
 - `ermine::pair` and `ermine::quad` refuse fingers under 0.3 um, where the kit's generator draws a dogbone diffusion that a shared row cannot use.
 - A contact row whose length leaves room for fewer than two cuts is refused by the ring generators.
 - Magic's `port` command fails without a message when it is called from inside a namespace, so `ermine::pin` runs it at the global level.
+- Magic writes rppd without EXTBlock (111/0). `ermine::res_array` asks for it through the cell property `MASKHINTS_EXTBLOCK`, and the unit tests read the kit's resistor cells flat, because Magic's GDS reader finds an rppd only under EXTBlock, which the array draws in its own top cell.
+- The resistor array draws straight rppd units only, and the MIM array one row of units.
