@@ -8,6 +8,13 @@ proc readback_load {gds cell} {
     }
     # a cell already read stays as it was, since the build does not change during the tests
     if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+        # a resistor cell left from an earlier file would be taken as it is,
+        # not read flat again
+        foreach kit_cell [cellname list allcells] {
+            if {[string match rppd_* $kit_cell]} {
+                cellname delete $kit_cell
+            }
+        }
         gds read $gds
     }
     if {[lsearch -exact [cellname list allcells] $cell] < 0} {
