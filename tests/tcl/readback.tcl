@@ -1,9 +1,20 @@
+# Magic finds an rppd only under EXTBlock, which the resistor arrays draw in
+# their own top cell, so the kit's resistor cells are read flat
+gds flatglob rppd_*
+
 proc readback_load {gds cell} {
     if {![file readable $gds]} {
         error "layout $gds is missing"
     }
     # a cell already read stays as it was, since the build does not change during the tests
     if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+        # a resistor cell left from an earlier file would be taken as it is,
+        # not read flat again
+        foreach kit_cell [cellname list allcells] {
+            if {[string match rppd_* $kit_cell]} {
+                cellname delete $kit_cell
+            }
+        }
         gds read $gds
     }
     if {[lsearch -exact [cellname list allcells] $cell] < 0} {
