@@ -70,10 +70,10 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, 
 | cell | generator | parameters | area (um2) |
 |---|---|---|---|
 | pair_min | pair | w 0.3, l 0.13, 4 fingers per device, 1 dummy per end | 22.987 |
-| pair_n77_l013 | pair | w 1.2, l 0.13, 64 fingers per device (76.8 um), 2 dummies | AREA |
+| pair_n77_l013 | pair | w 1.2, l 0.13, 64 fingers per device (76.8 um), 2 dummies | 345.84 |
 | pair_n8_l050 | pair | w 1.0, l 0.5, 8 fingers per device, 2 dummies | 88.184 |
 | ring_pair_min | ring_sub | pair_min inside, gap 0.5, width 0.5, 1 row | 46.55 |
-| ring_pair_n77_l013 | ring_sub | pair_n77_l013 inside, gap 0.6, width 0.84, 2 rows | AREA |
+| ring_pair_n77_l013 | ring_sub | pair_n77_l013 inside, gap 0.6, width 0.84, 2 rows | 565.89 |
 | quad_min | quad | w 0.3, l 0.13, 2 fingers per switch, 1 dummy per end | 29.117 |
 | quad_n20_l013 | quad | w 2.0, l 0.13, 10 fingers per switch (20 um), 2 dummies | 136.89 |
 | ring_quad_n20_l013 | ring_sub | quad_n20_l013 inside, gap 0.6, width 0.84, 2 rows | 213.76 |
@@ -81,10 +81,10 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, 
 | pmos_pair_n20 | pair | sg13_lv_pmos, cross, w 2.5, l 0.13, 8 fingers per device (20 um), 2 dummies | 88.442 |
 | ring_pmos_pair_n8 | ring_nwell | pmos_pair_n8 inside, gap 0.5, width 0.5, 1 row | 103.61 |
 | ring_pmos_pair_n20 | ring_nwell | pmos_pair_n20 inside, gap 0.6, width 0.84, 2 rows | 170.38 |
-| mirror_1to1 | mirror | w 1.2, l 0.13, ratio 1, 2 reference units, 2 dummies | AREA |
-| mirror_1to8 | mirror | w 1.2, l 0.13, ratio 8, 1 reference unit, 2 dummies | AREA |
-| mirror_1to32 | mirror | w 1.2, l 0.13, ratio 32, 1 reference unit (64 output fingers, 76.8 um), 2 dummies | AREA |
-| mirror_1to8_gate | mirror | as mirror_1to8 with 2 reference units and the gate as a port | AREA |
+| mirror_1to1 | mirror | w 1.2, l 0.13, ratio 1, 2 reference units, 2 dummies | 33.653 |
+| mirror_1to8 | mirror | w 1.2, l 0.13, ratio 8, 1 reference unit, 2 dummies | 56.909 |
+| mirror_1to32 | mirror | w 1.2, l 0.13, ratio 32, 1 reference unit (64 output fingers, 76.8 um), 2 dummies | 168.54 |
+| mirror_1to8_gate | mirror | as mirror_1to8 with 2 reference units and the gate as a port | 94.666 |
 | res_if_load | res_array | rppd w 2.0, l 12.1, 4 units in parallel (399.65 ohm), 1 dummy per end | 216.11 |
 | res_lo_bias | res_array | rppd w 1.0, l 5.0, 12 units in series (16.255 kohm), tap after 4 units from A, 1 dummy per end | 151.53 |
 | res_min | res_array | rppd w 0.5, l 0.5, 2 units in series (787.81 ohm), 1 dummy per end | 11.275 |
@@ -93,7 +93,7 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, 
 | cap_unit | cap_array | cap_cmim 12 by 8 um, 1 unit (145.6 fF) | 159.72 |
 | cap_min | cap_array | cap_cmim 2 by 2 um, 2 units (12.64 fF) | 42.7 |
 
-The transconductor case and the mirrors share one 1.2 um finger, so that 50 uA into one reference unit of two fingers sets 1.6 mA in 64 transconductor fingers. The areas are signoff's `CELL.area_um2` figures from AREA_RUN, where every cell passed drc, lvs and pex.
+The transconductor case and the mirrors share one 1.2 um finger, so that 50 uA into one reference unit of two fingers sets 1.6 mA in 64 transconductor fingers. The areas are signoff's `CELL.area_um2` figures from `bash .ci/run` on a clean clone at commit 6dfefaf, where every cell passed drc, lvs and pex.
 
 The IF load of each side is res_if_load with cap_if_load across it, which puts the IF pole at 99 MHz. The LO bias divider res_lo_bias runs from VDD at A to VSS at B, so its tap sits at two thirds of VDD, 0.8 V from 1.2 V, and it draws 74 uA. The values in parentheses are the nominal values at the typical corner (doc/generators.rst).
 
