@@ -83,7 +83,7 @@ Each row gives a failing case found before design work, its severity, the fix, a
      - A second spiral of about 3 to 5 nH between the centre tap and the DC block. Both node currents flow through it in common mode, so it counts twice per node there and not at all in differential mode. The half_spiral fault applies to it as well. The tank changes with it, so the new tank must be reviewed in the same way before the spiral is built.
      - Covered when the spiral model's Greenhouse sum gives the common-mode inductance and the tank bench reads the peak within 10 percent of 4.79 GHz.
    * - 15
-     - An own extraction of mixer_tuned with ``extract`` and ``ext2spice`` alone keeps no wiring resistance and merges fingers onto ideal nodes. A source resistance of 4 ohm with gm near 20 mS lowers gm by 8 percent (0.7 dB, by hand from gm / (1 + gm Rs)), so a layout read at 8.4 dB can be 7.7 dB in silicon.
+     - An own extraction of mixer_tuned with ``extract`` and ``ext2spice`` alone keeps no wiring resistance and merges fingers onto ideal nodes. A source resistance of 4 ohm with gm near 20 mS lowers gm by 8 percent (0.7 dB, from the expression gm / (1 + gm Rs)), so a layout read at 8.4 dB can be 7.7 dB in silicon.
      - serious
      - The own extraction keeps Magic's ``extresist`` resistors, and each merged terminal keeps an equivalent series resistance. A deliberately narrowed source wire must lower the simulated gain.
      - Covered when the own extraction and its narrowed-wire case are built.

@@ -8,30 +8,8 @@ namespace eval ermine {
 
 proc ermine::cap_array_check {params} {
     variable cap_types
-    set p [dict merge {type cap_cmim} $params]
-    foreach key {w l units} {
-        if {![dict exists $p $key]} {
-            error "cap_array: parameter $key is missing"
-        }
-    }
-    dict for {key value} $p {
-        if {$key ni {type w l units}} {
-            error "cap_array: unknown parameter $key"
-        }
-    }
-    if {[dict get $p type] ni $cap_types} {
-        error "cap_array: type [dict get $p type] is not a capacitor of this library ($cap_types)"
-    }
-    foreach key {w l} {
-        set value [dict get $p $key]
-        if {![string is double -strict $value]} {
-            error "cap_array: $key \"$value\" is not a number"
-        }
-    }
+    set p [ermine::parse cap_array $params {type cap_cmim} {w l units} {w l} {units} $cap_types capacitor]
     set units [dict get $p units]
-    if {![string is integer -strict $units]} {
-        error "cap_array: units \"$units\" is not an integer"
-    }
 
     # the kit's generator quietly clips a plate to 2 to 30 um
     foreach {key name} {w width l length} {

@@ -16,6 +16,38 @@ proc ermine::on_grid {microns step} {
     return [expr {abs($ratio - round($ratio)) < 1e-6}]
 }
 
+# Parameters merged over their defaults and refused with a message naming
+# the generator: a required one missing, an unknown one, a number or a
+# whole number that does not parse, a device type outside the list.
+proc ermine::parse {name params defaults required {numbers {}} {integers {}} {types {}} {kind device}} {
+    set p [dict merge $defaults $params]
+    foreach key $required {
+        if {![dict exists $p $key]} {
+            error "$name: parameter $key is missing"
+        }
+    }
+    set known [concat $required [dict keys $defaults]]
+    dict for {key value} $p {
+        if {$key ni $known} {
+            error "$name: unknown parameter $key"
+        }
+    }
+    if {[llength $types] > 0 && [dict get $p type] ni $types} {
+        error "$name: type [dict get $p type] is not a $kind of this library ($types)"
+    }
+    foreach key $numbers {
+        if {![string is double -strict [dict get $p $key]]} {
+            error "$name: $key \"[dict get $p $key]\" is not a number"
+        }
+    }
+    foreach key $integers {
+        if {![string is integer -strict [dict get $p $key]]} {
+            error "$name: $key \"[dict get $p $key]\" is not an integer"
+        }
+    }
+    return $p
+}
+
 # paint one rectangle, corners in internal units
 proc ermine::rect {layer x0 y0 x1 y1} {
     box values $x0 $y0 $x1 $y1

@@ -1,25 +1,13 @@
 proc ermine::mirror_check {params} {
     variable pair_types
-    set p [dict merge {type sg13_lv_nmos l 0.13 dummies 2 wiring diode bus 0.3} $params]
-    foreach key {w ratio} {
-        if {![dict exists $p $key]} {
-            error "mirror: parameter $key is missing"
-        }
-    }
-    if {![dict exists $p units] && [string is integer -strict [dict get $p ratio]]} {
+    set p [ermine::parse mirror $params {type sg13_lv_nmos l 0.13 units "" dummies 2 wiring diode bus 0.3} \
+        {w ratio} {w l bus} {dummies} $pair_types]
+    if {[dict get $p units] eq "" && [string is integer -strict [dict get $p ratio]]} {
         # one reference unit can sit in the middle only when the output count is even
         dict set p units [expr {[dict get $p ratio] % 2 == 0 ? 1 : 2}]
     }
-    dict for {key value} $p {
-        if {$key ni {type w l ratio units dummies wiring bus}} {
-            error "mirror: unknown parameter $key"
-        }
-    }
-    if {[dict get $p type] ni $pair_types} {
-        error "mirror: type [dict get $p type] is not a device of this library ($pair_types)"
-    }
     foreach key {ratio units} {
-        set value [expr {[dict exists $p $key] ? [dict get $p $key] : ""}]
+        set value [dict get $p $key]
         if {![string is integer -strict $value] || $value < 1} {
             error "mirror: $key \"$value\" must be a whole number of at least 1"
         }

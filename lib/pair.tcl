@@ -4,20 +4,8 @@ namespace eval ermine {
 
 proc ermine::pair_check {params} {
     variable pair_types
-    set p [dict merge {type sg13_lv_nmos l 0.13 dummies 2 wiring straight bus 0.3} $params]
-    foreach key {w fingers} {
-        if {![dict exists $p $key]} {
-            error "pair: parameter $key is missing"
-        }
-    }
-    dict for {key value} $p {
-        if {$key ni {type w l fingers dummies wiring bus}} {
-            error "pair: unknown parameter $key"
-        }
-    }
-    if {[dict get $p type] ni $pair_types} {
-        error "pair: type [dict get $p type] is not a device of this library ($pair_types)"
-    }
+    set p [ermine::parse pair $params {type sg13_lv_nmos l 0.13 dummies 2 wiring straight bus 0.3} \
+        {w fingers} {w l bus} {fingers dummies} $pair_types]
     ermine::finger_check pair $p
     set fingers [dict get $p fingers]
     if {$fingers % 2 != 0} {

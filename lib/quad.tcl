@@ -1,15 +1,5 @@
 proc ermine::quad_check {params} {
-    set p [dict merge {l 0.13 dummies 2 bus 0.3} $params]
-    foreach key {w fingers} {
-        if {![dict exists $p $key]} {
-            error "quad: parameter $key is missing"
-        }
-    }
-    dict for {key value} $p {
-        if {$key ni {w l fingers dummies bus}} {
-            error "quad: unknown parameter $key"
-        }
-    }
+    set p [ermine::parse quad $params {l 0.13 dummies 2 bus 0.3} {w fingers} {w l bus} {fingers dummies}]
     ermine::finger_check quad $p
     set fingers [dict get $p fingers]
     if {$fingers < 2 || $fingers % 2 != 0} {

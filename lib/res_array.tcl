@@ -9,32 +9,8 @@ namespace eval ermine {
 
 proc ermine::res_array_check {params} {
     variable res_types
-    set p [dict merge {type rppd wiring series dummies 1 tap 0} $params]
-    foreach key {w l units} {
-        if {![dict exists $p $key]} {
-            error "res_array: parameter $key is missing"
-        }
-    }
-    dict for {key value} $p {
-        if {$key ni {type w l units wiring dummies tap}} {
-            error "res_array: unknown parameter $key"
-        }
-    }
-    if {[dict get $p type] ni $res_types} {
-        error "res_array: type [dict get $p type] is not a resistor of this library ($res_types)"
-    }
-    foreach key {w l} {
-        set value [dict get $p $key]
-        if {![string is double -strict $value]} {
-            error "res_array: $key \"$value\" is not a number"
-        }
-    }
-    foreach key {units dummies tap} {
-        set value [dict get $p $key]
-        if {![string is integer -strict $value]} {
-            error "res_array: $key \"$value\" is not an integer"
-        }
-    }
+    set p [ermine::parse res_array $params {type rppd wiring series dummies 1 tap 0} \
+        {w l units} {w l} {units dummies tap} $res_types resistor]
 
     # the kit's generator quietly draws 0.5 um for anything smaller
     foreach {key name} {w width l length} {

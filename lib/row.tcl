@@ -113,20 +113,9 @@ proc ermine::via3 {x y} {
     ermine::rect via3 [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
 }
 
-# finger width, length, dummies and bus width, common to every row generator
+# finger width, length, dummies and bus width, common to every row generator,
+# after ermine::parse
 proc ermine::finger_check {name p} {
-    foreach key {w l bus} {
-        set value [dict get $p $key]
-        if {![string is double -strict $value]} {
-            error "$name: $key \"$value\" is not a number"
-        }
-    }
-    foreach key {fingers dummies} {
-        set value [dict get $p $key]
-        if {![string is integer -strict $value]} {
-            error "$name: $key \"$value\" is not an integer"
-        }
-    }
     set w [dict get $p w]
     set l [dict get $p l]
     if {$w < 0.15} {
