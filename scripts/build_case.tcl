@@ -17,6 +17,21 @@ set failed [catch {
     set channel [open [file join $build cases $cell.dict] w]
     puts $channel $result
     close $channel
+
+    # centreline pieces and via groups of a spiral, for the model's checks
+    if {[dict exists $result segments]} {
+        set channel [open [file join $build cases $cell.segments] w]
+        foreach segment [dict get $result segments] {
+            puts $channel [join [lmap value $segment {
+                if {[string is integer -strict $value] || ![string is double -strict $value]} {
+                    set value
+                } else {
+                    format %.3f $value
+                }
+            }]]
+        }
+        close $channel
+    }
 } message]
 if {$failed} {
     puts stderr "build_case: $message"

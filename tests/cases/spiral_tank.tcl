@@ -1,0 +1,4 @@
+# one tank spiral at the first sizing, 240 um across
+set cell spiral_tank
+set generator spiral
+set params {w 8.0 s 2.1 d 123.0 nr_r 6}
