@@ -9,9 +9,11 @@ BUILD := $(CURDIR)/build
 
 CASES := $(basename $(notdir $(wildcard tests/cases/*.tcl)))
 LAYOUTS := $(CASES:%=build/gds/%.gds)
+SPIRAL_CASES := $(basename $(notdir $(shell grep -l '^set generator \(spiral\|tank\)$$' tests/cases/*.tcl)))
+EXTRACTED := $(SPIRAL_CASES:%=build/extracted/%.spice)
 SOURCES := $(wildcard lib/*.tcl) scripts/build_case.tcl scripts/cases.tcl
 
-.PHONY: all layouts signoff test unit check pytest clean
+.PHONY: all layouts extracted signoff test unit check pytest clean
 .DELETE_ON_ERROR:
 
 all: layouts check
@@ -27,6 +29,16 @@ build/gds/%.gds: tests/cases/%.tcl $(wildcard tests/cases/*.tcl) $(SOURCES)
 		|| { tail -20 build.log; exit 1; }
 	test -s build/spice/$*.spice
 
+# the own netlists of the cells that hold spirals, which Magic can't extract
+extracted: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds scripts/extract_spiral.tcl $(SOURCES)
+	rm -rf build/run/extract/$* && mkdir -p build/run/extract/$*
+	cd build/run/extract/$* && CELL=$* BUILD=$(BUILD) \
+		$(MAGIC) $(CURDIR)/scripts/extract_spiral.tcl </dev/null >extract.log 2>&1 \
+		|| { tail -20 extract.log; exit 1; }
+	test -s $@
+
 # ring closure and symmetry of the built cells
 check: layouts
 	$(PYTHON_EXE) -B checks/layout_check.py --config checks/layout.toml --gds build/gds
@@ -37,12 +49,12 @@ pytest: layouts
 
 # signoff empties its own folder only, but runs last so that a failing
 # own check is seen first
-signoff: layouts
+signoff: layouts extracted
 	signoff run signoff/mixer.toml
 
-unit: layouts
+unit: layouts extracted
 	rm -rf build/run/unit && mkdir -p build/run/unit
-	cd build/run/unit && BUILD=$(BUILD) ROOT=$(CURDIR) \
+	cd build/run/unit && BUILD=$(BUILD) ROOT=$(CURDIR) PYTHON_EXE=$(PYTHON_EXE) \
 		$(MAGIC) $(CURDIR)/tests/tcl/all.tcl </dev/null >unit.log 2>&1; \
 		status=$$?; grep '^\(==== \|---- \|unit tests\)' unit.log; \
 		test $$status = 0 && grep -q '^unit tests: [1-9][0-9]* passed, 0 failed, 0 skipped$$' unit.log

@@ -100,7 +100,7 @@ foreach cell $all_cases {
         set found {}
         foreach port $ports {
             lassign $port name layer painted
-            if {$layer in {metal1 metal2 metal3 metal4 metal5} && $painted} {
+            if {$layer in {metal1 metal2 metal3 metal4 metal5 metal6 metal7} && $painted} {
                 lappend found $name
             }
         }
