@@ -10,6 +10,7 @@ IND_PIN = (27, 2)
 TOPMETAL1 = (126, 0)
 TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
+MIM = (36, 0)
 
 
 class MeasureError(Exception):
@@ -26,7 +27,7 @@ def flat_regions(path, cell_name):
     if cell is None:
         raise MeasureError(f"{path} holds no cell {cell_name}")
     regions = {}
-    for key in (IND, IND_PIN, TOPMETAL1, TOPVIA2, TOPMETAL2):
+    for key in (IND, IND_PIN, TOPMETAL1, TOPVIA2, TOPMETAL2, MIM):
         index = layout.find_layer(*key)
         region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
         regions[key] = region.merged()
@@ -58,7 +59,16 @@ def measure(marker, regions):
     outer = kept.length()
     diameter = outer - 2 * (count - 1) * space - 2 * count * width
     cuts = (regions[TOPVIA2] & inside).count()
-    return {"w": width, "s": space, "d": diameter, "nr_r": count, "pins": pins.count(), "cuts": cuts}
+
+    # nearest MIM plate, -1 where the cell has none
+    mim = regions[MIM]
+    near = -1
+    if not mim.is_empty():
+        reach = int(max(outer, 1) * 10)
+        near = min(pair.distance() for pair in core.separation_check(mim, reach).each())
+    box = core.bbox()
+    return {"w": width, "s": space, "d": diameter, "nr_r": count, "pins": pins.count(), "cuts": cuts,
+            "mim": near, "box": (box.left, box.bottom, box.right, box.top)}
 
 
 def main(argv=None):
@@ -76,7 +86,9 @@ def main(argv=None):
             box = marker.bbox()
             print(f"spiral {box.left * dbu:.3f} {box.bottom * dbu:.3f}"
                   f" w {found['w'] * dbu:.4f} s {found['s'] * dbu:.4f} d {found['d'] * dbu:.4f}"
-                  f" nr_r {found['nr_r']} pins {found['pins']} cuts {found['cuts']}")
+                  f" nr_r {found['nr_r']} pins {found['pins']} cuts {found['cuts']}"
+                  f" mim {found['mim'] * dbu if found['mim'] >= 0 else -1:.3f}"
+                  f" box {{{' '.join(f'{value * dbu:.3f}' for value in found['box'])}}}")
     except MeasureError as error:
         print(f"spiral_measure: {error}", file=sys.stderr)
         return 2

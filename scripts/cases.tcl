@@ -48,7 +48,7 @@ proc build_case {path} {
     set params [dict get $case params]
 
     switch -- $generator {
-        pair - quad - mirror - res_array - cap_array - spiral {
+        pair - quad - mirror - res_array - cap_array - spiral - tank {
             set netlist [ermine::${generator}_netlist $cell $params]
             cellname create $cell
             load $cell
