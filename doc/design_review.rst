@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row gives a failing case found before design work, its severity, the fix, and the test or run that covers it. Findings 14 and 15 came from a second reading of the design. No finding is covered in full yet, because most tests named below belong to a block or bench that is not built. Findings 2 and 3 set the width and finger of the design-size pair case (pair_n77_l013), and the mirror cases share its finger. The tests of finding 2 come with the sizing code, and finding 3 is covered so far only at tt and only for the mirror's ratio. Findings 5 and 6 concern the cross-coupled pMOS pair and the quad, which are now drawn, but not yet the benches that cover them. The pair, mirror, quad and ring cells are held to DRC, LVS and extraction by ``signoff run signoff/mixer.toml``, to their read-back tests by ``make unit`` and to ring closure and symmetry by ``make check``.
+Each row gives a failing case found before design work, its severity, the fix, and the test or run that covers it. Findings 14 and 15 came from a second reading of the design. No finding is covered in full yet, because most tests named below belong to a block or bench that is not built. Findings 2 and 3 set the width and finger of the design-size pair case (pair_n77_l013), and the mirror cases share its finger. The tests of finding 2 come with the sizing code, and finding 3 is covered so far only at tt and only for the mirror's ratio. Findings 5 and 6 concern the cross-coupled pMOS pair and the quad, which are now drawn, but not yet the benches that cover them. The pair, mirror, quad and ring cells are held to DRC, LVS and extraction by ``signoff run signoff/mixer.toml``, to their read-back tests by ``make unit`` and to ring closure and symmetry by ``make check``. The spiral cases and the tank are held to the same run and to the deck's own measures of each spiral in ``make unit``.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ Each row gives a failing case found before design work, its severity, the fix, a
      - Magic does not extract inductors, so every cell that holds a spiral fails signoff's parasitic step.
      - blocking
      - Each such cell names the project's own extraction as its ``extracted`` netlist, and its LVS runs on the kit's KLayout deck.
-     - Covered when the spiral's test cases pass lvs and pex in ``signoff run``.
+     - The spiral cases spiral_tank, spiral_half and spiral_small and the cell tank pass lvs on the kit's deck and pex on the own extraction (``scripts/extract_spiral.tcl``) in ``signoff run signoff/mixer.toml``. mixer_tuned is covered when it is laid out.
    * - 12
      - The worst gain corner is ss MOS with bcs passives, which ``signoff sim --at`` can't set.
      - serious

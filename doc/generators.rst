@@ -323,3 +323,144 @@ The array has ``units`` times that. The 55 mOhm in series with each unit is left
    * - BOT
      - Metal5
      - bottom plates, at the lower left corner
+
+ermine::spiral
+--------------
+
+A symmetric two-terminal square spiral on TopMetal2 with one TopMetal1 crossunder at each crossing, drawn so that the kit's KLayout LVS deck reads it as its ``inductor2``. Turn 0 is the outermost turn. Each turn is a square ring that the vertical axis splits into a left and a right half. The halves of turn k cross to those of turn k + 1 on the axis, at the top for even k and at the bottom for odd k, so turn 0 crosses to turn 1 at the top. The innermost turn joins its own two halves on the side where it has no crossing.
+
+At a crossing the half that comes from the left side of the outer turn stays on TopMetal2 and jogs inward by one pitch on the axis. The other half ends in a pad of w by w, drops through a group of TopVia2 cuts onto a TopMetal1 crossunder of width w and comes up again through a second group on the far side of the jog. The crossings are drawn without 45-degree edges. The pads stop s short of the jog, so every TopMetal2 space at a crossing is exactly s and no TopMetal2 is narrower than w. The deck then measures w and s as drawn, finds each crossing's jog joining two halves into one TopMetal2 piece, and counts nr_r pieces in all.
+
+Both leads leave the bottom of turn 0 at s apart, LA on the left and LB on the right. They run down through the keep-out and end in a stub of length w below the IND marker, where the port labels sit. A p+ tap under the stubs ties the substrate, so the substrate terminal of the device is the port VSS.
+
+The IND marker (27/0) covers the spiral and its keep-out. The deck also needs an IND pin (27/2) across the marker's edge on each lead, the pin names LA and LB (27/25) on those pins and the device text ``inductor2`` (63/0) inside the marker. Magic has no layer that it writes to any of these, so the generator writes them into a small GDS file of its own, reads that file back after ``gds readonly true`` as the cell CELL_ind and places it in the spiral. Magic copies a read-only cell unchanged into the GDS that it writes.
+
+The deck derives the inner diameter from the outer extent as d_out - 2 (nr_r - 1) s - 2 nr_r w, and the generator draws
+
+    d_out = d + 2 nr_r w + 2 (nr_r - 1) s.
+
+The generator returns the modified-Wheeler inductance of the drawn square in nH as ``value``,
+
+    L = 2.34 mu0 nr_r^2 d_avg / (1 + 2.75 rho),
+
+with d_avg = (d_out + d) / 2 and rho = (d_out - d) / (d_out + d). ``ermine::spiral_value PARAMS`` gives it without drawing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - meaning
+   * - type
+     - inductor2
+     - inductor2, the only inductor of the library
+   * - w
+     - none
+     - trace width in um, from 2.0 (TM2.a) to 30 (Slt.c.TM2) and on the 10 nm grid
+   * - s
+     - none
+     - space between turns in um, at least 2.1 (the kit's inductor minimum) and on the 10 nm grid
+   * - d
+     - none
+     - inner diameter in um, inner edge to inner edge of the innermost turn, at least 3 w + 2 s for two turns or more and w + s for one turn
+   * - nr_r
+     - none
+     - turns, a whole number of at least 1
+   * - keepout
+     - 30
+     - margin of the IND marker around the outer turn in um, at least 5 and on the 10 nm grid
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - description
+   * - LA
+     - TopMetal2
+     - left lead, the stub below the IND marker; first on the netlist line
+   * - LB
+     - TopMetal2
+     - right lead, the stub below the IND marker
+   * - VSS
+     - Metal1
+     - substrate, the p+ tap under the stubs
+
+The netlist is ``.subckt CELL LA LB VSS`` with the single line ``XL0 LA LB VSS inductor2 w=... s=... d=... nr_r=...``, sizes in um. This is the simulation form of the kit's symbol (``format``) without ``m``, so it calls the project's model subcircuit in ``models/inductor2.spice`` unchanged. signoff's LVS of a cell that holds a spiral runs on the kit's deck, which names the device ``inductor``, and it matches this line as well as the symbol's ``lvs_format`` line (``L...``). Its sizes must agree within 1 percent, tighter than the deck's own 5 percent.
+
+Centreline segments
+~~~~~~~~~~~~~~~~~~~
+
+The generator also returns the centreline of the conductor as ``segments``, in path order from the end of LA to the end of LB, and the build writes them to ``build/cases/CELL.segments``, one line each, in um in the cell's coordinates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - meaning
+   * - ``TopMetal2 x0 y0 x1 y1 width``
+     - a straight piece of TopMetal2 from (x0, y0) to (x1, y1)
+   * - ``TopMetal1 x0 y0 x1 y1 width``
+     - a straight piece of a crossunder
+   * - ``TopVia2 x y cuts``
+     - a group of TopVia2 cuts centred on the path at (x, y)
+
+The cut count is that of the cuts Magic writes for a via6 area of w by w, 0.9 um cuts at 1.06 um space with 0.5 um of metal around them. The path runs to the end of each stub, so its length is
+
+    8 (r_0 + ... + r_(nr_r - 1)) - (s + w) + 2 (nr_r - 1)(w + s) + 2 (keepout + 1.5 w),
+
+where r_k = d / 2 + w / 2 + k (w + s) is the centreline half size of a turn, counted from the innermost.
+
+Plate capacitance and the own extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts no inductor, and a flat extraction joins LA and LB through the spiral's metal. Each cell that holds a spiral therefore names its own extracted netlist, ``build/extracted/CELL.spice``, which ``scripts/extract_spiral.tcl`` writes from the built GDS in Magic (``make extracted``). The script flattens the cell and removes the TopMetal2, TopMetal1 and TopVia2 inside each spiral's IND marker. Magic extracts what remains with its wiring capacitance, and each spiral comes back as its device line with the generator's sizes.
+
+The plate capacitance of the spiral metal to the substrate is counted in the wiring of this netlist. The script extracts each spiral's conductor alone and puts half of its capacitance to the substrate on each terminal, as the capacitors ``Cplate`` at the top level of the netlist, and the device line carries ``cplate=0`` so that the model leaves its own plate capacitance out. In the schematic netlist the model counts its plate capacitance itself (``cplate`` is 1 by default). Capacitance between the turns is left out of the wiring, because Magic would give it as one capacitor between the two halves of the spiral. signoff counts only the capacitors at the top level of an own netlist and needs at least half of what its flat Magic extraction finds, which for a spiral cell is the plate capacitance and that of the leads.
+
+ermine::tank
+------------
+
+The tank at the quad's source nodes A and B. Two spirals of the same size run from A and from B to the node X, a cap_cmim DC block runs from X to VSS and C_AB between A and B. The spirals are one cell (CELL_spiral) placed twice, the right one mirrored about the tank's vertical axis, so LA of the left spiral is A, LA of the right one is B and both LB leads are X. The two capacitors are ``ermine::cap_array`` cells (CELL_dc_block and CELL_c_ab).
+
+The inner leads join in a TopMetal2 bus under the spirals, and X drops from it on the axis through TopVia2 onto a TopMetal1 pad on the DC block's top plate strap. The DC block sits on the axis below the spirals, its top at least ``clearance`` below their IND markers. A Metal5 strip along its bottom plate carries VSS, and a p+ tap with a Via1 to Via4 staircase under that strip ties the substrate. A and B run down the outer sides past the DC block to C_AB, which sits on the axis at the bottom. A lands through TopVia2 on its top plate strap. B lands through TopVia2 and TopVia1 on a Metal5 tab of its bottom plate. X carries a label of its own but is no port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - meaning
+   * - spiral
+     - none
+     - the parameters of both spirals, as for ``ermine::spiral``
+   * - dc_block
+     - none
+     - the parameters of the DC block, as for ``ermine::cap_array``
+   * - c_ab
+     - none
+     - the parameters of C_AB, as for ``ermine::cap_array``
+   * - gap
+     - 70
+     - space between the spirals' outer turns in um, at least a quarter of their outer size and more than twice their keep-out
+   * - clearance
+     - 30
+     - space from the spirals' IND markers down to the DC block in um, at least 10
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - description
+   * - A
+     - TopMetal2
+     - source node A, the left spiral's outer lead, also the top plate of C_AB
+   * - B
+     - TopMetal2
+     - source node B, the right spiral's outer lead, also the bottom plate of C_AB
+   * - VSS
+     - Metal5
+     - the DC block's bottom plate and the substrate
+
+The netlist holds the two spiral lines, ``XL0 A X VSS`` and ``XL1 B X VSS``, and the two arrays as subcircuits. The own extraction gives the same spiral lines with ``cplate=0``, the plate capacitance of each spiral on its two nets, and Magic's cap_cmim units and wiring.

@@ -1,6 +1,6 @@
 # ermine-cells
 
-ermine-cells is a library of Magic Tcl layout generators for the IHP SG13G2 process. The generators draw the matched pairs, switching quads, guard rings and passive arrays of a receiver block, and each one writes the SPICE netlist of what it draws, so every instance can be held to its netlist in LVS. The first product built from them is a 2.4 GHz double-balanced Gilbert down-converter (cell `mixer_tuned`), which is not laid out yet.
+ermine-cells is a library of Magic Tcl layout generators for the IHP SG13G2 process. The generators draw the matched pairs, switching quads, guard rings, passive arrays and spirals of a receiver block, and each one writes the SPICE netlist of what it draws, so every instance can be held to its netlist in LVS. The first product built from them is a 2.4 GHz double-balanced Gilbert down-converter (cell `mixer_tuned`), which is not laid out yet.
 
 ## Building
 
@@ -20,6 +20,8 @@ Every rule of the Makefile sets `PDK=ihp-sg13g2`, because the machines set it to
 | build/gds/CELL.gds | `scripts/build_case.tcl` in Magic, from `tests/cases/CELL.tcl` |
 | build/spice/CELL.spice | the netlist proc of the same generator, in the same run |
 | build/cases/CELL.dict | the dict that the generator returned (bounding box and terminals), read by the unit tests |
+| build/cases/CELL.segments | the centreline pieces and TopVia2 groups of a spiral case, read by the spiral model's checks |
+| build/extracted/CELL.spice | `scripts/extract_spiral.tcl` in Magic (`make extracted`), the own extracted netlist of a cell that holds spirals |
 | build/signoff/mixer/ | `signoff run signoff/mixer.toml`: report.json and every tool's log |
 
 ## Tools
@@ -62,6 +64,8 @@ Every generator is one proc in its own file under `lib/`, loaded into the namesp
 | ermine::ring_nwell | lib/ring_nwell.tcl | closed n+ ring in an n-well that covers the ring and its hole |
 | ermine::res_array | lib/res_array.tcl | rppd units in series or in parallel with dummies at both ends, a tap on request |
 | ermine::cap_array | lib/cap_array.tcl | cap_cmim units in parallel in one row |
+| ermine::spiral | lib/spiral.tcl | symmetric square spiral on TopMetal2 with TopMetal1 crossunders, read by the kit's deck as inductor2 |
+| ermine::tank | lib/tank.tcl | two mirrored spirals from A and B to X, the DC block from X to VSS and C_AB between A and B |
 
 ## Test cases
 
@@ -92,8 +96,14 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, 
 | cap_if_load | cap_array | cap_cmim 25.8 by 25.8 um, 4 units (4.010 pF) | 3283 |
 | cap_unit | cap_array | cap_cmim 12 by 8 um, 1 unit (145.6 fF) | 159.72 |
 | cap_min | cap_array | cap_cmim 2 by 2 um, 2 units (12.64 fF) | 42.7 |
+| spiral_tank | spiral | w 8, s 2.1, d 123, 6 turns, 240 um across (10.19 nH) | AREA_TANKSPIRAL |
+| spiral_half | spiral | as spiral_tank with 3 turns, 179.4 um across (2.65 nH) | AREA_HALF |
+| spiral_small | spiral | w 6, s 2.1, d 94, 3 turns, 138.4 um across (2.02 nH) | AREA_SMALL |
+| tank | tank | two spiral_tank spirals 70 um apart, DC block as cap_dc_block (5.013 pF), C_AB of one 10.6 by 10.6 um unit (170.2 fF) | AREA_TANK |
 
 The transconductor case and the mirrors share one 1.2 um finger, so that 50 uA into one reference unit of two fingers sets 1.6 mA in 64 transconductor fingers. The areas are signoff's `CELL.area_um2` figures from `bash .ci/run` on a clean clone at commit 6dfefaf, where every cell passed drc, lvs and pex.
+
+The inductances in parentheses are the modified-Wheeler values of the drawn squares, which pick the geometry. The tank spiral is the first sizing of the mixer's tank, and spiral_half is the geometry of the half_spiral fault. signoff holds every spiral cell and the tank to the kit's KLayout deck in LVS and to the own extracted netlist in pex (doc/generators.rst). Until the analytical model is merged, `models/inductor2.spice` is a stand-in of 1 nH and 1 ohm in series, which signoff reads through `[spice] include`.
 
 The IF load of each side is res_if_load with cap_if_load across it, which puts the IF pole at 99 MHz. The LO bias divider res_lo_bias runs from VDD at A to VSS at B, so its tap sits at two thirds of VDD, 0.8 V from 1.2 V, and it draws 74 uA. The values in parentheses are the nominal values at the typical corner (doc/generators.rst).
 
@@ -112,11 +122,17 @@ It prints what it read and the worst mismatch of each cell with its place, and e
 
 `make unit` runs `tests/tcl/*.test` with tcltest inside Magic, and `make pytest` runs `tests/python` on the own checks, drawing its own small GDS fixtures. The tests read the built GDS back: the finger order, the dummies and the bulk from a flat extraction of each pair, mirror and quad, the unit order, dummies, sizes and string of each resistor array and the units of each MIM array from the same extraction, the centroids of both pair devices, the cross-coupled gates, the mirror image of every quad finger on the other LO net, every port label on metal drawn in the top cell, and the coverage of each side of each ring by diffusion, contacts and Metal1 (and of a well ring by n-well) from the flattened tiles. The ratio of mirror_1to8 and mirror_1to32 is simulated in ngspice at tt from their netlists, 50 uA into REF with OUT held at the voltage of REF, and must lie within 2 percent of 8 and 32. They also check the generators' refusal of every bad parameter and the build's refusal of bad case files. Each array case's netlist is run in ngspice at the typical corner, one thread, in its own folder under `build/run/ngspice/`, and its resistance (operating point) or capacitance (AC at 1 MHz) must lie within 2 percent of the nominal value. A missing model, an ngspice error or a figure that the run does not print fails such a test, and four tests hold the check to that. The bounding box and terminal grid test reads the dict that the generator returned, not the layout.
 
+Each spiral is measured in its built GDS as the kit's LVS deck measures an inductor2, by `checks/spiral_measure.py` in KLayout Python. The TopMetal2 pieces inside the IND marker must number nr_r, the minimum TopMetal2 width and space must equal w and s, and d derived from the outer extent must lie within 5 percent. The segments file must parse, run end to end from LA to LB, hold as many TopVia2 cuts as the GDS, and have a total length within 2 percent of the centreline length that the test works out from the parameters. The own extracted netlist must hold the device line with `cplate=0` and the plate capacitance on both terminals. For the tank the tests also read both spirals, their distance apart, the distance from either spiral to the nearest MIM plate and the nets of every device in the own extraction. `tests/python/test_spiral_measure.py` holds the measuring script to small drawn fixtures.
+
 ## Known limits
 
-- The generators cover the pair, the mirror, the quad, the two rings and the two passive arrays. Every other block, bench, check and view stands as a row in `signoff/pending`.
+- The generators cover the pair, the mirror, the quad, the two rings, the two passive arrays, the spiral and the tank. Every other block, bench, check and view stands as a row in `signoff/pending`.
 - `ermine::pair` and `ermine::quad` refuse fingers under 0.3 um, where the kit's generator draws a dogbone diffusion that a shared row cannot use.
 - A contact row whose length leaves room for fewer than two cuts is refused by the ring generators.
 - Magic's `port` command fails without a message when it is called from inside a namespace, so `ermine::pin` runs it at the global level.
 - Magic writes rppd without EXTBlock (111/0). `ermine::res_array` asks for it through the cell property `MASKHINTS_EXTBLOCK`, and the unit tests read the kit's resistor cells flat, because Magic's GDS reader finds an rppd only under EXTBlock, which the array draws in its own top cell.
 - The resistor array draws straight rppd units only, and the MIM array one row of units.
+- Magic writes no layer for the IND pins (27/2), their names (27/25) or the device text (63/0) that the kit's deck needs. `ermine::spiral` writes them into a GDS cell of its own and reads it back with `gds readonly true`, so Magic copies it unchanged.
+- The spiral's crossings are Manhattan, with a jog of one pitch on the axis. Its leads both leave the bottom of the outer turn, s apart.
+- The own extraction of a spiral cell leaves the capacitance between turns out of the wiring, and the spirals' wires get no resistance.
+- Density rules run only on cells with `density = true`, which no spiral case sets. An inductor's TopMetal1 and TopMetal2 density is left to the mixer tile.
