@@ -250,7 +250,7 @@ proc ermine::spiral {params} {
     set half_outer [expr {$outer_i / 2}]
     set lead_x [expr {($s_i + $w_i) / 2}]
 
-    # rows from the bottom: tap, gap, lead stubs, keep-out, spiral, keep-out
+    # tap, stubs, keep-out and spiral from the bottom
     set tap_height 100
     set stub_bottom [expr {$tap_height + 200}]
     set ind_bottom [expr {$stub_bottom + $w_i}]
@@ -261,7 +261,7 @@ proc ermine::spiral {params} {
 
     set path [ermine::spiral_path $w_i $s_i $d_i $nr_r [expr {$stub_bottom - $cy}]]
 
-    # conductor: each piece grown by half a width, the leads cut square at the stub
+    # conductor pieces grown by half a width
     set half_w [expr {$w_i / 2}]
     set vias {}
     foreach piece $path {
@@ -312,9 +312,10 @@ proc ermine::spiral {params} {
     lappend texts [list 63 0 [expr {$cx * $nm}] [expr {$cy * $nm}] $type]
     set marks ${cell}_ind
     ermine::gds_cell [file join [pwd] $marks.gds] $marks $boxes $texts
+    set readonly [gds readonly]
     gds readonly true
     gds read [file join [pwd] $marks.gds]
-    gds readonly false
+    gds readonly $readonly
     load $cell
     select top cell
     edit
@@ -345,7 +346,7 @@ proc ermine::spiral {params} {
         value [ermine::spiral_value $p] segments $segments ind $ind spirals [list $spiral]]
 }
 
-# the device line, as the kit's symbol writes it for simulation; sizes in um
+# device line in the symbol's simulation form, sizes in um
 proc ermine::spiral_line {name nets p {extra ""}} {
     dict with p {}
     set line [format "%s %s %s w=%.3f s=%.3f d=%.3f nr_r=%d" $name [join $nets] $type $w $s $d $nr_r]

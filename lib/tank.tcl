@@ -135,7 +135,7 @@ proc ermine::tank {params} {
     box values 0 0 0 0
     getcell ${top}_spiral h child 0 0 parent $width $spiral_y
 
-    # leads: LA of the left spiral is A, LA of the right one is B, both LB are X
+    # outer leads A and B, inner leads X
     lassign [dict get $spiral terminals LA] - la_x0 la_y0
     lassign [dict get $spiral terminals LB] - lb_x0
     set la_x [ermine::iu $la_x0]

@@ -1,8 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib ermine.tcl]
 
-# Magic's own nets and capacitors of the flattened cell held in the edit
-# cell: the body lines of its .subckt, and its port list
+# ports and body lines of Magic's netlist of the edit cell
 proc magic_lines {name} {
     extract do local
     extract no resistance
@@ -55,13 +54,13 @@ proc capacitance {body} {
     return $total
 }
 
-proc extract_cell {cell gds result folder} {
+proc extract_cell {cell gds result} {
     set spirals [dict get $result spirals]
     set ports [dict get $result ports]
     gds read $gds
     units internal
 
-    # each spiral's conductor alone: its plate capacitance as Magic finds it
+    # plate capacitance of each spiral alone
     set plates {}
     foreach spiral $spirals index [lsearch -all $spirals *] {
         lassign [lmap value [dict get $spiral ind] {ermine::iu $value}] x0 y0 x1 y1
@@ -75,11 +74,10 @@ proc extract_cell {cell gds result folder} {
                 erase labels
             }
         }
-        lassign [magic_lines ${cell}_plate$index] plate_ports plate_body
-        lappend plates [capacitance $plate_body]
+        lappend plates [capacitance [lindex [magic_lines ${cell}_plate$index] 1]]
     }
 
-    # the rest of the cell, with the spirals' conductors taken out
+    # the rest, the spirals' conductors taken out
     flat_copy $cell ${cell}_rest
     foreach spiral $spirals {
         box values {*}[lmap value [dict get $spiral ind] {ermine::iu $value}]
@@ -120,7 +118,7 @@ set failed [catch {
     if {![dict exists $result spirals]} {
         error "extract_spiral: $cell holds no spiral"
     }
-    set netlist [extract_cell $cell [file join $build gds $cell.gds] $result [pwd]]
+    set netlist [extract_cell $cell [file join $build gds $cell.gds] $result]
     file mkdir [file join $build extracted]
     set channel [open [file join $build extracted $cell.spice] w]
     puts -nonewline $channel $netlist
