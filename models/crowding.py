@@ -13,7 +13,7 @@ def slab(thickness, sheet, frequency):
 
 
 def crowding(w, s, d, turns, thickness=3.0, sheet=0.011, frequency=4.79e9, cells=4):
-    """R over R at DC of the winding's cross-section through both sides of the spiral, all turns in series."""
+    # both sides of the winding, all turns in series
     resistivity = sheet * thickness * 1e-6
     outer = d + 2 * turns * w + 2 * (turns - 1) * s
     sides = [(outer - w) / 2 - k * (w + s) for k in range(turns)]

@@ -7,6 +7,8 @@ import numpy as np
 
 MU0 = 4e-7 * np.pi
 THICKNESS = {"TopMetal2": 3.0, "TopMetal1": 2.0}
+# centre of each layer above the substrate, from the kit's stack
+HEIGHT = {"TopMetal2": 12.73, "TopMetal1": 7.43}
 SNAP = 1e-3
 NODES, WEIGHTS = np.polynomial.legendre.leggauss(64)
 
@@ -79,7 +81,7 @@ def _joined(first, point_first, second, point_second, vias):
 
 
 def current_path(pieces, vias):
-    """Pieces in the order and direction of the current, from the left terminal to the right one."""
+    # pieces in the order and direction of the current, from the left terminal to the right one
     ends = [(index, side) for index in range(len(pieces)) for side in (0, 1)]
 
     def point(index, side):
@@ -130,13 +132,15 @@ def _inclined(first, second, cosine):
     s = (NODES + 1) / 2
     points_first = first.start + np.outer(s, first.end - first.start)
     points_second = second.start + np.outer(s, second.end - second.start)
-    distance = np.hypot(*(points_first[:, None, :] - points_second[None, :, :]).transpose(2, 0, 1))
+    rise = HEIGHT[first.layer] - HEIGHT[second.layer]
+    offset = (points_first[:, None, :] - points_second[None, :, :]).transpose(2, 0, 1)
+    distance = np.sqrt(offset[0] ** 2 + offset[1] ** 2 + rise ** 2)
     weights = np.outer(WEIGHTS, WEIGHTS) / 4 * first.length * second.length
     return MU0 / (4 * np.pi) * 1e-6 * cosine * float(np.sum(weights / distance))
 
 
 def mutual_inductance(first, second):
-    """Signed mutual inductance of two pieces as filaments on their centrelines."""
+    # filaments on the centrelines, signed by the direction of the current
     along = (first.end - first.start) / first.length
     other = (second.end - second.start) / second.length
     cosine = float(np.dot(along, other))
@@ -145,7 +149,7 @@ def mutual_inductance(first, second):
     if abs(along[0] * other[1] - along[1] * other[0]) > 1e-9:
         return _inclined(first, second, cosine)
     normal = np.array([-along[1], along[0]])
-    distance = abs(float(np.dot(second.start - first.start, normal)))
+    distance = float(np.hypot(np.dot(second.start - first.start, normal), HEIGHT[first.layer] - HEIGHT[second.layer]))
     a1, b1 = 0.0, first.length
     a2, b2 = sorted(float(np.dot(point - first.start, along)) for point in (second.start, second.end))
     if distance < 1e-6 and min(b1, b2) - max(a1, a2) > SNAP:
@@ -177,7 +181,7 @@ def summary(path_name):
 
 
 def reference_centreline(w, s, d, nr_r, lead=0.0):
-    """The centreline that the spiral's contract describes, with the crossings that inductor2.spice assumes."""
+    # the contract's centreline, with the crossings that inductor2.spice assumes
     pitch = w + s
     outer = d + 2 * nr_r * w + 2 * (nr_r - 1) * s
     half = [(outer - w) / 2 - k * pitch for k in range(nr_r)]

@@ -27,7 +27,6 @@ class MeasureError(RuntimeError):
 
 
 def instance_params(text):
-    """Parameters of an inductor2 instance, from its netlist line or from its name=value words."""
     words = text.split()
     if "inductor2" in words:
         words = words[words.index("inductor2") + 1:]
@@ -73,7 +72,7 @@ def first_error(log):
 
 
 def run(name, deck, figures):
-    """Run a deck in its own folder and return the figures it prints as name = number."""
+    # figures are read from the lines the deck prints as name = number
     folder = RUNS / name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -110,7 +109,6 @@ def run(name, deck, figures):
 
 
 def deck(params, temperature=27.0, tuning=None, self_resonance=False):
-    """A deck that measures one geometry, and the names of the figures it prints."""
     figures = ["r_dc", "l_low", "c_plate", "c_p", "c_m", "r_tm2", "r_tm1", "r_via",
                "r_hf", "x_hf", "q_hf", "q_port"]
     text = f"* inductor2 {' '.join(f'{k}={v:.10g}' for k, v in params.items())} at {temperature:g} C\n"

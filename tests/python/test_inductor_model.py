@@ -286,7 +286,7 @@ def test_model_refuses_geometry(params):
     deck = (f"* refused geometry\n.include {measure.MODEL}\n" + measure.instance("bare", "a 0 0", params)
             + "Ia 0 a dc 1\n.control\nset num_threads=1\nop\nlet r_dc = v(a)\nprint r_dc\n.endc\n.end\n")
     with pytest.raises(measure.MeasureError, match="ngspice"):
-        measure.run("refused", deck, ["r_dc"])
+        measure.run("refused_" + "_".join(f"{k}{v:g}" for k, v in params.items()), deck, ["r_dc"])
 
 
 def test_ngspice_error_fails():
