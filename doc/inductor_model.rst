@@ -53,7 +53,7 @@ The centreline length is the sum of the turns' sides, less the opening of w + s 
 
 The skin effect is that of a strip of thickness t fed from both faces, Z = R_dc x coth(x) with x = (1 + j) t / (2 delta). Three parallel R-L sections per layer, in series with R_dc, follow it within 0.01 percent in R up to (t / delta)^2 = 40, which is 37 GHz on TopMetal2. Their values are fixed multiples of R_dc and of the layer's corner rsh / (pi mu0 t), fitted by ``models/skin_ladder.py``. At 4.79 GHz the skin depth is 1.32 um in TopMetal2 and 1.38 um in TopMetal1, and R rises by 13.9 and 2.4 percent. The sections lower L by their internal inductance at high frequency, so the main inductor is the Wheeler value less that of the strips and the model reads the Wheeler value at low frequency. Every resistor carries its layer's temperature coefficient and the section inductors do not, so the skin corners move with the resistivity as the simulator temperature changes. R at DC is 37 percent higher at 125 C and 25 percent lower at -40 C than at 27 C.
 
-The plate capacitance is the drawn metal area over 11.23 um of oxide (relative permittivity 4.1) for TopMetal2 and 6.43 um for TopMetal1, half from P and half from M to SUB. The model has no substrate resistance.
+The plate capacitance is the drawn metal area over 11.23 um of oxide (relative permittivity 4.1) for TopMetal2 and 6.43 um for TopMetal1, with the fringe of the outer and inner rims at Magic's 31 aF/um of TopMetal2 perimeter, half from P and half from M to SUB. For w 6, s 2.1, d 167.4, nr_r 5 the rims add about 51 fF to 81 fF of area capacitance, so a tank tuned on the area alone would be tuned about 7 percent high. The model has no substrate resistance.
 
 Accuracy and what is left out
 -----------------------------
@@ -74,11 +74,11 @@ The model leaves out three effects, which make it optimistic.
    * - substrate loss
      - 0.42 mS at the P end, a Q of 7.9 on its own
      - hand estimate, 50 ohm cm under the spiral taken as rho / (2 D), about 1 kohm, in series with the plate capacitance
-   * - fringe capacitance at the outer and inner rims, and capacitance between turns
-     - about 51 fF of fringe beside 81 fF of plate
-     - Magic's 31 aF/um perimeter capacitance of TopMetal2 to the substrate
+   * - capacitance between turns and at the crossings, and the fringe of the turns' inner edges
+     - not estimated; the neighbouring turns shield the inner edges
+     - none
 
-With crowding and substrate loss together the Q of this spiral at 4.79 GHz comes to about 6, against the model's 30. A tank placed at 2.5 times the model's loss therefore still rests on a loss that is optimistic by about a factor of two. The own extracted netlist takes the rim fringe from Magic (cplate=0), but a schematic with cplate=1 underestimates the spiral's capacitance by about 40 percent.
+With crowding and substrate loss together the Q of this spiral at 4.79 GHz comes to about 6, against the model's 30. A tank placed at 2.5 times the model's loss therefore still rests on a loss that is optimistic by about a factor of two. The own extracted netlist leaves the model's plate capacitance out (cplate=0) and takes the spiral's capacitance from Magic.
 
 Figures
 -------

@@ -12,8 +12,9 @@
 * TopMetal2 and 1.38 um in TopMetal1, and R rises by 13.9 and 2.4 percent. The resistors carry
 * the layers' temperature coefficients and the inductors do not, so the skin corners follow the
 * resistivity with the simulator temperature.
-* The plate capacitance is the drawn metal area over the oxide down to the substrate, half at P and
-* half at M towards SUB, with no substrate resistance. cplate=0 leaves it out.
+* The plate capacitance is the drawn metal area over the oxide down to the substrate, with the
+* fringe of the outer and inner rims at Magic's 31 aF/um of TopMetal2 perimeter, half at P and half
+* at M towards SUB, with no substrate resistance. cplate=0 leaves it out.
 *
 * Left out, with estimates at 4.79 GHz for w 6, s 2.1, d 167.4, nr_r 5 (10.0 nH, R 9.9 ohm, Q 30):
 * - current crowding across the width, from the other turns and the strip's own edges. A 2D filament
@@ -22,8 +23,8 @@
 * - substrate loss. Taking rho_sub / (2 D), about 1 kohm, under the spiral (50 ohm cm, D 244 um) in
 *   series with the plate capacitance, half at each end, the P end alone adds 0.42 mS, a Q of 7.9.
 *   With crowding and substrate loss the Q at 4.79 GHz comes to about 6, against the model's 30.
-* - the fringe at the spiral's outer and inner rims, which Magic counts at 31 aF/um, about 51 fF
-*   beside the 81 fF of plate, and the capacitance between turns and at the crossings.
+* - the capacitance between turns and at the crossings, and the fringe along the turns' inner
+*   edges, which the neighbouring turns shield.
 *
 * Kit figures, SG13G2 process specification rev. 1.2 (libs.doc/doc/SG13G2_os_process_spec.pdf):
 * sheet resistance 11 mohm TopMetal2 and 18 mohm TopMetal1 (2.13), temperature coefficients 3800
@@ -83,8 +84,10 @@
 .param l_skin_tm1={r_tm1 / (2 * pi * f_tm1)}
 .param l_internal={(l_skin_tm2 + l_skin_tm1) * (skin_ratio1 / skin_corner1 + skin_ratio2 / skin_corner2 + skin_ratio3 / skin_corner3)}
 
-* plate capacitance
-.param c_half={cplate * eps0 * eps_ox * 1e-6 * w * (length_tm2 / height_tm2 + length_tm1 / height_tm1) / 2}
+* plate capacitance, and the fringe at the outer and inner rims, which a tank tuned without it
+* would leave about 7 percent high
+.param fringe=31e-18
+.param c_half={cplate * (eps0 * eps_ox * 1e-6 * w * (length_tm2 / height_tm2 + length_tm1 / height_tm1) + fringe * 4 * (outer + d)) / 2}
 
 Rtm2 P tm2_1 r={r_tm2} tc1={tc_tm2}
 Rtm2_skin1 tm2_1 tm2_2 r={skin_ratio1 * r_tm2} tc1={tc_tm2}

@@ -32,7 +32,9 @@ LENGTH_TM2_HAND = LENGTH_HAND - LENGTH_TM1_HAND
 R_TM2_HAND = 0.011 * LENGTH_TM2_HAND / (8 - 0.14)
 R_TM1_HAND = 0.018 * LENGTH_TM1_HAND / (8 - 0.10)
 R_VIA_HAND = 4 * 1.1 / 16
-C_HAND = EPS0 * 4.1 * (LENGTH_TM2_HAND * 8 / 11.23e-6 + LENGTH_TM1_HAND * 8 / 6.43e-6) * 1e-12
+# area under the metal, and Magic's 31 aF/um at the outer and inner rims (outer 156.4 um, d 100 um)
+C_HAND = (EPS0 * 4.1 * (LENGTH_TM2_HAND * 8 / 11.23e-6 + LENGTH_TM1_HAND * 8 / 6.43e-6) * 1e-12
+          + 31e-18 * 4 * (156.4 + 100))
 
 
 def slab(thickness, resistivity):
