@@ -105,9 +105,9 @@ Each spiral was run alone at 27 C with M and SUB grounded. L is read from the im
      - 8.80
      - 9.87
      - 30.5
-     - 19.3
-     - 81.0
-     - 7.91
+     - 12.2
+     - 132.1
+     - 6.20
    * - 6, 2.1, 120.4, 6
      - 213.4
      - 10.00
@@ -115,9 +115,9 @@ Each spiral was run alone at 27 C with M and SUB grounded. L is read from the im
      - 8.87
      - 9.90
      - 30.4
-     - 19.5
-     - 79.2
-     - 8.00
+     - 13.8
+     - 120.6
+     - 6.48
    * - 7, 2.1, 120.7, 6
      - 225.7
      - 10.00
@@ -125,9 +125,9 @@ Each spiral was run alone at 27 C with M and SUB grounded. L is read from the im
      - 8.01
      - 8.92
      - 33.7
-     - 19.0
-     - 96.1
-     - 7.27
+     - 12.5
+     - 139.0
+     - 6.04
    * - 8, 2.1, 120.8, 6
      - 237.8
      - 10.00
@@ -135,9 +135,9 @@ Each spiral was run alone at 27 C with M and SUB grounded. L is read from the im
      - 6.83
      - 7.65
      - 39.3
-     - 19.0
-     - 113.8
-     - 6.67
+     - 11.1
+     - 158.3
+     - 5.66
    * - 9, 2.1, 120.5, 6
      - 249.5
      - 10.00
@@ -145,9 +145,9 @@ Each spiral was run alone at 27 C with M and SUB grounded. L is read from the im
      - 6.32
      - 7.07
      - 42.5
-     - 17.1
-     - 132.3
-     - 6.19
+     - 8.2
+     - 178.2
+     - 5.33
    * - 10, 2.1, 82.4, 7
      - 247.6
      - 10.00
@@ -155,9 +155,9 @@ Each spiral was run alone at 27 C with M and SUB grounded. L is read from the im
      - 5.82
      - 6.52
      - 46.1
-     - 14.0
-     - 154.0
-     - 5.74
+     - 5.4
+     - 194.9
+     - 5.10
    * - 8, 2.1, 100, 3
      - 156.4
      - 2.11
@@ -165,9 +165,9 @@ Each spiral was run alone at 27 C with M and SUB grounded. L is read from the im
      - 2.47
      - 2.76
      - 23.0
-     - 22.1
-     - 40.6
-     - 24.42
+     - 21.4
+     - 72.4
+     - 18.26
    * - 10, 2.1, 200, 2
      - 244.2
      - 2.05
@@ -175,9 +175,9 @@ Each spiral was run alone at 27 C with M and SUB grounded. L is read from the im
      - 2.08
      - 2.35
      - 26.2
-     - 24.8
-     - 57.9
-     - 20.75
+     - 23.4
+     - 113.0
+     - 14.83
    * - 6, 2.1, 55, 4
      - 115.6
      - 2.03
@@ -185,11 +185,11 @@ Each spiral was run alone at 27 C with M and SUB grounded. L is read from the im
      - 3.37
      - 3.71
      - 16.4
-     - 16.0
-     - 27.3
-     - 30.47
+     - 15.7
+     - 48.5
+     - 22.84
 
-The table was made by ``python3 models/inductor_table.py`` at commit 89dbaa1, with PDK=ihp-sg13g2 and ngspice 45.
+The table was made by ``python3 models/inductor_table.py`` at commit 87dfd4a, with PDK=ihp-sg13g2 and ngspice 45.
 
 The tank spiral
 ---------------
