@@ -49,7 +49,7 @@ The outer diameter is d_out = d + 2 nr_r w + 2 (nr_r - 1) s, and turn k (0 outer
 
     L = 2.34 mu0 nr_r^2 d_avg / (1 + 2.75 rho),   d_avg = (d_out + d) / 2,   rho = (d_out - d) / (d_out + d).
 
-The centreline length is the sum of the turns' sides, less the opening of w + s for the leads, plus the two leads and the crossings. Each crossing is taken as two diagonals over 2 (w + s) along the vertical axis, one on TopMetal2 and one on TopMetal1 with a group of TopVia2 at each end. A group holds as many 0.9 um cuts as fit in a w by w square at the kit's space and enclosure. The resistance at DC is the sheet resistance of each layer times its length over its printed width (drawn width plus the kit's line width delta), plus 1.1 ohm per cut over the groups.
+The centreline length is the sum of the turns' sides, less the opening of w + s for the leads, plus the two leads and the crossings, as ``ermine::spiral`` draws them. At each crossing the TopMetal2 branch jogs by w + s along the vertical axis, and the TopMetal1 branch goes in, along and out by w + s each, with a group of TopVia2 at each end. The netlist carries no lead, so the drawn leads (1.5 w plus the 30 um keep-out each) are left out unless ``lead`` is given. A group holds as many 0.9 um cuts as fit in a w by w square at the kit's space and enclosure. The resistance at DC is the sheet resistance of each layer times its length over its printed width (drawn width plus the kit's line width delta), plus 1.1 ohm per cut over the groups.
 
 The skin effect is that of a strip of thickness t fed from both faces, Z = R_dc x coth(x) with x = (1 + j) t / (2 delta). Three parallel R-L sections per layer, in series with R_dc, follow it within 0.01 percent in R up to (t / delta)^2 = 40, which is 37 GHz on TopMetal2. Their values are fixed multiples of R_dc and of the layer's corner rsh / (pi mu0 t), fitted by ``models/skin_ladder.py``. At 4.79 GHz the skin depth is 1.32 um in TopMetal2 and 1.38 um in TopMetal1, and R rises by 13.9 and 2.4 percent. The sections lower L by their internal inductance at high frequency, so the main inductor is the Wheeler value less that of the strips and the model reads the Wheeler value at low frequency. Every resistor carries its layer's temperature coefficient and the section inductors do not, so the skin corners move with the resistivity as the simulator temperature changes. R at DC is 37 percent higher at 125 C and 25 percent lower at -40 C than at 27 C.
 

@@ -181,7 +181,7 @@ def summary(path_name):
 
 
 def reference_centreline(w, s, d, nr_r, lead=0.0):
-    # the contract's centreline, with the crossings that inductor2.spice assumes
+    # the centreline that inductor2.spice assumes
     pitch = w + s
     outer = d + 2 * nr_r * w + 2 * (nr_r - 1) * s
     half = [(outer - w) / 2 - k * pitch for k in range(nr_r)]
@@ -194,29 +194,37 @@ def reference_centreline(w, s, d, nr_r, lead=0.0):
     def add(layer, x0, y0, x1, y1):
         pieces.append(Piece(layer, np.array([snap(x0), snap(y0)]), np.array([snap(x1), snap(y1)]), w))
 
-    # crossing k to k + 1 at the top for even k, at the bottom for odd k
-    split = {(k, 1 if k % 2 == 0 else -1) for k in range(nr_r - 1)}
-    split |= {(k + 1, side) for k, side in list(split)}
+    # crossing k to k + 1 at the top for even k, at the bottom for odd k, as ermine::spiral
+    # draws it: the TopMetal2 branch jogs along the axis, the TopMetal1 branch goes in, along
+    # and out by one pitch, with a via group at each end
+    outer_of = {(k, 1 if k % 2 == 0 else -1) for k in range(nr_r - 1)}
+    inner_of = {(k + 1, side) for k, side in outer_of}
     for k, h in enumerate(half):
         add("TopMetal2", -h, -h, -h, h)
         add("TopMetal2", h, h, h, -h)
         for side in (1, -1):
+            y = side * h
             if k == 0 and side == -1:
                 add("TopMetal2", -pitch / 2, -h, -h, -h)
                 add("TopMetal2", h, -h, pitch / 2, -h)
                 add("TopMetal2", -pitch / 2, -h - lead, -pitch / 2, -h)
                 add("TopMetal2", pitch / 2, -h, pitch / 2, -h - lead)
-            elif (k, side) in split:
-                add("TopMetal2", -h, side * h, -pitch, side * h)
-                add("TopMetal2", pitch, side * h, h, side * h)
+            elif (k, side) in outer_of:
+                add("TopMetal2", -h, y, 0, y)
+                add("TopMetal2", pitch, y, h, y)
+            elif (k, side) in inner_of:
+                add("TopMetal2", 0, y, h, y)
+                add("TopMetal2", -h, y, -pitch, y)
             else:
-                add("TopMetal2", -h, side * h, h, side * h)
+                add("TopMetal2", -h, y, h, y)
     for k in range(nr_r - 1):
         side = 1 if k % 2 == 0 else -1
         outside, inside = side * half[k], side * half[k + 1]
-        add("TopMetal2", -pitch, outside, pitch, inside)
-        add("TopMetal1", -pitch, inside, pitch, outside)
-        vias += [Via(snap(-pitch), snap(inside), cuts), Via(snap(pitch), snap(outside), cuts)]
+        add("TopMetal2", 0, outside, 0, inside)
+        add("TopMetal1", pitch, outside, 0, outside)
+        add("TopMetal1", 0, outside, 0, inside)
+        add("TopMetal1", 0, inside, -pitch, inside)
+        vias += [Via(snap(pitch), snap(outside), cuts), Via(snap(-pitch), snap(inside), cuts)]
     if lead == 0:
         pieces = [piece for piece in pieces if piece.length > 0]
     return pieces, vias

@@ -36,10 +36,12 @@
 * 5.649 aF/um2 (libs.tech/magic/ihp-sg13g2-extract.tech). TopVia2 0.9 um, space 1.06 um, enclosure
 * 0.5 um (TV2.a to TV2.d, libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json).
 *
-* Shape taken for the lengths: turn k has the centreline side d_out - w - 2 k (w + s). Each crossing
-* swaps two turns over 2 (w + s) along the axis on two diagonals, the TopMetal1 one with a group of
-* TopVia2 at each end, as many cuts as fit in a w by w square. Turn 0 opens by w + s at the middle
-* of its bottom side for the two leads, each of length lead.
+* Shape taken for the lengths, as ermine::spiral draws it: turn k has the centreline side
+* d_out - w - 2 k (w + s). Each crossing swaps two turns on the vertical axis, the TopMetal2 branch
+* with a jog of w + s along the axis, the TopMetal1 branch in, along and out by w + s each, with a
+* group of TopVia2 at each end, as many cuts as fit in a w by w square. Turn 0 opens by w + s at the
+* middle of its bottom side for the two leads, each of length lead. The netlist carries no lead, so
+* the leads (1.5 w plus the 30 um keep-out each, as drawn) are left out unless lead is given.
 
 .subckt inductor2 P M SUB w=2 s=2.1 d=20 nr_r=1 cplate=1 lead=0
 
@@ -62,8 +64,8 @@
 .param pitch={w + s}
 .param outer={d + 2 * nr_r * w + 2 * (nr_r - 1) * s}
 .param crossings={nr_r - 1}
-.param length_total={4 * nr_r * (outer - w) - 4 * pitch * nr_r * (nr_r - 1) - pitch + 2 * lead + 2 * crossings * (sqrt(5) - 2) * pitch}
-.param length_tm1={crossings * sqrt(5) * pitch}
+.param length_total={4 * nr_r * (outer - w) - 4 * pitch * nr_r * (nr_r - 1) - pitch + 2 * lead + 2 * crossings * pitch}
+.param length_tm1={crossings * 3 * pitch}
 .param length_tm2={length_total - length_tm1}
 .param cuts={floor((w - 2 * cut_enclosure + cut_space) / (cut_size + cut_space)) ** 2}
 

@@ -25,9 +25,9 @@ REFERENCE_LEAD = 10.0
 # hand figures of the reference spiral, w 8, s 2.1, d 100, 3 turns
 OUTER = 100 + 2 * 3 * 8 + 2 * 2 * 2.1
 L_HAND = 2.34 * MU0 * 3 ** 2 * (156.4 + 100) / 2 * 1e-6 / (1 + 2.75 * (156.4 - 100) / (156.4 + 100))
-DIAGONAL = math.hypot(2 * 10.1, 10.1)
-LENGTH_HAND = 4 * (148.4 + 128.2 + 108.0) - 10.1 + 2 * (2 * DIAGONAL - 4 * 10.1)
-LENGTH_TM1_HAND = 2 * DIAGONAL
+# each crossing leaves a pitch out of both rows, and adds one on TopMetal2 and three on TopMetal1
+LENGTH_HAND = 4 * (148.4 + 128.2 + 108.0) - 10.1 + 2 * (4 * 10.1 - 2 * 10.1)
+LENGTH_TM1_HAND = 2 * 3 * 10.1
 LENGTH_TM2_HAND = LENGTH_HAND - LENGTH_TM1_HAND
 R_TM2_HAND = 0.011 * LENGTH_TM2_HAND / (8 - 0.14)
 R_TM1_HAND = 0.018 * LENGTH_TM1_HAND / (8 - 0.10)
@@ -66,7 +66,7 @@ def reference_path():
 def test_hand_figures_of_the_reference():
     assert OUTER == pytest.approx(156.4)
     assert L_HAND == pytest.approx(2.114e-9, rel=1e-3)
-    assert LENGTH_HAND == pytest.approx(1537.84, abs=0.01)
+    assert LENGTH_HAND == pytest.approx(1568.70, abs=0.01)
 
 
 def test_inductance_against_hand_wheeler(reference):
@@ -223,7 +223,12 @@ def test_greenhouse_of_one_square_loop():
 def test_built_spiral_length_against_closed_form(cell):
     params = measure.netlist_params(ROOT / "build" / "spice" / f"{cell}.spice")
     pieces, _ = greenhouse.read_segments(ROOT / "build" / "cases" / f"{cell}.segments")
-    model = measure.measure(f"{cell}_length", params)
+
+    # the netlist carries no lead, so the drawn leads, the two lowest pieces, are given
+    bottom = min(min(piece.start[1], piece.end[1]) for piece in pieces)
+    leads = [piece.length for piece in pieces if min(piece.start[1], piece.end[1]) == bottom]
+    assert len(leads) == 2, leads
+    model = measure.measure(f"{cell}_length", {**params, "lead": sum(leads) / 2})
     summed = sum(piece.length for piece in pieces)
     closed = model["length_tm2"] + model["length_tm1"]
     assert relative(closed, summed) < 0.02, (closed, summed)
@@ -333,7 +338,7 @@ def test_missing_segments_fail(tmp_path):
 
 @pytest.mark.parametrize("drop, message", [
     ("TopVia2 -10.1 64.1 16", "open ends"),
-    ("TopMetal2 -54.0 54.0 54.0 54.0 8", "open ends"),
+    ("TopMetal2 -54 54 54 54 8", "open ends"),
 ])
 def test_broken_path_fails(tmp_path, drop, message):
     path = tmp_path / "broken.segments"
