@@ -101,95 +101,95 @@ Each spiral was run alone at 27 C with M and SUB grounded. L is read from the im
    * - 6, 2.1, 167.4, 5
      - 244.2
      - 10.00
-     - 9.55
-     - 8.80
-     - 9.87
-     - 30.5
-     - 12.2
-     - 132.1
-     - 6.20
+     - 9.54
+     - 8.92
+     - 10.00
+     - 30.1
+     - 11.9
+     - 133.4
+     - 6.17
    * - 6, 2.1, 120.4, 6
      - 213.4
      - 10.00
      - 9.42
-     - 8.87
-     - 9.90
-     - 30.4
-     - 13.8
-     - 120.6
-     - 6.48
+     - 9.02
+     - 10.06
+     - 29.9
+     - 13.3
+     - 122.3
+     - 6.44
    * - 7, 2.1, 120.7, 6
      - 225.7
      - 10.00
      - 9.42
-     - 8.01
-     - 8.92
-     - 33.7
-     - 12.5
-     - 139.0
-     - 6.04
+     - 8.16
+     - 9.08
+     - 33.1
+     - 11.9
+     - 141.2
+     - 5.99
    * - 8, 2.1, 120.8, 6
      - 237.8
      - 10.00
-     - 9.44
-     - 6.83
-     - 7.65
-     - 39.3
-     - 11.1
-     - 158.3
-     - 5.66
+     - 9.43
+     - 6.97
+     - 7.80
+     - 38.6
+     - 10.4
+     - 161.0
+     - 5.61
    * - 9, 2.1, 120.5, 6
      - 249.5
      - 10.00
-     - 9.44
-     - 6.32
-     - 7.07
-     - 42.5
-     - 8.2
-     - 178.2
-     - 5.33
+     - 9.43
+     - 6.45
+     - 7.22
+     - 41.7
+     - 7.4
+     - 181.6
+     - 5.28
    * - 10, 2.1, 82.4, 7
      - 247.6
      - 10.00
-     - 9.51
-     - 5.82
-     - 6.52
-     - 46.1
-     - 5.4
-     - 194.9
-     - 5.10
+     - 9.49
+     - 5.98
+     - 6.70
+     - 44.9
+     - 4.3
+     - 199.8
+     - 5.03
    * - 8, 2.1, 100, 3
      - 156.4
      - 2.11
-     - 1.96
-     - 2.47
-     - 2.76
-     - 23.0
-     - 21.4
-     - 72.4
-     - 18.26
+     - 1.95
+     - 2.52
+     - 2.82
+     - 22.5
+     - 20.9
+     - 73.5
+     - 18.13
    * - 10, 2.1, 200, 2
      - 244.2
      - 2.05
      - 2.02
-     - 2.08
-     - 2.35
-     - 26.2
-     - 23.4
-     - 113.0
-     - 14.83
+     - 2.11
+     - 2.38
+     - 25.9
+     - 23.1
+     - 113.8
+     - 14.78
    * - 6, 2.1, 55, 4
      - 115.6
      - 2.03
-     - 1.85
-     - 3.37
-     - 3.71
-     - 16.4
-     - 15.7
-     - 48.5
-     - 22.84
+     - 1.84
+     - 3.46
+     - 3.81
+     - 16.0
+     - 15.3
+     - 49.5
+     - 22.61
 
-The table was made by ``python3 models/inductor_table.py`` at commit 87dfd4a, with PDK=ihp-sg13g2 and ngspice 45.
+The table was made by ``python3 models/inductor_table.py`` at commit 781219c, with PDK=ihp-sg13g2 and ngspice 45.
 
 The tank spiral
 ---------------
