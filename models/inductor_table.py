@@ -1,4 +1,5 @@
 # generates the geometry table of doc/inductor_model.rst from ngspice runs: python3 models/inductor_table.py
+# and the table of the built spiral cases in doc/generators.rst: python3 models/inductor_table.py --cases
 import subprocess
 import sys
 from pathlib import Path
@@ -33,10 +34,16 @@ def commit():
     return state
 
 
-def row(w, s, d, turns):
+CASES = ["spiral_tank", "spiral_half", "spiral_small"]
+
+
+def row(w, s, d, turns, segments=None):
     params = {"w": w, "s": s, "d": d, "nr_r": turns}
     figures = measure.measure(f"table_w{w:g}_d{d:g}_n{turns}", params, self_resonance=True)
-    pieces, vias = greenhouse.reference_centreline(w, s, d, turns)
+    if segments is None:
+        pieces, vias = greenhouse.reference_centreline(w, s, d, turns)
+    else:
+        pieces, vias = greenhouse.read_segments(segments)
     sum_l = greenhouse.inductance(greenhouse.current_path(pieces, vias))
     outer = d + 2 * turns * w + 2 * (turns - 1) * s
     return [f"{w:g}, {s:g}, {d:g}, {turns}", f"{outer:.1f}", f"{figures['l_low'] * 1e9:.2f}",
@@ -45,13 +52,25 @@ def row(w, s, d, turns):
             f"{figures['f_self'] / 1e9:.2f}"]
 
 
+def case_row(cell):
+    params = measure.netlist_params(measure.ROOT / "build" / "spice" / f"{cell}.spice")
+    cells = row(params["w"], params["s"], params["d"], int(params["nr_r"]),
+                measure.ROOT / "build" / "cases" / f"{cell}.segments")
+    return [cell] + cells
+
+
 def main():
+    cases = sys.argv[1:] == ["--cases"]
+    if sys.argv[1:] and not cases:
+        sys.exit("usage: python3 models/inductor_table.py [--cases]")
+    header = ["cell"] + COLUMNS if cases else COLUMNS
+    rows = [case_row(cell) for cell in CASES] if cases else [row(*geometry) for geometry in GEOMETRIES]
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [COLUMNS] + [row(*geometry) for geometry in GEOMETRIES]:
+    for cells in [header] + rows:
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]
     print("\n".join(lines))
-    print(f"\nmade by python3 models/inductor_table.py at commit {commit()}")
+    print(f"\nmade by python3 models/inductor_table.py{' --cases' if cases else ''} at commit {commit()}")
 
 
 if __name__ == "__main__":
