@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row gives a failing case found before design work, its severity, the fix, and the test or run that covers it. Findings 14 and 15 came from a second reading of the design. No finding is covered in full yet, because most tests named below belong to a block or bench that is not built. Findings 2 and 3 set the width and finger of the design-size pair case (pair_n77_l013), and the mirror cases share its finger. The tests of finding 2 come with the sizing code, and finding 3 is covered so far only at tt and only for the mirror's ratio. Findings 5 and 6 concern the cross-coupled pMOS pair and the quad, which are now drawn, but not yet the benches that cover them. The pair, mirror, quad and ring cells are held to DRC, LVS and extraction by ``signoff run signoff/mixer.toml``, to their read-back tests by ``make unit`` and to ring closure and symmetry by ``make check``. The spiral cases and the tank are held to the same run and to the deck's own measures of each spiral in ``make unit``.
+Each row gives a failing case found before design work, its severity, the fix, and the test or run that covers it. Findings 14 and 15 came from a second reading of the design, and findings 16 to 20 from the review of the changed tank. No finding is covered in full yet, because most tests named below belong to a block or bench that is not built. Findings 2 and 3 set the width and finger of the design-size pair case (pair_n77_l013), and the mirror cases share its finger. The tests of finding 2 come with the sizing code, and finding 3 is covered so far only at tt and only for the mirror's ratio. Findings 5 and 6 concern the cross-coupled pMOS pair and the quad, which are now drawn, but not yet the benches that cover them. The pair, mirror, quad and ring cells are held to DRC, LVS and extraction by ``signoff run signoff/mixer.toml``, to their read-back tests by ``make unit`` and to ring closure and symmetry by ``make check``. The spiral cases and the tank are held to the same run and to the deck's own measures of each spiral in ``make unit``.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ Each row gives a failing case found before design work, its severity, the fix, a
    * - 1
      - A spiral from each of A and B to VSS tuned to 2fo shunts the differential RF at 2.4 GHz, and the tuned variant reads 4.0 to 6.5 dB against 9.7 to 10.0 dB without the spiral.
      - blocking
-     - One centre-tapped spiral from A to B, its tap to VSS through a cap_cmim DC block, so common mode and differential mode see different inductances. The node divider is part of the sizing code.
-     - Covered when the gain bench runs on mixer_inject and mixer_tuned at tt, ss and ss with bcs passives.
+     - Two equal two-terminal spirals, one from A and one from B to a node X, a cap_cmim DC block from X to VSS, and a cap_cmim C_AB between A and B (finding 17, which replaced the centre-tapped spiral first chosen here). In differential mode X is a virtual ground and C_AB resonates the spirals at the LO frequency, so the RF sees only the spirals' loss. The node divider is part of the sizing code.
+     - The cell tank draws this tank, and ``tests/python/test_tank_ac.py`` holds its differential resonance (2.43 GHz without the node's devices) and its common-mode phase zero to hand values of the same elements within 2 percent. The gain itself is covered when the gain bench runs on mixer_inject and mixer_tuned at tt, ss and ss with bcs passives.
    * - 2
      - W 40 um at 1.6 mA gives gm/Id of 8.1, 11.0 mS at ss and 125 C, and about 10 dB before losses.
      - serious
@@ -75,15 +75,40 @@ Each row gives a failing case found before design work, its severity, the fix, a
    * - 13
      - The node holds 78 to 86 fF, not 150 to 250 fF, and two single-ended spirals would take 0.205 mm2.
      - minor
-     - One centre-tapped spiral, whose plate capacitance is part of the node capacitance in the sizing code.
-     - Covered when the tile_area row is measured and the spiral model is held against a hand Wheeler value.
+     - Two spirals of the size that the node needs (finding 17), whose plate capacitance, rims included, is part of the node capacitance in the sizing code. The cell tank takes 0.238 mm2 with two spirals of 240 um and 30 um keep-out, which leaves little of the 0.3 mm2 tile for the core.
+     - The model's inductance is held to a hand modified-Wheeler value within 1 percent (test_inductance_against_hand_wheeler) and to the Greenhouse sum of each built spiral within 10 percent. The area is covered when the tile_area row is measured on mixer_tuned.
    * - 14
      - In common mode neighbouring turns of the centre-tapped spiral carry opposite currents. A 300 um spiral of 10 turns at 2 um width and space has k near 0.93 and only about 1 nH per node against the 6 to 11 nH needed, so the node resonates near 13 GHz. Fewer and wider turns give under 1.5 nH, and 6 nH per node would take about the whole tile. These figures come from a Greenhouse sum of straight filaments over a square spiral, run once with numpy in a scratch folder and not committed (k 0.926, 1.03 nH per node, 12.8 GHz at 150 fF). The spiral model's own Greenhouse sum will replace them.
      - blocking
-     - A second spiral of about 3 to 5 nH between the centre tap and the DC block. Both node currents flow through it in common mode, so it counts twice per node there and not at all in differential mode. The half_spiral fault applies to it as well. The tank changes with it, so the new tank must be reviewed in the same way before the spiral is built.
-     - Covered when the spiral model's Greenhouse sum gives the common-mode inductance and the tank bench reads the peak within 10 percent of 4.79 GHz.
+     - First a second spiral of about 3 to 5 nH between the centre tap and the DC block. Finding 17 showed that tank's common-mode Q near 2, and the two two-terminal spirals of finding 1 replaced it. The centre-tapped spiral is not built.
+     - The spirals now built have no coupled halves. The tank bench is to read the peak within 10 percent of 4.79 GHz on mixer_tuned.
    * - 15
      - An own extraction of mixer_tuned with ``extract`` and ``ext2spice`` alone keeps no wiring resistance and merges fingers onto ideal nodes. A source resistance of 4 ohm with gm near 20 mS lowers gm by 8 percent (0.7 dB, from the expression gm / (1 + gm Rs)), so a layout read at 8.4 dB can be 7.7 dB in silicon.
      - serious
      - The own extraction keeps Magic's ``extresist`` resistors, and each merged terminal keeps an equivalent series resistance. A deliberately narrowed source wire must lower the simulated gain.
      - Covered when the own extraction and its narrowed-wire case are built.
+   * - 16
+     - At the first sizing the node is set by its conductance: at the LO crossing G is about 15 mS against about 3 mS of capacitive admittance at 4.79 GHz, so no tank raises the common-mode impedance at 2fo by more than a few percent, and the variant table would show no effect of the tank.
+     - serious
+     - The sizing code prints omega C / G over the pMOS and switch widths, and the pMOS sweep runs to where the tank matters, inside the latch limit of finding 5.
+     - Covered when the sizing code is built.
+   * - 17
+     - The centre-tapped tank has a common-mode Q near 2: the halves' inductance cancels to 1.03 nH but their resistance does not. Each node reads 54.9 ohm against 65.1 ohm untuned, and past about 190 fF at the node there is no phase zero at 4.79 GHz.
+     - blocking
+     - Two two-terminal spirals, one from A and one from B to X, the DC block from X, and C_AB between A and B, which resonates the spirals at 2.395 GHz in differential mode. The common-mode branch then has the spiral's own Q.
+     - ``ermine::spiral``, ``ermine::tank`` and the cell tank, on the kit's LVS deck and the own extraction in ``signoff run``, and the tank's common-mode and differential resonances in ``tests/python/test_tank_ac.py``. The node with its devices is covered by the sizing code and the tank bench.
+   * - 18
+     - The phase zero follows the spiral's loss. In the centre-tapped tank it moves -0.23 percent for each percent of resistance, and aluminium's +35 percent at 125 C puts it at 4.25 GHz, below the 4.311 GHz limit.
+     - serious
+     - Finding 17's tank. The model carries the metal's temperature coefficient, and the sizing code prints the zero at the resistance of every corner and centres the tuning between them.
+     - The model's resistance at 125 C and at -40 C against the temperature coefficient (test_resistance_follows_temperature). The zero at every corner is covered by the sizing code, and on the extracted netlist by the tank bench at ss and ff.
+   * - 19
+     - A model whose resistance comes only from sheet resistance has a Q near 19, while skin effect, proximity and substrate loss put silicon nearer 8.
+     - serious
+     - The model includes the skin effect and states what it leaves out, the sizing code places the zero at the model's loss and at 2.5 times that loss, and the datasheet says that the row rests on an analytical loss.
+     - The model's rise at 4.79 GHz against a hand skin-effect value (test_skin_effect_at_4g79) and its Q against omega L / R (test_q_at_4g79). The model's own notes (doc/inductor_model.rst) put crowding at 1.34 times the TopMetal2 resistance and substrate loss at a Q of 7.9, a Q near 6 together against the model's 30, so 2.5 times the loss still leaves it optimistic. The placement is covered by the sizing code.
+   * - 20
+     - Finding 17's differential tank at 2.395 GHz beside the cross-coupled pMOS pair is the core of an LC oscillator. If the pair's negative conductance passes the loss of the differential node at any LO phase, the mixer oscillates near the LO frequency.
+     - serious
+     - The sizing code prints the margin at the LO crossing and at both extremes at every corner, and the kick bench holds the LO static at the crossing and at each extreme.
+     - Covered when the sizing code and the kick bench are built.

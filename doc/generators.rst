@@ -418,6 +418,59 @@ Magic extracts no inductor, and a flat extraction joins LA and LB through the sp
 
 The plate capacitance of the spiral metal to the substrate is counted in the wiring of this netlist. The script extracts each spiral's conductor alone and puts half of its capacitance to the substrate on each terminal, as the capacitors ``Cplate`` at the top level of the netlist, and the device line carries ``cplate=0`` so that the model leaves its own plate capacitance out. In the schematic netlist the model counts its plate capacitance itself (``cplate`` is 1 by default). Capacitance between the turns is left out of the wiring, because Magic would give it as one capacitor between the two halves of the spiral. signoff counts only the capacitors at the top level of an own netlist and needs at least half of what its flat Magic extraction finds, which for a spiral cell is the plate capacitance and that of the leads.
 
+Figures of the cases
+~~~~~~~~~~~~~~~~~~~~
+
+The spiral cases in the model (``models/inductor2.spice``), each alone at 27 C with M and SUB grounded, as in the model's own table (doc/inductor_model.rst). L is read at 1 MHz, R and Q at 4.79 GHz, "Q with plate" as one port from P with the plate capacitance, the plate capacitance is that of both ends, and the self-resonance is the zero of the impedance's phase seen from P. The Greenhouse column sums over the drawn centreline of ``build/cases/CELL.segments``. The table was made by ``python3 models/inductor_table.py --cases`` at commit 66eb30a. These are analytical figures: the model leaves out current crowding and substrate loss, which its notes put at a Q near 6 for a tank spiral on silicon.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - w, s, d, nr_r (um)
+     - across (um)
+     - L (nH)
+     - Greenhouse (nH)
+     - R DC (ohm)
+     - R 4.79 GHz (ohm)
+     - Q
+     - Q with plate
+     - plate C (fF)
+     - self-resonance (GHz)
+   * - spiral_tank
+     - 8, 2.1, 123, 6
+     - 240.0
+     - 10.19
+     - 9.63
+     - 7.04
+     - 7.89
+     - 38.8
+     - 9.6
+     - 162.9
+     - 5.53
+   * - spiral_half
+     - 8, 2.1, 123, 3
+     - 179.4
+     - 2.64
+     - 2.50
+     - 2.91
+     - 3.26
+     - 24.4
+     - 21.9
+     - 86.4
+     - 14.94
+   * - spiral_small
+     - 6, 2.1, 94, 3
+     - 138.4
+     - 2.02
+     - 1.88
+     - 3.21
+     - 3.57
+     - 17.0
+     - 16.1
+     - 57.0
+     - 21.12
+
 ermine::tank
 ------------
 
