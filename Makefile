@@ -11,10 +11,10 @@ CASES := $(basename $(notdir $(wildcard tests/cases/*.tcl)))
 LAYOUTS := $(CASES:%=build/gds/%.gds)
 SOURCES := $(wildcard lib/*.tcl) scripts/build_case.tcl scripts/cases.tcl
 
-.PHONY: all layouts signoff test unit check pytest clean
+.PHONY: all layouts signoff test unit check pytest sizing sizing-check clean
 .DELETE_ON_ERROR:
 
-all: layouts check
+all: layouts check sizing
 	$(MAKE) signoff
 
 layouts: $(LAYOUTS)
@@ -35,6 +35,19 @@ pytest: layouts
 	$(PYTHON_EXE) -B -m pytest -q -p no:cacheprovider tests/python 2>&1 | tee build/pytest.log; \
 		test $${PIPESTATUS[0]} = 0
 
+# the design from the kit's operating points at every corner; the
+# parameter file and the manual's table are committed
+sizing:
+	rm -rf build/sizing && mkdir -p build/sizing
+	tclsh sizing/sizing.tcl build/sizing sizing/mixer.param | tee build/sizing/sizing.log; test $${PIPESTATUS[0]} = 0
+	tclsh sizing/table.tcl build/sizing/figures.txt doc/sizing_table.rst
+
+# a fresh run must write the committed parameter file again
+sizing-check:
+	rm -rf build/sizing_check && mkdir -p build/sizing_check
+	tclsh sizing/sizing.tcl build/sizing_check build/sizing_check/mixer.param >build/sizing_check/sizing.log
+	cmp sizing/mixer.param build/sizing_check/mixer.param
+
 # signoff empties its own folder only, but runs last so that a failing
 # own check is seen first
 signoff: layouts
@@ -47,7 +60,7 @@ unit: layouts
 		status=$$?; grep '^\(==== \|---- \|unit tests\)' unit.log; \
 		test $$status = 0 && grep -q '^unit tests: [1-9][0-9]* passed, 0 failed, 0 skipped$$' unit.log
 
-test: unit check pytest
+test: unit check pytest sizing-check
 	$(MAKE) signoff
 
 clean:

@@ -1,0 +1,435 @@
+set here [file dirname [file normalize [info script]]]
+namespace eval sizing {
+    variable root [file dirname $here]
+}
+foreach file {spice design core} {
+    source [file join $here $file.tcl]
+}
+
+namespace eval sizing {
+    variable f_tank 4.79e9
+    variable f_lo 2.395e9
+    variable lo_amplitude 0.4
+    variable dc_block {dc_w 25.8 dc_units 5}
+    variable spiral_space 2.1
+    variable spiral_widths {5.0 6.0 8.0}
+}
+
+# operating point of one design at several corners
+proc sizing::operating {design corners folder {lo_offset 0}} {
+    set decks {}
+    foreach corner $corners {
+        dict set decks $corner "[sizing::header {core at the LO crossing} $corner]\n[sizing::core_netlist $design $lo_offset]\n[sizing::op_control]"
+    }
+    return [sizing::run $folder $decks]
+}
+
+# bleed, gm ratio and headroom of one corner's operating point
+proc sizing::judge {results corner vdd} {
+    set i_m1 [sizing::get $results $corner i_m1]
+    set bleed [expr {[sizing::get $results $corner i_p1] / $i_m1}]
+    set ratio [expr {[sizing::get $results $corner gm_p1] / ([sizing::get $results $corner gm_m3] + [sizing::get $results $corner gm_m4])}]
+    set v_a [sizing::get $results $corner v_a]
+    set source_headroom [expr {$vdd - [sizing::get $results $corner v_lo]}]
+    return [dict create bleed $bleed ratio $ratio v_a $v_a source_headroom $source_headroom i_m1 $i_m1]
+}
+
+# the smallest margin of a design over the corners, each margin scaled to
+# its own limit: bleed inside 40 to 50 percent, gm ratio under 0.7, node A
+# at least 0.15 V for the transconductor, 0.12 V for the pMOS source
+proc sizing::margin {judged} {
+    set worst 1e9
+    dict for {corner figures} $judged {
+        dict with figures {}
+        foreach value [list \
+            [expr {($bleed - 0.40) / 0.05}] [expr {(0.50 - $bleed) / 0.05}] \
+            [expr {(0.7 - $ratio) / 0.7}] \
+            [expr {($v_a - 0.15) / 0.15}] \
+            [expr {($source_headroom - 0.12) / 0.12}]] {
+            set worst [expr {min($worst, $value)}]
+        }
+    }
+    return $worst
+}
+
+# pMOS finger width and length with the best worst-corner margin
+proc sizing::choose_pmos {design folder} {
+    set best ""
+    set index 0
+    foreach p_l {0.2 0.3 0.4} {
+        foreach p_w {0.6 0.8 1.0 1.2 1.5} {
+            set candidate [dict merge $design [list p_w $p_w p_l $p_l]]
+            set results [sizing::operating $candidate {tt ss ff} [file join $folder choose_[incr index]]]
+            set judged {}
+            foreach corner {tt ss ff} {
+                dict set judged $corner [sizing::judge $results $corner [dict get [sizing::corner $corner] vdd]]
+            }
+            set margin [sizing::margin $judged]
+            if {$best eq "" || $margin > [lindex $best 0]} {
+                set best [list $margin $candidate]
+            }
+        }
+    }
+    return $best
+}
+
+# admittance of node A without the tank: common mode at 2fo, differential
+# at the LO frequency, with the share of current that reaches the quad
+proc sizing::node {design corners folder {tank ""} {lo_offset 0}} {
+    variable f_tank
+    variable f_lo
+    set decks {}
+    set extra [expr {$tank eq "" ? "" : "\n.include [sizing::model]\n[sizing::tank_netlist $tank]"}]
+    foreach corner $corners {
+        set core "[sizing::core_netlist $design $lo_offset]$extra"
+        dict set decks ${corner}_cm "[sizing::header {node A in common mode} $corner]\n$core\n[sizing::drive cm]\n[sizing::ac_control $f_tank]"
+        dict set decks ${corner}_dm "[sizing::header {node A in differential mode} $corner]\n$core\n[sizing::drive dm]\n[sizing::ac_control $f_lo]"
+    }
+    return [sizing::run $folder $decks]
+}
+
+proc sizing::model {} {
+    variable root
+    set path [file join $root models inductor2.spice]
+    if {![file readable $path]} {
+        error "sizing: the spiral model $path is missing"
+    }
+    return $path
+}
+
+# series R and L of one spiral at the tank and the LO frequency, and its
+# whole plate capacitance, from the model at each corner's temperature
+proc sizing::spiral {geometry corners folder} {
+    variable f_tank
+    variable f_lo
+    dict with geometry {}
+    set size "w=$w s=$s d=$d nr_r=$nr_r"
+    set decks {}
+    foreach corner $corners {
+        set c [sizing::corner $corner]
+        dict set decks $corner [join [list "spiral $size" ".temp [dict get $c temp]" ".include [sizing::model]" \
+            "Xseries p 0 0 inductor2 $size cplate=0" "Ip 0 p dc 0 ac 1" \
+            "Xplate q q 0 inductor2 $size cplate=1" "Iq 0 q dc 0 ac 1" \
+            ".control" "set num_threads=1" \
+            "ac lin 1 $f_tank $f_tank" \
+            "let r_tank = real(v(p))" "let x_tank = imag(v(p))" \
+            "echo \"r_tank = \$&r_tank\"" "echo \"x_tank = \$&x_tank\"" \
+            "ac lin 1 $f_lo $f_lo" \
+            "let r_lo = real(v(p))" "let x_lo = imag(v(p))" \
+            "echo \"r_lo = \$&r_lo\"" "echo \"x_lo = \$&x_lo\"" \
+            "ac lin 1 1e8 1e8" \
+            "let b_plate = imag(1 / v(q))" \
+            "echo \"b_plate = \$&b_plate\"" \
+            ".endc" ".end"] \n]
+    }
+    set results [sizing::run $folder $decks]
+    set figures {}
+    foreach corner $corners {
+        dict set figures $corner [dict create \
+            r_tank [sizing::get $results $corner r_tank] \
+            l_tank [expr {[sizing::get $results $corner x_tank] / (2 * $sizing::pi * $f_tank)}] \
+            r_lo [sizing::get $results $corner r_lo] \
+            l_lo [expr {[sizing::get $results $corner x_lo] / (2 * $sizing::pi * $f_lo)}] \
+            plate [expr {[sizing::get $results $corner b_plate] / (2 * $sizing::pi * 1e8)}]]
+    }
+    return $figures
+}
+
+# modified Wheeler for a square spiral, the first guess of a search
+proc sizing::wheeler {w s d nr_r} {
+    set outer [expr {$d + 2 * $nr_r * $w + 2 * ($nr_r - 1) * $s}]
+    set average [expr {($outer + $d) / 2.0}]
+    set fill [expr {($outer - $d) / double($outer + $d)}]
+    return [expr {2.34 * 4e-7 * $sizing::pi * $nr_r * $nr_r * $average * 1e-6 / (1 + 2.75 * $fill)}]
+}
+
+# The inner diameter that gives the inductance at each turn count, found
+# with the model by the secant method from the Wheeler guess. Among the
+# geometries no wider than the limit, the one of highest Q at 2fo wins.
+proc sizing::choose_spiral {target folder {widest 250.0}} {
+    variable spiral_widths
+    variable spiral_space
+    set s $spiral_space
+    set best ""
+    foreach w $spiral_widths {
+    foreach nr_r {2 3 4 5 6 7} {
+        # first guess: scale d in the Wheeler expression
+        set d 20.0
+        for {set step 0} {$step < 40 && [sizing::wheeler $w $s $d $nr_r] < $target} {incr step} {
+            set d [expr {$d * 1.15}]
+        }
+        if {$d + 2 * $nr_r * $w + 2 * ($nr_r - 1) * $s > 1.2 * $widest} {
+            continue
+        }
+        set trials {}
+        set d [expr {round($d * 100) / 100.0}]
+        for {set step 0} {$step < 8} {incr step} {
+            set geometry [dict create w $w s $s d $d nr_r $nr_r]
+            set figures [dict get [sizing::spiral $geometry tt [file join $folder spiral_${w}_${nr_r}_$step]] tt]
+            set inductance [dict get $figures l_tank]
+            lappend trials [list $d $inductance]
+            if {abs($inductance / $target - 1) < 0.002} {
+                break
+            }
+            if {[llength $trials] < 2} {
+                set next [expr {$d * $target / $inductance}]
+            } else {
+                lassign [lindex $trials end-1] d0 l0
+                lassign [lindex $trials end] d1 l1
+                set next [expr {abs($l1 - $l0) < 1e-15 ? $d1 : $d1 + ($target - $l1) * ($d1 - $d0) / ($l1 - $l0)}]
+            }
+            set d [expr {max(10.0, round($next * 100) / 100.0)}]
+        }
+        set outer [expr {$d + 2 * $nr_r * $w + 2 * ($nr_r - 1) * $s}]
+        if {$outer > $widest || abs($inductance / $target - 1) > 0.01} {
+            continue
+        }
+        set quality [expr {2 * $sizing::pi * $sizing::f_tank * $inductance / [dict get $figures r_tank]}]
+        if {$best eq "" || $quality > [lindex $best 0]} {
+            set best [list $quality [dict create w $w s $s d $d nr_r $nr_r outer $outer]]
+        }
+    }
+    }
+    if {$best eq ""} {
+        error "sizing: no spiral of [format %.2f [expr {$target * 1e9}]] nH fits in $widest um"
+    }
+    return [lindex $best 1]
+}
+
+# resistance of the IF load at each corner, from the kit's rppd
+proc sizing::loads {design corners folder} {
+    dict with design {}
+    set decks {}
+    foreach corner $corners {
+        set lines [list [sizing::header {IF load} $corner] "Vt t 0 dc 1"]
+        for {set unit 0} {$unit < $rl_units} {incr unit} {
+            lappend lines "Xr$unit t 0 0 rppd w=${rl_w}u l=${rl_l}u b=0"
+        }
+        lappend lines ".control" "set num_threads=1" "op" "let rl = -1 / vt#branch" "echo \"rl = \$&rl\"" ".endc" ".end"
+        dict set decks $corner [join $lines \n]
+    }
+    set results [sizing::run $folder $decks]
+    set loads {}
+    foreach corner $corners {
+        dict set loads $corner [sizing::get $results $corner rl]
+    }
+    return $loads
+}
+
+# cap_cmim of the DC block at the typical corner, 1.5 fF/um2 and 0.04 fF/um
+proc sizing::cmim {w units} {
+    return [expr {$units * (1.5e-15 * $w * $w + 0.04e-15 * 4 * $w)}]
+}
+
+# the largest pMOS finger width whose gm stays under 0.7 of the quad's at
+# the LO crossing, from a sweep at every corner and linear interpolation
+proc sizing::widest_pmos {design corners folder} {
+    set widths {0.6 1.0 1.5 2.0 3.0 4.0 6.0}
+    set ratios {}
+    foreach p_w $widths index [lsearch -all $widths *] {
+        set results [sizing::operating [dict merge $design [list p_w $p_w]] $corners [file join $folder sweep_$index]]
+        foreach corner $corners {
+            dict set ratios $corner $p_w [dict get [sizing::judge $results $corner 0] ratio]
+        }
+    }
+    set widest ""
+    foreach corner $corners {
+        set crossing [sizing::crossing [dict get $ratios $corner] [sizing::limit pmos_ratio_max]]
+        if {$crossing ne "" && ($widest eq "" || $crossing < $widest)} {
+            set widest $crossing
+        }
+    }
+    return [list $widest $ratios]
+}
+
+# where a rising table {x y ...} first reaches the level, interpolated
+proc sizing::crossing {table level} {
+    set previous ""
+    dict for {x y} $table {
+        if {$y >= $level} {
+            if {$previous eq ""} {
+                return $x
+            }
+            lassign $previous x0 y0
+            return [expr {$x0 + ($level - $y0) * ($x - $x0) / ($y - $y0)}]
+        }
+        set previous [list $x $y]
+    }
+    return ""
+}
+
+proc sizing::print {corner figure value {format %.4g}} {
+    variable printed
+    set text [format $format $value]
+    lappend printed "$corner.$figure = $text"
+    puts "$corner.$figure = $text"
+}
+
+proc sizing::main {folder param_path} {
+    variable f_tank
+    variable f_lo
+    variable lo_amplitude
+    variable dc_block
+    variable printed {}
+    variable seed
+    set corners {tt ss ff ss_bcs ss_wcs}
+    file mkdir $folder
+
+    # pMOS pair and operating point at the LO crossing
+    lassign [sizing::choose_pmos $seed [file join $folder choose]] margin design
+    set op [sizing::operating $design $corners [file join $folder op]]
+    set loads [sizing::loads $design $corners [file join $folder load]]
+    set judged {}
+    foreach corner $corners {
+        set vdd [dict get [sizing::corner $corner] vdd]
+        set figures [sizing::judge $op $corner $vdd]
+        dict set judged $corner $figures
+        sizing::hold $corner bleed [dict get $figures bleed]
+        sizing::hold $corner pmos_ratio [dict get $figures ratio]
+        set core [expr {-1e3 * [sizing::get $op $corner i_vdd]}]
+        sizing::hold $corner core_current_ma $core
+        sizing::print $corner tc_current_ma [expr {1e3 * [dict get $figures i_m1]}]
+        sizing::print $corner tc_gm_ms [expr {1e3 * [sizing::get $op $corner gm_m1]}]
+        sizing::print $corner core_current_ma $core
+        sizing::print $corner bleed_pct [expr {100 * [dict get $figures bleed]}]
+        sizing::print $corner pmos_to_quad_gm [dict get $figures ratio]
+        sizing::print $corner lo_common_v [sizing::get $op $corner v_lo]
+        sizing::print $corner node_a_v [dict get $figures v_a]
+        sizing::print $corner if_v [sizing::get $op $corner v_if]
+        sizing::print $corner quad_vds_v [expr {[sizing::get $op $corner v_if] - [dict get $figures v_a]}]
+        sizing::print $corner reference_drain_v [sizing::get $op $corner v_ref]
+        sizing::print $corner source_headroom_v [dict get $figures source_headroom]
+        sizing::print $corner rl_ohm [dict get $loads $corner]
+    }
+    sizing::print all pmos_margin $margin
+    sizing::print all mirror_ratio [expr {[dict get $design tc_fingers] / double([dict get $design ref_fingers])}]
+
+    # node A without the tank
+    set node [sizing::node $design $corners [file join $folder node]]
+    set omega_tank [expr {2 * $sizing::pi * $f_tank}]
+    set omega_lo [expr {2 * $sizing::pi * $f_lo}]
+    foreach corner $corners {
+        set g [sizing::get $node ${corner}_cm g]
+        set c [expr {[sizing::get $node ${corner}_cm b] / $omega_tank}]
+        dict set judged $corner g $g
+        dict set judged $corner c $c
+        dict set judged $corner c_dm [expr {[sizing::get $node ${corner}_dm b] / $omega_lo}]
+        sizing::print $corner node_g_ms [expr {1e3 * $g}]
+        sizing::print $corner node_c_ff [expr {1e15 * $c}]
+        sizing::print $corner omega_c_over_g [expr {$omega_tank * $c / $g}]
+    }
+
+    # tank: lossy inductance at tt, repeated until the spiral's own loss and
+    # plate capacitance settle
+    set c_dc [sizing::cmim [dict get $dc_block dc_w] [dict get $dc_block dc_units]]
+    set resistance 0.0
+    set plate 0.0
+    set target 0.0
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set previous $target
+        set target [sizing::tank_inductance $f_tank [dict get $judged tt c] $resistance $plate $c_dc]
+        set geometry [sizing::choose_spiral $target [file join $folder spiral_$pass]]
+        set spiral [sizing::spiral $geometry $corners [file join $folder spiral_corners_$pass]]
+        set resistance [dict get $spiral tt r_tank]
+        set plate [expr {[dict get $spiral tt plate] / 2.0}]
+        if {abs($target / $previous - 1) < 0.005} {
+            break
+        }
+    }
+    if {abs($target / $previous - 1) >= 0.005} {
+        error "sizing: the tank inductance did not settle in 8 passes ([format %.3f [expr {1e9 * $previous}]] and [format %.3f [expr {1e9 * $target}]] nH)"
+    }
+    # the geometry of the last pass must carry the settled loss
+    set target [sizing::tank_inductance $f_tank [dict get $judged tt c] $resistance $plate $c_dc]
+    set inductance [dict get $spiral tt l_tank]
+    sizing::print all spiral_l_nh [expr {1e9 * $target}]
+    sizing::print all spiral_l_lossless_nh [expr {1e9 / ($omega_tank * $omega_tank * ([dict get $judged tt c] + $plate))}]
+    foreach key {w s d nr_r outer} {
+        sizing::print all spiral_$key [dict get $geometry $key]
+    }
+    foreach corner $corners {
+        set r [dict get $spiral $corner r_tank]
+        set zero [sizing::phase_zero_hz [dict get $judged $corner g] [dict get $judged $corner c] $inductance $r $plate $c_dc]
+        sizing::print $corner phase_zero_ghz [expr {$zero eq "" ? 0 : $zero / 1e9}]
+        sizing::hold $corner phase_zero_ghz [expr {$zero eq "" ? "" : $zero / 1e9}]
+        sizing::print $corner spiral_r_ohm $r
+        set reactance [expr {$omega_tank * $inductance - 1.0 / ($omega_tank * 2 * $c_dc)}]
+        sizing::print $corner branch_q [expr {$reactance / $r}]
+        set residual [lindex [sizing::tank_admittance $f_tank [dict get $judged $corner g] [dict get $judged $corner c] $inductance $r $plate $c_dc] 1]
+        sizing::print $corner residual_b_ms [expr {1e3 * $residual}]
+        sizing::print $corner untuned_b_ms [expr {1e3 * $omega_tank * [dict get $judged $corner c]}]
+    }
+    set lossy [sizing::phase_zero_hz [dict get $judged tt g] [dict get $judged tt c] $inductance [expr {2.5 * $resistance}] $plate $c_dc]
+    sizing::print tt phase_zero_lossy_ghz [expr {$lossy eq "" ? 0 : $lossy / 1e9}]
+    sizing::hold tt_lossy phase_zero_ghz [expr {$lossy eq "" ? "" : $lossy / 1e9}]
+
+    # C_AB in one square unit, the DC block as in the tank cell
+    set c_ab [sizing::cab_farad $f_lo [dict get $judged tt c_dm] [dict get $spiral tt l_lo] [dict get $spiral tt r_lo] $plate]
+    set ab_w [expr {round(sqrt($c_ab / 1.5e-15) * 100) / 100.0}]
+    set tank [dict merge $geometry $dc_block [list ab_w $ab_w ab_units 1]]
+    sizing::print all c_ab_ff [expr {1e15 * $c_ab}]
+    sizing::print all c_ab_unit_um $ab_w
+    sizing::print all c_dc_pf [expr {1e12 * $c_dc}]
+
+    # with the tank: share of RF current, gain, and the differential loss
+    # against the pair's negative conductance at three LO phases
+    foreach {phase offset} [list crossing 0 high $lo_amplitude low [expr {-$lo_amplitude}]] {
+        set tuned [sizing::node $design $corners [file join $folder tuned_$phase] $tank $offset]
+        set phase_op [sizing::operating $design $corners [file join $folder op_$phase] $offset]
+        foreach corner $corners {
+            set g_dm [sizing::get $tuned ${corner}_dm g]
+            sizing::print $corner osc_margin_${phase}_ms [expr {1e3 * $g_dm}]
+            sizing::print $corner pair_gm_${phase}_ms [expr {1e3 * [sizing::get $phase_op $corner gm_p1]}]
+            if {$phase eq "crossing"} {
+                set share [sizing::get $tuned ${corner}_dm share]
+                sizing::print $corner node_share $share
+                set gain [sizing::gain_db [sizing::get $op $corner gm_m1] [dict get $loads $corner] $share]
+                sizing::print $corner gain_db $gain
+            }
+        }
+    }
+
+    # the pMOS sweep's bound and the node's omega C / G over the widths
+    lassign [sizing::widest_pmos $design $corners [file join $folder widest]] widest ratios
+    sizing::print all pmos_finger_max_um [expr {$widest eq "" ? 0 : $widest}]
+    foreach p_w {0.5 0.8 1.5 3.0} {
+        foreach sw_fingers {10 18 30} {
+            set variant [dict merge $design [list p_w $p_w sw_fingers $sw_fingers]]
+            set result [sizing::node $variant tt [file join $folder table_${p_w}_$sw_fingers]]
+            set g [sizing::get $result tt_cm g]
+            set b [sizing::get $result tt_cm b]
+            set p_um [string map {. _} [format %g [expr {$p_w * [dict get $design p_fingers]}]]]
+            set sw_um [string map {. _} [format %g [expr {[dict get $design sw_w] * $sw_fingers}]]]
+            sizing::print tt omega_c_over_g_p${p_um}_s$sw_um [expr {$b / $g}]
+        }
+    }
+
+    sizing::write_param $param_path $design $tank
+    set channel [open [file join $folder figures.txt] w]
+    puts $channel [join $printed \n]
+    close $channel
+}
+
+# the sizes, for the schematics to include
+proc sizing::write_param {path design tank} {
+    set lines [list "* generated by sizing/sizing.tcl (make sizing); do not edit" "* lengths in um, current in A"]
+    dict for {key value} $design {
+        lappend lines ".param $key=$value"
+    }
+    dict for {key value} $tank {
+        if {$key in {w s d nr_r outer}} {
+            set key spiral_$key
+        }
+        lappend lines ".param $key=$value"
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {sizing::main [lindex $argv 0] [lindex $argv 1]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
