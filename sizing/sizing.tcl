@@ -363,6 +363,11 @@ proc sizing::main {folder param_path} {
     sizing::print tt phase_zero_lossy_ghz [expr {$lossy eq "" ? 0 : $lossy / 1e9}]
     sizing::hold tt_lossy phase_zero_ghz [expr {$lossy eq "" ? "" : $lossy / 1e9}]
 
+    # the model leaves out crowding and substrate loss, which its own notes
+    # put at a Q near 6 against its 30; printed, not held
+    set silicon [sizing::phase_zero_hz [dict get $judged tt g] [dict get $judged tt c] $inductance [expr {5.0 * $resistance}] $plate $c_dc]
+    sizing::print tt phase_zero_5x_loss_ghz [expr {$silicon eq "" ? 0 : $silicon / 1e9}]
+
     # C_AB in one square unit, the DC block as in the tank cell
     set c_ab [sizing::cab_farad $f_lo [dict get $judged tt c_dm] [dict get $spiral tt l_lo] [dict get $spiral tt r_lo] $plate]
     set ab_w [expr {round(sqrt($c_ab / 1.5e-15) * 100) / 100.0}]
