@@ -150,7 +150,7 @@ Node admittance and tank
 
 With the LO held at its common level (the crossing), the admittance of node A is read from an AC run at 4.79 GHz with a common-mode current into A and B, and at 2.395 GHz with a differential current, as a conductance G and a capacitance C. The ratio omega C / G is printed for the chosen widths and as a table over the pMOS and switch widths. Where it is small, the node is set by its conductance and no tank can raise its impedance by much.
 
-The tank inductance comes from the full lossy common-mode admittance of one node: the node's G and C, half the spiral's plate capacitance, and the spiral's series resistance in series with twice the DC block (the block is shared by both nodes). The inductance that cancels the susceptance at 4.79 GHz is the larger root of B X^2 - X + B R^2 = 0, with B the node's susceptance and X the reactance of the branch. It is printed beside the lossless value 1/(omega^2 C). The spiral's loss and plate capacitance depend on its geometry, so the inductance is found again until it settles. The geometry is chosen from 5, 6 and 8 um widths at 2.1 um space and 2 to 7 turns, the inner diameter set by the secant method on the model's inductance, and the geometry of highest Q at 4.79 GHz within 250 um across is kept.
+The tank inductance comes from the full lossy common-mode admittance of one node: the node's G and C, half the spiral's plate capacitance, and the spiral's series resistance in series with the DC block, of which each node sees half the capacitance because the currents of both nodes flow through it. The inductance that cancels the susceptance at 4.79 GHz is the larger root of B X^2 - X + B R^2 = 0, with B the node's susceptance and X the reactance of the branch. It is printed beside the lossless value 1/(omega^2 C). The spiral's loss and plate capacitance depend on its geometry, so the inductance is found again until it settles. The geometry is chosen from 5, 6 and 8 um widths at 2.1 um space and 2, 4 or 6 turns (an even count, so the half_spiral fault keeps whole turns), the inner diameter set by the secant method on the model's inductance, and the geometry of highest Q at 4.79 GHz within 250 um across is kept.
 
 The phase zero is then found at each corner, with that corner's node admittance and the model's loss at its temperature, and at tt with 2.5 times the model's loss. The common-mode Q of the branch and the residual susceptance of the node at 4.79 GHz are printed beside the susceptance of the untuned node.
 

@@ -31,12 +31,13 @@ proc sizing::resonance_hz {inductance capacitance} {
 }
 
 # Admittance of one node in common mode: the node (g, c), the spiral's plate
-# capacitance, and the spiral with its loss in series with the DC block,
-# which each node sees doubled. Returns {real imaginary}.
+# capacitance, and the spiral with its loss in series with the DC block.
+# Both nodes' currents flow through the block, so each node sees half its
+# capacitance. Returns {real imaginary}.
 proc sizing::tank_admittance {frequency g c inductance resistance plate dc_block} {
     variable pi
     set omega [expr {2.0 * $pi * $frequency}]
-    set reactance [expr {$omega * $inductance - 1.0 / ($omega * 2.0 * $dc_block)}]
+    set reactance [expr {$omega * $inductance - 2.0 / ($omega * $dc_block)}]
     set magnitude [expr {$resistance * $resistance + $reactance * $reactance}]
     return [list [expr {$g + $resistance / $magnitude}] \
         [expr {$omega * ($c + $plate) - $reactance / $magnitude}]]
@@ -54,7 +55,7 @@ proc sizing::tank_inductance {frequency c resistance plate dc_block} {
         error "sizing: no inductance tunes the node to [format %.3f [expr {$frequency / 1e9}]] GHz with [format %.1f $resistance] ohm of spiral loss"
     }
     set reactance [expr {(1.0 + sqrt($discriminant)) / (2.0 * $susceptance)}]
-    return [expr {($reactance + 1.0 / ($omega * 2.0 * $dc_block)) / $omega}]
+    return [expr {($reactance + 2.0 / ($omega * $dc_block)) / $omega}]
 }
 
 # the last zero of the phase from inductive to capacitive between 2 and

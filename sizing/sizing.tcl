@@ -152,7 +152,7 @@ proc sizing::choose_spiral {target folder {widest 250.0}} {
     set s $spiral_space
     set best ""
     foreach w $spiral_widths {
-    foreach nr_r {2 3 4 5 6 7} {
+    foreach nr_r {2 4 6} {
         # first guess: scale d in the Wheeler expression
         set d 20.0
         for {set step 0} {$step < 40 && [sizing::wheeler $w $s $d $nr_r] < $target} {incr step} {
@@ -353,7 +353,7 @@ proc sizing::main {folder param_path} {
         sizing::print $corner phase_zero_ghz [expr {$zero eq "" ? 0 : $zero / 1e9}]
         sizing::hold $corner phase_zero_ghz [expr {$zero eq "" ? "" : $zero / 1e9}]
         sizing::print $corner spiral_r_ohm $r
-        set reactance [expr {$omega_tank * $inductance - 1.0 / ($omega_tank * 2 * $c_dc)}]
+        set reactance [expr {$omega_tank * $inductance - 2.0 / ($omega_tank * $c_dc)}]
         sizing::print $corner branch_q [expr {$reactance / $r}]
         set residual [lindex [sizing::tank_admittance $f_tank [dict get $judged $corner g] [dict get $judged $corner c] $inductance $r $plate $c_dc] 1]
         sizing::print $corner residual_b_ms [expr {1e3 * $residual}]

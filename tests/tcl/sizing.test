@@ -16,7 +16,7 @@ test sizing-resonance {10 nH with 110 fF rings at 4.799 GHz} -body {
 
 test sizing-tank-lossless {with no loss the tank inductance is 1/(omega^2 C) plus the DC block's share} -body {
     set omega [expr {2 * 3.141592653589793 * 4.79e9}]
-    set expected [expr {(1 / ($omega * 100e-15) + 1 / ($omega * 2 * 5e-12)) / $omega}]
+    set expected [expr {(1 / ($omega * 100e-15) + 1 / ($omega * 5e-12 / 2)) / $omega}]
     format %.4f [expr {[sizing::tank_inductance 4.79e9 100e-15 0 0 5e-12] / $expected}]
 } -result 1.0000
 
@@ -25,7 +25,8 @@ test sizing-tank-zero {the inductance found puts the lossy zero at 4.79 GHz} -bo
     format %.4f [expr {[sizing::phase_zero_hz 15e-3 100e-15 $inductance 20 10e-15 5e-12] / 1e9}]
 } -result 4.7900
 
-# the same R, L and C network in ngspice, its impedance phase zero measured
+# the same R, L and C network in ngspice, its impedance phase zero measured;
+# one node's share of the DC block is half its capacitance
 test sizing-zero-ngspice {the lossy phase zero agrees with ngspice within 1 percent} -body {
     set g 15e-3
     set c 100e-15
@@ -40,7 +41,7 @@ test sizing-zero-ngspice {the lossy phase zero agrees with ngspice within 1 perc
         "Ca a 0 [expr {$c + $plate}]" \
         "Rs a m $resistance" \
         "Ls m x $inductance" \
-        "Cx x 0 [expr {2 * $dc_block}]" \
+        "Cx x 0 [expr {$dc_block / 2}]" \
         ".control" "set num_threads=1" "ac lin 20001 2e9 12e9" \
         "meas ac zero when vp(a)=0 cross=last" \
         "echo \"zero = \$&zero\"" ".endc" ".end"] \n]
