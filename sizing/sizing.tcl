@@ -394,6 +394,18 @@ proc sizing::main {folder param_path} {
         }
     }
 
+    # worst corners of the main figures
+    foreach {figure sense} {gain_db min core_current_ma max bleed_pct min bleed_pct max pmos_to_quad_gm max osc_margin_crossing_ms min} {
+        set values {}
+        foreach line $printed {
+            if {[regexp "^(\\w+)\\.$figure = (\\S+)\$" $line -> corner value] && $corner in $corners} {
+                dict set values $corner $value
+            }
+        }
+        set corner [sizing::worst $values $sense]
+        sizing::print all ${figure}_$sense [dict get $values $corner]
+    }
+
     # the pMOS sweep's bound and the node's omega C / G over the widths
     lassign [sizing::widest_pmos $design $corners [file join $folder widest]] widest ratios
     sizing::print all pmos_finger_max_um [expr {$widest eq "" ? 0 : $widest}]
