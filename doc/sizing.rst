@@ -165,6 +165,34 @@ The differential tank at the LO frequency beside the cross-coupled pair is an os
 
 The widest pMOS finger that keeps the gm ratio under 0.7 at every corner bounds the later pMOS width sweep. It is found from a sweep of the finger width at every corner, interpolated between sweep points.
 
+Chosen design
+-------------
+
+The figures below are from ``make sizing`` at commit 372fb19, on the kit's models with ngspice 45.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - size
+     - reason
+   * - MP1, MP2
+     - 28 fingers of 0.8 um, l 0.2 um (22.4 um)
+     - largest worst-corner margin, 0.26, set by the 0.15 V across the pMOS source at ff
+   * - tank spirals
+     - w 8, s 2.1, d 86.36, 6 turns, 203.4 um across, 7.26 nH
+     - lossy inductance at tt, highest Q at 4.79 GHz of the even turn counts within 250 um
+   * - C_AB
+     - one cap_cmim of 10.79 um, 174.8 fF
+     - differential resonance at 2.395 GHz with the node at tt
+   * - DC block
+     - five cap_cmim of 25.8 um, 5.01 pF
+     - series resonance with the spirals in common mode near 1.2 GHz, far under 4.79 GHz
+
+At every corner the bleed lies between 41.97 and 47.69 percent, the pMOS pair has at most 0.38 of the quad's gm at the LO crossing, each transconductor carries 1.60 to 1.65 mA, and the core draws at most 3.51 mA (ff). Node A sits at 0.26 V at ss and 0.57 V at ff, the IF at 0.67 V at ss, and the quad keeps at least 0.41 V from drain to source. The gain estimate is 10.65 dB at ss_bcs and 13.66 dB at tt. The phase zero lies between 4.742 and 4.804 GHz over the corners, at 4.777 GHz with 2.5 times the model's loss and at 4.735 GHz with five times, so the zero hardly follows the loss. The node conductance of 16.7 mS against 2.9 mS of capacitive admittance at 4.79 GHz (omega C / G of 0.17 at tt) is why. The differential node keeps at least 9.8 mS of net loss at the LO crossing, beside 2.9 to 4.2 mS of pair gm, so the pair does not oscillate at any corner or LO phase that the sizing holds. The widest pMOS finger that keeps the gm ratio under 0.7 at every corner is 1.62 um, twice the chosen one.
+
+The tank spirals of the sizing (7.26 nH, 6 turns) are smaller than the first-sizing case spiral_tank (10.19 nH), because the node's own capacitance, 96 fF at tt, and the spirals' plate and rim capacitance fill the tank. The quad and pMOS cases of the generators (quad_n20_l013, pmos_pair_n8 and pmos_pair_n20) predate the sizing and are not its sizes.
+
 Figures
 -------
 

@@ -7,7 +7,7 @@ ermine-cells is a library of Magic Tcl layout generators for the IHP SG13G2 proc
 Two commands are used on a fresh machine:
 
 ```
-make          # builds every layout and netlist from source, runs the own checks, then the sign-off
+make          # builds every layout and netlist from source, runs the own checks and the sizing, then the sign-off
 make test     # runs the unit tests and the own checks, then the same sign-off run
 ```
 
@@ -106,6 +106,10 @@ The transconductor case and the mirrors share one 1.2 um finger, so that 50 uA i
 The inductances in parentheses are the modified-Wheeler values of the drawn squares, which pick the geometry. The tank spiral is the first sizing of the mixer's tank, and spiral_half is the geometry of the half_spiral fault. signoff holds every spiral cell and the tank to the kit's KLayout deck in LVS and to the own extracted netlist in pex (doc/generators.rst). Until the analytical model is merged, `models/inductor2.spice` is a stand-in of 1 nH and 1 ohm in series, which signoff reads through `[spice] include`.
 
 The IF load of each side is res_if_load with cap_if_load across it, which puts the IF pole at 99 MHz. The LO bias divider res_lo_bias runs from VDD at A to VSS at B, so its tap sits at two thirds of VDD, 0.8 V from 1.2 V, and it draws 74 uA. The values in parentheses are the nominal values at the typical corner (doc/generators.rst).
+
+## Sizing
+
+`make sizing` sizes the mixer core from the kit's operating points at tt, ss, ff and the crossings ss_bcs and ss_wcs, writes `sizing/mixer.param` for the schematics and the figure table of [doc/sizing.rst](doc/sizing.rst), and stops when a design limit (bleed, pMOS to quad gm, core current at ff, tank phase zero) is missed. Both outputs are generated and committed. `make sizing-check`, part of `make test`, runs it again into `build/` and fails if the parameter file differs.
 
 ## Own checks
 
