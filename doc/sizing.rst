@@ -191,7 +191,7 @@ The figures below are from ``make sizing`` at commit 372fb19, on the kit's model
 
 At every corner the bleed lies between 41.97 and 47.69 percent, the pMOS pair has at most 0.38 of the quad's gm at the LO crossing, each transconductor carries 1.60 to 1.65 mA, and the core draws at most 3.51 mA (ff). Node A sits at 0.26 V at ss and 0.57 V at ff, the IF at 0.67 V at ss, and the quad keeps at least 0.41 V from drain to source. The gain estimate is 10.65 dB at ss_bcs and 13.66 dB at tt. The phase zero lies between 4.742 and 4.804 GHz over the corners, at 4.777 GHz with 2.5 times the model's loss and at 4.735 GHz with five times, so the zero hardly follows the loss. The node conductance of 16.7 mS against 2.9 mS of capacitive admittance at 4.79 GHz (omega C / G of 0.17 at tt) is why. The differential node keeps at least 9.8 mS of net loss at the LO crossing, beside 2.9 to 4.2 mS of pair gm, so the pair does not oscillate at any corner or LO phase that the sizing holds. The widest pMOS finger that keeps the gm ratio under 0.7 at every corner is 1.62 um, twice the chosen one.
 
-The tank spirals of the sizing (7.26 nH, 6 turns) are smaller than the first-sizing case spiral_tank (10.19 nH), because the node's own capacitance, 96 fF at tt, and the spirals' plate and rim capacitance fill the tank. The quad and pMOS cases of the generators (quad_n20_l013, pmos_pair_n8 and pmos_pair_n20) predate the sizing and are not its sizes.
+The tank spirals of the sizing (7.26 nH, 6 turns) are smaller than the first-sizing case spiral_tank (10.19 nH), because the node's own capacitance, 96 fF at tt, and the spirals' plate and rim capacitance fill the tank. The cases quad_n36_l013 and pmos_pair_n22_l020, the latter also in an n-well ring, draw the sized switches and pMOS pair. The cases quad_n20_l013, pmos_pair_n8 and pmos_pair_n20 predate the sizing.
 
 Figures
 -------

@@ -7,6 +7,7 @@ foreach {cell diffusion contact} {
     ring_quad_n20_l013 psubdiff psubdiffcont
     ring_pmos_pair_n8 nsubdiff nsubdiffcont
     ring_pmos_pair_n20 nsubdiff nsubdiffcont
+    ring_pmos_pair_n22_l020 nsubdiff nsubdiffcont
 } {
     set result [read_result $cell]
     readback_load [file join $build gds $cell.gds] $cell
@@ -24,7 +25,7 @@ foreach {cell diffusion contact} {
 }
 
 # the n-well covers the ring and everything inside it
-foreach cell {ring_pmos_pair_n8 ring_pmos_pair_n20} {
+foreach cell {ring_pmos_pair_n8 ring_pmos_pair_n20 ring_pmos_pair_n22_l020} {
     test ring-well-$cell "n-well under the whole of $cell" -body {
         set tiles [readback_tiles $cell]
         readback_cover $tiles nwell [lmap value [dict get [read_result $cell] bbox] {ermine::iu $value}]

@@ -85,6 +85,9 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, 
 | pmos_pair_n20 | pair | sg13_lv_pmos, cross, w 2.5, l 0.13, 8 fingers per device (20 um), 2 dummies | 88.442 |
 | ring_pmos_pair_n8 | ring_nwell | pmos_pair_n8 inside, gap 0.5, width 0.5, 1 row | 103.61 |
 | ring_pmos_pair_n20 | ring_nwell | pmos_pair_n20 inside, gap 0.6, width 0.84, 2 rows | 170.38 |
+| quad_n36_l013 | quad | w 2.0, l 0.13, 18 fingers per switch (36 um, the sized switch), 2 dummies | AREA |
+| pmos_pair_n22_l020 | pair | sg13_lv_pmos, cross, w 0.8, l 0.2, 28 fingers per device (22.4 um, the sized pair), 2 dummies | AREA |
+| ring_pmos_pair_n22_l020 | ring_nwell | pmos_pair_n22_l020 inside, gap 0.6, width 0.84, 2 rows | AREA |
 | mirror_1to1 | mirror | w 1.2, l 0.13, ratio 1, 2 reference units, 2 dummies | 33.653 |
 | mirror_1to8 | mirror | w 1.2, l 0.13, ratio 8, 1 reference unit, 2 dummies | 56.909 |
 | mirror_1to32 | mirror | w 1.2, l 0.13, ratio 32, 1 reference unit (64 output fingers, 76.8 um), 2 dummies | 168.54 |
