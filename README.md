@@ -85,9 +85,9 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, 
 | pmos_pair_n20 | pair | sg13_lv_pmos, cross, w 2.5, l 0.13, 8 fingers per device (20 um), 2 dummies | 88.442 |
 | ring_pmos_pair_n8 | ring_nwell | pmos_pair_n8 inside, gap 0.5, width 0.5, 1 row | 103.61 |
 | ring_pmos_pair_n20 | ring_nwell | pmos_pair_n20 inside, gap 0.6, width 0.84, 2 rows | 170.38 |
-| quad_n36_l013 | quad | w 2.0, l 0.13, 18 fingers per switch (36 um, the sized switch), 2 dummies | AREA |
-| pmos_pair_n22_l020 | pair | sg13_lv_pmos, cross, w 0.8, l 0.2, 28 fingers per device (22.4 um, the sized pair), 2 dummies | AREA |
-| ring_pmos_pair_n22_l020 | ring_nwell | pmos_pair_n22_l020 inside, gap 0.6, width 0.84, 2 rows | AREA |
+| quad_n36_l013 | quad | w 2.0, l 0.13, 18 fingers per switch (36 um, the sized switch), 2 dummies | 219.63 |
+| pmos_pair_n22_l020 | pair | sg13_lv_pmos, cross, w 0.8, l 0.2, 28 fingers per device (22.4 um, the sized pair), 2 dummies | 188.72 |
+| ring_pmos_pair_n22_l020 | ring_nwell | pmos_pair_n22_l020 inside, gap 0.6, width 0.84, 2 rows | 350.81 |
 | mirror_1to1 | mirror | w 1.2, l 0.13, ratio 1, 2 reference units, 2 dummies | 33.653 |
 | mirror_1to8 | mirror | w 1.2, l 0.13, ratio 8, 1 reference unit, 2 dummies | 56.909 |
 | mirror_1to32 | mirror | w 1.2, l 0.13, ratio 32, 1 reference unit (64 output fingers, 76.8 um), 2 dummies | 168.54 |
@@ -102,9 +102,9 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, 
 | spiral_tank | spiral | w 8, s 2.1, d 123, 6 turns, 240 um across (10.19 nH) | 92859 |
 | spiral_half | spiral | as spiral_tank with 3 turns, 179.4 um across (2.65 nH) | 59594 |
 | spiral_small | spiral | w 6, s 2.1, d 94, 3 turns, 138.4 um across (2.02 nH) | 40857 |
-| tank | tank | two spiral_tank spirals 70 um apart, DC block as cap_dc_block (5.013 pF), C_AB of one 10.6 by 10.6 um unit (170.2 fF) | 237660 |
+| tank | tank | two spiral_tank spirals 70 um apart, DC block as cap_dc_block (5.013 pF), C_AB of one 10.6 by 10.6 um unit (170.2 fF) | 2.3766e+05 |
 
-The transconductor case and the mirrors share one 1.2 um finger, so that 50 uA into one reference unit of two fingers sets 1.6 mA in 64 transconductor fingers. The areas are signoff's `CELL.area_um2` figures from `bash .ci/run` on a clean clone at commit 6dfefaf, where every cell passed drc, lvs and pex. Those of the spiral cases and the tank come from `bash .ci/run` with an empty `HOME` on a clean clone of branch `spiral` at commit a94ed4a, where all 27 cells passed drc, lvs and pex and the run ended `SIGNOFF OPEN` on the spec rows of `signoff/pending`.
+The transconductor case and the mirrors share one 1.2 um finger, so that 50 uA into one reference unit of two fingers sets 1.6 mA in 64 transconductor fingers. The areas are signoff's `CELL.area_um2` figures from `bash .ci/run` with an empty `HOME` on a clean clone at commit 639b45e, where all 30 cells passed drc, lvs and pex and the run ended `SIGNOFF OPEN` on the spec rows of `signoff/pending`.
 
 The inductances in parentheses are the modified-Wheeler values of the drawn squares, which pick the geometry. The tank spiral is the first sizing of the mixer's tank, and spiral_half is the geometry of the half_spiral fault. signoff holds every spiral cell and the tank to the kit's KLayout deck in LVS and to the own extracted netlist in pex (doc/generators.rst). Until the analytical model is merged, `models/inductor2.spice` is a stand-in of 1 nH and 1 ohm in series, which signoff reads through `[spice] include`.
 
