@@ -102,11 +102,11 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, 
 | spiral_tank | spiral | w 8, s 2.1, d 123, 6 turns, 240 um across (10.19 nH) | 92859 |
 | spiral_half | spiral | as spiral_tank with 3 turns, 179.4 um across (2.65 nH) | 59594 |
 | spiral_small | spiral | w 6, s 2.1, d 94, 3 turns, 138.4 um across (2.02 nH) | 40857 |
-| tank | tank | two spiral_tank spirals 70 um apart, DC block as cap_dc_block (5.013 pF), C_AB of one 10.6 by 10.6 um unit (170.2 fF) | 2.3766e+05 |
+| tank | tank | two spiral_tank spirals 70 um apart, DC block as cap_dc_block (5.013 pF), C_AB of one 10.6 by 10.6 um unit (170.2 fF) | 237660 |
 
 The transconductor case and the mirrors share one 1.2 um finger, so that 50 uA into one reference unit of two fingers sets 1.6 mA in 64 transconductor fingers. The areas are signoff's `CELL.area_um2` figures from `bash .ci/run` with an empty `HOME` on a clean clone at commit 639b45e, where all 30 cells passed drc, lvs and pex and the run ended `SIGNOFF OPEN` on the spec rows of `signoff/pending`.
 
-The inductances in parentheses are the modified-Wheeler values of the drawn squares, which pick the geometry. The tank spiral is the first sizing of the mixer's tank, and spiral_half is the geometry of the half_spiral fault. signoff holds every spiral cell and the tank to the kit's KLayout deck in LVS and to the own extracted netlist in pex (doc/generators.rst). Until the analytical model is merged, `models/inductor2.spice` is a stand-in of 1 nH and 1 ohm in series, which signoff reads through `[spice] include`.
+The inductances in parentheses are the modified-Wheeler values of the drawn squares, which pick the geometry. The tank spiral is the first sizing of the mixer's tank, and spiral_half is the geometry of the half_spiral fault. signoff holds every spiral cell and the tank to the kit's KLayout deck in LVS and to the own extracted netlist in pex (doc/generators.rst). The spiral's model is the project's analytical subcircuit in `models/inductor2.spice` ([doc/inductor_model.rst](doc/inductor_model.rst)), which signoff reads through `[spice] include`.
 
 The IF load of each side is res_if_load with cap_if_load across it, which puts the IF pole at 99 MHz. The LO bias divider res_lo_bias runs from VDD at A to VSS at B, so its tap sits at two thirds of VDD, 0.8 V from 1.2 V, and it draws 74 uA. The values in parentheses are the nominal values at the typical corner (doc/generators.rst).
 
