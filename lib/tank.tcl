@@ -1,20 +1,7 @@
 proc ermine::tank_check {params} {
-    set p [dict merge {gap 70.0 clearance 30.0} $params]
-    foreach key {spiral dc_block c_ab} {
-        if {![dict exists $p $key]} {
-            error "tank: parameter $key is missing"
-        }
-    }
-    dict for {key value} $p {
-        if {$key ni {spiral dc_block c_ab gap clearance}} {
-            error "tank: unknown parameter $key"
-        }
-    }
+    set p [ermine::parse tank $params {gap 70.0 clearance 30.0} {spiral dc_block c_ab} {gap clearance}]
     foreach key {gap clearance} {
         set value [dict get $p $key]
-        if {![string is double -strict $value]} {
-            error "tank: $key \"$value\" is not a number"
-        }
         if {![ermine::on_grid $value 0.01]} {
             error "tank: $key $value um is off the 10 nm grid"
         }
