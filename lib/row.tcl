@@ -1,7 +1,4 @@
-# One row of kit fingers with its Metal1 stubs and Via1 cuts, shared by the
-# pair and the quad. All figures are internal units of 5 nm. With flip -1 the
-# row is drawn upside down: gate contacts below, source and drain stubs above.
-
+# geometry of the kit's device, in internal units of 5 nm
 proc ermine::row_geometry {w l} {
     set wi [ermine::iu $w]
     set li [ermine::iu $l]
@@ -12,7 +9,8 @@ proc ermine::row_geometry {w l} {
         pad_half [expr {max(26, ($li - 8) / 2)}]]
 }
 
-# a rectangle given in row coordinates, placed at (cx, cy) and flipped in y
+# A rectangle given in row coordinates, placed at (cx, cy). With flip -1 the
+# row is drawn upside down, gate contacts below and the stubs above.
 proc ermine::row_rect {layer cx cy flip x0 y0 x1 y1} {
     set ya [expr {$cy + $flip * $y0}]
     set yb [expr {$cy + $flip * $y1}]

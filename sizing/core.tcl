@@ -1,8 +1,3 @@
-# Decks of the mixer core and its bias at one corner. The LO is held static
-# at its common level plus and minus lo_offset. The replica branch sets the
-# LO common level (node L) so that the pMOS pair bleeds its share, and the
-# replica switch holds the mirror's reference drain at the level of node A.
-
 namespace eval sizing {
     variable seed {
         tc_w 1.2 tc_fingers 64 tc_l 0.13
@@ -27,7 +22,10 @@ proc sizing::pmos {name d g s w l fingers} {
     return "X$name $d $g $s vdd sg13_lv_pmos w=[expr {$w * $fingers}]u l=${l}u ng=$fingers"
 }
 
-# the bias, the replica and the core, with the loads of both IF outputs
+# The bias, the replica and the core, with the loads of both IF outputs. The
+# replica branch sets the LO common level (node L) so that the pMOS pair
+# bleeds its share, and a replica switch holds the mirror's reference drain
+# at the level of node A. The LO stands still at L plus and minus lo_offset.
 proc sizing::core_netlist {design lo_offset} {
     dict with design {}
     set lines [list \
