@@ -136,6 +136,9 @@ Design limits
    * - gm of one pMOS device over the gm of M3 and M4
      - under 0.7
      - every corner, LO at the crossing
+   * - current of each transconductor
+     - 1.6 mA within 5 percent
+     - every corner
    * - core current, bias included
      - at most 3.8 mA
      - ff

@@ -138,6 +138,11 @@ proc sizing::hold {corner figure value} {
                 error "sizing: at $corner the pMOS pair has [format %.2f $value] of the quad's gm at the LO crossing, not under 0.7, so it can latch"
             }
         }
+        tc_current_ma {
+            if {abs($value / 1.6 - 1) > 0.05} {
+                error "sizing: at $corner a transconductor carries [format %.3f $value] mA, more than 5 percent from 1.6 mA"
+            }
+        }
         core_current_ma {
             if {$corner eq "ff" && $value > [sizing::limit core_current_ff_max_ma]} {
                 error "sizing: core current at ff is [format %.2f $value] mA, over 3.8 mA"

@@ -288,6 +288,7 @@ proc sizing::main {folder param_path} {
         sizing::hold $corner pmos_ratio [dict get $figures ratio]
         set core [expr {-1e3 * [sizing::get $op $corner i_vdd]}]
         sizing::hold $corner core_current_ma $core
+        sizing::hold $corner tc_current_ma [expr {1e3 * [dict get $figures i_m1]}]
         sizing::print $corner tc_current_ma [expr {1e3 * [dict get $figures i_m1]}]
         sizing::print $corner tc_gm_ms [expr {1e3 * [sizing::get $op $corner gm_m1]}]
         sizing::print $corner core_current_ma $core

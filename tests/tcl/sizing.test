@@ -66,6 +66,8 @@ foreach {name corner figure value} {
     bleed-high ss bleed 0.51
     ratio ff pmos_ratio 0.71
     current ff core_current_ma 3.81
+    tc-high ss tc_current_ma 1.681
+    tc-low ff tc_current_ma 1.519
     zero-low tt phase_zero_ghz 4.30
     zero-high tt phase_zero_ghz 5.27
     zero-none tt phase_zero_ghz ""
@@ -81,6 +83,8 @@ foreach {name corner figure value} {
     ratio ff pmos_ratio 0.69
     current ff core_current_ma 3.79
     current-tt tt core_current_ma 3.81
+    tc-high ss tc_current_ma 1.679
+    tc-low ff tc_current_ma 1.521
     zero tt phase_zero_ghz 4.79
 } {
     test sizing-hold-$name "$figure $value at $corner is held" -body {
