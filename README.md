@@ -112,7 +112,7 @@ The IF load of each side is res_if_load with cap_if_load across it, which puts t
 
 ## Sizing
 
-`make sizing` sizes the mixer core from the kit's operating points at tt, ss, ff and the crossings ss_bcs and ss_wcs, writes `sizing/mixer.param` for the schematics and the figure table of [doc/sizing.rst](doc/sizing.rst), and stops when a design limit (bleed, pMOS to quad gm, core current at ff, tank phase zero) is missed. Both outputs are generated and committed. `make sizing-check`, part of `make test`, runs it again into `build/` and fails if the parameter file differs.
+`make sizing` sizes the mixer core from the kit's operating points at tt, ss, ff and the crossings ss_bcs and ss_wcs, writes `sizing/mixer.param` for the schematics and the figure table of [doc/sizing.rst](doc/sizing.rst), and stops when a design limit (bleed, pMOS to quad gm, transconductor current, core current at ff, tank phase zero) is missed. Both outputs are generated and committed. `make sizing-check`, part of `make test`, runs it again into `build/` and fails if the parameter file differs.
 
 ## Own checks
 
