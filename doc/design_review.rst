@@ -16,7 +16,7 @@ Each row gives a failing case found before design work, its severity, the fix, a
      - A spiral from each of A and B to VSS tuned to 2fo shunts the differential RF at 2.4 GHz, and the tuned variant reads 4.0 to 6.5 dB against 9.7 to 10.0 dB without the spiral.
      - blocking
      - Two equal two-terminal spirals, one from A and one from B to a node X, a cap_cmim DC block from X to VSS, and a cap_cmim C_AB between A and B (finding 17, which replaced the centre-tapped spiral first chosen here). In differential mode X is a virtual ground and C_AB resonates the spirals at the LO frequency, so the RF sees only the spirals' loss. The node divider is part of the sizing code.
-     - The cell tank draws this tank, and ``tests/python/test_tank_ac.py`` holds its differential resonance (2.43 GHz without the node's devices) and its common-mode phase zero to hand values of the same elements within 2 percent. The gain itself is covered when the gain bench runs on mixer_inject and mixer_tuned at tt, ss and ss with bcs passives.
+     - The cell tank draws this tank, and ``tests/python/test_tank_ac.py`` holds its differential resonance (2.43 GHz without the node's devices, ``make pytest`` at 66eb30a) and its common-mode phase zero to hand values of the same elements within 2 percent. The gain itself is covered when the gain bench runs on mixer_inject and mixer_tuned at tt, ss and ss with bcs passives.
    * - 2
      - W 40 um at 1.6 mA gives gm/Id of 8.1, 11.0 mS at ss and 125 C, and about 10 dB before losses.
      - serious
@@ -26,7 +26,7 @@ Each row gives a failing case found before design work, its severity, the fix, a
      - Mirror fingers of 1.25 um against transconductor fingers of 5 um and a different Vds give 1.28 to 1.91 mA for a 1.6 mA target, and 4.05 mA of core current at ff.
      - serious
      - Transconductors drawn from the mirror's unit finger (1.2 um in pair_n77_l013 and the mirror cases), and the reference drain held near node A by a replica.
-     - The mirror is drawn by ``ermine::mirror`` in the same 1.2 um fingers as the design-size transconductor case pair_n77_l013 (64 fingers, 76.8 um). In mirror_1to32, 50 uA into the reference unit gives 1.600 mA out of 64 fingers in ngspice at tt with the output held at the reference's voltage (``make unit``, test mirror-ngspice-mirror_1to32). The sizing code draws the replica switch that holds the reference drain near node A (0.39 V against 0.41 V at tt) and reads 1.60 to 1.65 mA per transconductor and at most 3.51 mA of core current at ff (``make sizing``, commit 372fb19). The current with the LO running is covered when the gain bench is built.
+     - The mirror is drawn by ``ermine::mirror`` in the same 1.2 um fingers as the design-size transconductor case pair_n77_l013 (64 fingers, 76.8 um). In mirror_1to32, 50 uA into the reference unit gives 1.600 mA out of 64 fingers in ngspice at tt with the output held at the reference's voltage (``make unit`` at 603955a, test mirror-ngspice-mirror_1to32). The sizing code draws the replica switch that holds the reference drain near node A (0.39 V against 0.41 V at tt) and reads 1.60 to 1.65 mA per transconductor and at most 3.51 mA of core current at ff (``make sizing``, commit 372fb19). The current with the LO running is covered when the gain bench is built.
    * - 4
      - No bias sets the pMOS bleed, which spans 13 to 87 percent over the width and LO common level at ss.
      - serious
