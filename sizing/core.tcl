@@ -1,16 +1,30 @@
 namespace eval sizing {
+    # p_w and p_l are chosen by the sizing; the rest was set by the study
+    # in doc/sizing.rst
     variable seed {
-        tc_w 1.2 tc_fingers 64 tc_l 0.13
-        ref_fingers 2
-        sw_w 2.0 sw_fingers 18 sw_l 0.13
-        p_w 1.0 p_fingers 28 p_l 0.3
-        replica_p_fingers 2 replica_s_fingers 2 cascode_fingers 2
-        sink_fingers 4 feed_fingers 2
-        source_w 4.0 source_fingers 4 source_l 0.5
+        tc_w 2.4 tc_fingers 84 tc_l 0.13
+        ref_fingers 3 diode_fingers 1 shift_fingers 4
+        sw_w 2.0 sw_fingers 28 sw_l 0.13
+        p_w 0.9 p_fingers 26 p_l 0.2
+        replica_p_fingers 2 replica_s_fingers 3 cascode_fingers 2
+        sink_fingers 6 feed_fingers 3
+        source_w 4.0 source_fingers 128 source_l 1.0
+        drop_w 1.0 drop_l 15.0
         rl_w 2.0 rl_l 12.1 rl_units 4
         cl_w 25.8 cl_units 4
+        gate_r_w 1.0 gate_r_l 30.0
+        lo_cc_w 25.8 lo_cc_units 2
+        rf_cc_w 25.8 rf_cc_units 3
+        l_dec_w 25.8 l_dec_units 2
         ibias 50e-6
     }
+
+    # bias devices held in saturation, and their kit device
+    variable bias_devices {
+        ref nmos c nmos shift nmos dio nmos sink nmos feed nmos fc nmos
+        pref pmos psrc pmos prep pmos srep nmos
+    }
+    variable core_devices {m1 nmos m3 nmos p1 pmos}
 }
 
 # kit device lines, one finger width and count each
@@ -22,34 +36,88 @@ proc sizing::pmos {name d g s w l fingers} {
     return "X$name $d $g $s vdd sg13_lv_pmos w=[expr {$w * $fingers}]u l=${l}u ng=$fingers"
 }
 
-# The bias, the replica and the core, with the loads of both IF outputs. The
-# replica branch sets the LO common level (node L) so that the pMOS pair
-# bleeds its share, and a replica switch holds the mirror's reference drain
-# at the level of node A. The LO stands still at L plus and minus lo_offset.
-proc sizing::core_netlist {design lo_offset} {
+# The bias, the replica and the core, with the loads of both IF outputs.
+#
+# IBIAS enters the drain of a replica switch (c) whose source holds the
+# reference's drain at the level of node A; a follower (shift) takes the
+# mirror gate n from that drain, so all of IBIAS reaches the reference.
+# The replica branch sets the LO common level L: a sink at Q takes two pMOS
+# fingers and three switch fingers at the core's current density, the
+# latter fed from a pMOS mirror through a drop resistor that puts the
+# replica switch at the Vds of the core's switches. The feed of that
+# mirror is cascoded to the same level.
+#
+# pins terminated: each gate line takes its DC through rppd (the LO gates
+# from L plus and minus lo_offset) and its signal through cap_cmim from a
+# 50 ohm source, L is decoupled, as in the cell. lo_wave is the waveform of
+# the LOP source (LON gets its negative); the RF sources stand at 0 V.
+# pins tied: the gates are tied to their DC level through 0 V sources, as
+# the first sizing had them, for comparison only.
+proc sizing::core_netlist {design lo_offset {lo_wave "dc 0"} {pins terminated}} {
     dict with design {}
     set lines [list \
-        "Ibias vdd n $ibias" \
-        [sizing::nmos c n l r $sw_w $sw_l $cascode_fingers] \
+        "Ibias vdd m $ibias" \
+        [sizing::nmos c m l r $sw_w $sw_l $cascode_fingers] \
         [sizing::nmos ref r n 0 $tc_w $tc_l $ref_fingers] \
+        [sizing::nmos shift vdd m n $sw_w $sw_l $shift_fingers] \
+        [sizing::nmos dio n n 0 $tc_w $tc_l $diode_fingers] \
         [sizing::nmos sink q n 0 $tc_w $tc_l $sink_fingers] \
-        [sizing::nmos feed p n 0 $tc_w $tc_l $feed_fingers] \
+        [sizing::nmos feed pf n 0 $tc_w $tc_l $feed_fingers] \
+        [sizing::nmos fc p l pf $sw_w $sw_l $cascode_fingers] \
         [sizing::pmos pref p p vdd $source_w $source_l $source_fingers] \
         [sizing::pmos psrc l p vdd $source_w $source_l $source_fingers] \
         [sizing::pmos prep q q vdd $p_w $p_l $replica_p_fingers] \
-        [sizing::nmos srep l l q $sw_w $sw_l $replica_s_fingers] \
-        "Vlop lop l dc $lo_offset" \
-        "Vlon lon l dc [expr {-$lo_offset}]" \
-        [sizing::nmos m1 a n 0 $tc_w $tc_l $tc_fingers] \
-        [sizing::nmos m2 b n 0 $tc_w $tc_l $tc_fingers] \
+        "Xdrop l ld 0 rppd w=${drop_w}u l=${drop_l}u b=0" \
+        [sizing::nmos srep ld l q $sw_w $sw_l $replica_s_fingers] \
+        "Vm1 a d1 dc 0" \
+        "Vm2 b d2 dc 0" \
+        [sizing::nmos m1 d1 g1 0 $tc_w $tc_l $tc_fingers] \
+        [sizing::nmos m2 d2 g2 0 $tc_w $tc_l $tc_fingers] \
         "Vsa a aq dc 0" \
         "Vsb b bq dc 0" \
         [sizing::nmos m3 ifp lop aq $sw_w $sw_l $sw_fingers] \
         [sizing::nmos m4 ifn lon aq $sw_w $sw_l $sw_fingers] \
         [sizing::nmos m5 ifp lon bq $sw_w $sw_l $sw_fingers] \
         [sizing::nmos m6 ifn lop bq $sw_w $sw_l $sw_fingers] \
-        [sizing::pmos p1 a b vdd $p_w $p_l $p_fingers] \
-        [sizing::pmos p2 b a vdd $p_w $p_l $p_fingers]]
+        "Vp1 a dp1 dc 0" \
+        [sizing::pmos p1 dp1 b vdd $p_w $p_l $p_fingers] \
+        [sizing::pmos p2 b a vdd $p_w $p_l $p_fingers] \
+        "Vfp fp l dc $lo_offset" \
+        "Vfn fn l dc [expr {-$lo_offset}]"]
+
+    # gate feeds and pin terminations
+    switch -- $pins {
+        terminated {
+            lappend lines \
+                "Xrfp fp lop 0 rppd w=${gate_r_w}u l=${gate_r_l}u b=0" \
+                "Xrfn fn lon 0 rppd w=${gate_r_w}u l=${gate_r_l}u b=0" \
+                "Xrg1 n g1 0 rppd w=${gate_r_w}u l=${gate_r_l}u b=0" \
+                "Xrg2 n g2 0 rppd w=${gate_r_w}u l=${gate_r_l}u b=0" \
+                "Vlos los 0 $lo_wave" \
+                "Elon lons 0 los 0 -1" \
+                "Rslop lopin los 50" \
+                "Rslon lonin lons 50" \
+                "Vrfs rfs 0 dc 0" \
+                "Rsrfp rfpin rfs 50" \
+                "Rsrfn rfnin rfs 50"
+            foreach {pin gate units width} [list lopin lop $lo_cc_units $lo_cc_w lonin lon $lo_cc_units $lo_cc_w \
+                    rfpin g1 $rf_cc_units $rf_cc_w rfnin g2 $rf_cc_units $rf_cc_w] {
+                for {set unit 0} {$unit < $units} {incr unit} {
+                    lappend lines "Xcc$gate$unit $gate $pin cap_cmim w=${width}u l=${width}u"
+                }
+            }
+            for {set unit 0} {$unit < $l_dec_units} {incr unit} {
+                lappend lines "Xdec$unit l 0 cap_cmim w=${l_dec_w}u l=${l_dec_w}u"
+            }
+        }
+        tied {
+            lappend lines "Vtp lop fp dc 0" "Vtn lon fn dc 0" "Vtg1 g1 n dc 0" "Vtg2 g2 n dc 0"
+        }
+        default {
+            error "sizing: pins are terminated or tied, not $pins"
+        }
+    }
+
     foreach side {ifp ifn} {
         for {set unit 0} {$unit < $rl_units} {incr unit} {
             lappend lines "Xrl${side}$unit vdd $side 0 rppd w=${rl_w}u l=${rl_l}u b=0"
@@ -58,11 +126,21 @@ proc sizing::core_netlist {design lo_offset} {
             lappend lines "Xcl${side}$unit vdd $side cap_cmim w=${cl_w}u l=${cl_w}u"
         }
     }
+
+    # the follower loop needs a start near the bias point at ss
+    lappend lines ".nodeset v(n)=0.6 v(m)=1.0 v(l)=0.85 v(a)=0.3 v(b)=0.3 v(q)=0.3 v(r)=0.27 v(p)=0.7 v(pf)=0.3 v(ld)=0.79 v(ifp)=0.7 v(ifn)=0.7"
     return [join $lines \n]
 }
 
-# the operating point at the crossing, printed as figures
+proc sizing::device_vector {name type quantity} {
+    return "@n.x$name.nsg13_lv_$type\[$quantity\]"
+}
+
+# the operating point at the crossing, printed as figures, with Vds and
+# Vdsat of every bias and core device
 proc sizing::op_control {} {
+    variable bias_devices
+    variable core_devices
     set prints {
         i_m1 @n.xm1.nsg13_lv_nmos[ids]
         gm_m1 @n.xm1.nsg13_lv_nmos[gm]
@@ -78,14 +156,65 @@ proc sizing::op_control {} {
         v_gate v(n)
         v_if v(ifp)
         v_psrc v(p)
+        v_ibias v(m)
         i_vdd vdd#branch
     }
     set lines {".control" "set num_threads=1" "op"}
     foreach {name vector} $prints {
         lappend lines "echo \"$name = \$&$vector\""
     }
+    foreach {name type} [concat $bias_devices $core_devices] {
+        lappend lines \
+            "let vds_$name = abs([sizing::device_vector $name $type vds])" \
+            "let vdsat_$name = abs([sizing::device_vector $name $type vdss])" \
+            "echo \"vds_$name = \$&vds_$name\"" \
+            "echo \"vdsat_$name = \$&vdsat_$name\""
+    }
     lappend lines ".endc" ".end"
     return [join $lines \n]
+}
+
+# Means over whole LO periods after settling, and the least voltages over
+# them. The on switch of node A is the one whose gate is higher. The run's
+# last time point is printed, so a run that stops early is caught.
+proc sizing::cycle_control {settle periods frequency} {
+    set step 2e-12
+    set start $settle
+    set stop [expr {$settle + $periods / double($frequency)}]
+    set window "from=$start to=$stop"
+    set lines [list ".control" "set num_threads=1" \
+        "save all [sizing::device_vector m1 nmos vdss]" \
+        "tran $step $stop 0" \
+        "meas tran meas_m1 avg i(vm1) $window" \
+        "meas tran meas_p1 avg i(vp1) $window" \
+        "meas tran meas_vdd avg i(vdd) $window" \
+        "let if_common = (v(ifp) + v(ifn)) / 2" \
+        "meas tran meas_if avg if_common $window" \
+        "meas tran meas_a avg v(a) $window" \
+        "meas tran meas_a_min min v(a) $window" \
+        "let vds_on = (v(lop) gt v(lon)) * (v(ifp) - v(a)) + (v(lop) le v(lon)) * (v(ifn) - v(a))" \
+        "meas tran meas_on_min min vds_on $window" \
+        "let m1_margin = v(d1) - [sizing::device_vector m1 nmos vdss]" \
+        "meas tran meas_m1_margin min m1_margin $window" \
+        "meas tran meas_gate_max max v(lop) $window" \
+        "meas tran meas_gate avg v(lop) $window" \
+        "let t_end = time\[length(time) - 1\]" \
+        "let i_m1 = meas_m1" \
+        "let i_p1 = -meas_p1" \
+        "let i_vdd = -meas_vdd" \
+        "let gate_amplitude = meas_gate_max - meas_gate" \
+        "echo \"t_end = \$&t_end\"" \
+        "echo \"i_m1 = \$&i_m1\"" \
+        "echo \"i_p1 = \$&i_p1\"" \
+        "echo \"i_vdd = \$&i_vdd\"" \
+        "echo \"v_if = \$&meas_if\"" \
+        "echo \"v_a = \$&meas_a\"" \
+        "echo \"v_a_min = \$&meas_a_min\"" \
+        "echo \"vds_on_min = \$&meas_on_min\"" \
+        "echo \"m1_margin_min = \$&meas_m1_margin\"" \
+        "echo \"gate_amplitude = \$&gate_amplitude\"" \
+        ".endc" ".end"]
+    return [list [join $lines \n] $stop]
 }
 
 # small-signal admittance of node A at one frequency, common mode (both
@@ -109,6 +238,18 @@ proc sizing::drive {mode} {
         return "Ia 0 a dc 0 ac 1\nIb 0 b dc 0 ac 1"
     }
     return "Ia 0 a dc 0 ac 1\nIb 0 b dc 0 ac 1 180"
+}
+
+# A source between A and B forces their difference; the circuit has a DC
+# solution wherever the source carries no current. The current over the
+# sweep goes to a file, one "voltage current" pair a line.
+proc sizing::latch_control {span step} {
+    return [join [list ".control" "set num_threads=1" \
+        "dc vab [expr {-$span}] $span $step" \
+        "wrdata latch.txt i(vab)" \
+        "let points = length(v(a))" \
+        "echo \"points = \$&points\"" \
+        ".endc" ".end"] \n]
 }
 
 # the two spirals to X, the DC block from X and C_AB between the nodes

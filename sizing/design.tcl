@@ -7,6 +7,11 @@ namespace eval sizing {
         bleed_max 0.50
         pmos_ratio_max 0.7
         core_current_ff_max_ma 3.8
+        tc_current_ma 1.6
+        tc_current_tolerance 0.05
+        m1_margin_min_v 0.1
+        bias_margin_min_v 0.05
+        latch_g_min_ms 1.0
         gain_min_db 9.0
         zero_min_ghz 4.311
         zero_max_ghz 5.269
@@ -139,13 +144,30 @@ proc sizing::hold {corner figure value} {
             }
         }
         tc_current_ma {
-            if {abs($value / 1.6 - 1) > 0.05} {
-                error "sizing: at $corner a transconductor carries [format %.3f $value] mA, more than 5 percent from 1.6 mA"
+            if {abs($value / [sizing::limit tc_current_ma] - 1) > [sizing::limit tc_current_tolerance]} {
+                error "sizing: at $corner a transconductor carries [format %.3f $value] mA on the cycle mean, more than 5 percent from 1.6 mA"
             }
         }
         core_current_ma {
             if {$corner eq "ff" && $value > [sizing::limit core_current_ff_max_ma]} {
-                error "sizing: core current at ff is [format %.2f $value] mA, over 3.8 mA"
+                error "sizing: core current at ff is [format %.2f $value] mA on the cycle mean, over 3.8 mA"
+            }
+        }
+        m1_margin_v {
+            if {[string match ss* $corner] && $value < [sizing::limit m1_margin_min_v]} {
+                error "sizing: at $corner M1 comes within [format %.3f $value] V of Vdsat over the LO cycle, less than 0.1 V"
+            }
+        }
+        bias_margin_v {
+            lassign $value device margin
+            if {$margin < [sizing::limit bias_margin_min_v]} {
+                error "sizing: at $corner the bias device $device has Vds [format %.3f $margin] V above Vdsat, less than 0.05 V"
+            }
+            return $margin
+        }
+        latch_g_ms {
+            if {$value < [sizing::limit latch_g_min_ms]} {
+                error "sizing: at $corner the pMOS pair leaves [format %.2f $value] mS of differential conductance at 1 kHz, less than 1 mS"
             }
         }
         phase_zero_ghz {

@@ -2,7 +2,7 @@ set here [file dirname [file normalize [info script]]]
 namespace eval sizing {
     variable root [file dirname $here]
 }
-foreach file {spice design core} {
+foreach file {spice design core cycle latch} {
     source [file join $here $file.tcl]
 }
 
@@ -13,6 +13,7 @@ namespace eval sizing {
     variable dc_block {dc_w 25.8 dc_units 5}
     variable spiral_space 2.1
     variable spiral_widths {5.0 6.0 8.0}
+    variable sizing_corners {tt ss ff ss_bcs ss_wcs}
 }
 
 # operating point of one design at several corners
@@ -24,28 +25,51 @@ proc sizing::operating {design corners folder {lo_offset 0}} {
     return [sizing::run $folder $decks]
 }
 
-# bleed, gm ratio and headroom of one corner's operating point
-proc sizing::judge {results corner vdd} {
+# bleed and gm ratio of one corner's operating point
+proc sizing::judge {results corner} {
     set i_m1 [sizing::get $results $corner i_m1]
     set bleed [expr {[sizing::get $results $corner i_p1] / $i_m1}]
     set ratio [expr {[sizing::get $results $corner gm_p1] / ([sizing::get $results $corner gm_m3] + [sizing::get $results $corner gm_m4])}]
-    set v_a [sizing::get $results $corner v_a]
-    set source_headroom [expr {$vdd - [sizing::get $results $corner v_lo]}]
-    return [dict create bleed $bleed ratio $ratio v_a $v_a source_headroom $source_headroom i_m1 $i_m1]
+    return [dict create bleed $bleed ratio $ratio v_a [sizing::get $results $corner v_a] i_m1 $i_m1]
 }
 
-# the smallest margin of a design over the corners, each margin scaled to
-# its own limit: bleed inside 40 to 50 percent, gm ratio under 0.7, node A
-# at least 0.15 V for the transconductor, 0.12 V for the pMOS source
-proc sizing::margin {judged} {
+# Vds - Vdsat of each bias device at one corner, and the least of them
+proc sizing::saturation {results corner} {
+    variable bias_devices
+    set margins {}
+    set least ""
+    foreach {device type} $bias_devices {
+        set margin [expr {[sizing::get $results $corner vds_$device] - [sizing::get $results $corner vdsat_$device]}]
+        dict set margins $device $margin
+        if {$least eq "" || $margin < [lindex $least 1]} {
+            set least [list $device $margin]
+        }
+    }
+    return [list $margins $least]
+}
+
+proc sizing::m1_op_margin {results corner} {
+    return [expr {[sizing::get $results $corner vds_m1] - [sizing::get $results $corner vdsat_m1]}]
+}
+
+# The smallest margin of a design over the corners, each margin scaled to
+# its own limit: bleed inside 40 to 50 percent, gm ratio under 0.7, every
+# bias device 0.05 V into saturation, and M1 0.1 V into saturation at ss.
+# M1 is judged here at the crossing operating point; the limit itself is
+# held on the cycle run.
+proc sizing::margin {results corners} {
     set worst 1e9
-    dict for {corner figures} $judged {
-        dict with figures {}
-        foreach value [list \
-            [expr {($bleed - 0.40) / 0.05}] [expr {(0.50 - $bleed) / 0.05}] \
-            [expr {(0.7 - $ratio) / 0.7}] \
-            [expr {($v_a - 0.15) / 0.15}] \
-            [expr {($source_headroom - 0.12) / 0.12}]] {
+    foreach corner $corners {
+        set judged [sizing::judge $results $corner]
+        set bias [lindex [sizing::saturation $results $corner] 1 1]
+        set values [list \
+            [expr {([dict get $judged bleed] - 0.40) / 0.05}] [expr {(0.50 - [dict get $judged bleed]) / 0.05}] \
+            [expr {(0.7 - [dict get $judged ratio]) / 0.7}] \
+            [expr {($bias - [sizing::limit bias_margin_min_v]) / [sizing::limit bias_margin_min_v]}]]
+        if {[string match ss* $corner]} {
+            lappend values [expr {([sizing::m1_op_margin $results $corner] - [sizing::limit m1_margin_min_v]) / [sizing::limit m1_margin_min_v]}]
+        }
+        foreach value $values {
             set worst [expr {min($worst, $value)}]
         }
     }
@@ -56,15 +80,11 @@ proc sizing::margin {judged} {
 proc sizing::choose_pmos {design folder} {
     set best ""
     set index 0
-    foreach p_l {0.2 0.3 0.4} {
-        foreach p_w {0.6 0.8 1.0 1.2 1.5} {
+    foreach p_l {0.2 0.3} {
+        foreach p_w {0.6 0.7 0.8 0.9 1.0 1.1 1.2} {
             set candidate [dict merge $design [list p_w $p_w p_l $p_l]]
             set results [sizing::operating $candidate {tt ss ff} [file join $folder choose_[incr index]]]
-            set judged {}
-            foreach corner {tt ss ff} {
-                dict set judged $corner [sizing::judge $results $corner [dict get [sizing::corner $corner] vdd]]
-            }
-            set margin [sizing::margin $judged]
+            set margin [sizing::margin $results {tt ss ff}]
             if {$best eq "" || $margin > [lindex $best 0]} {
                 set best [list $margin $candidate]
             }
@@ -75,13 +95,13 @@ proc sizing::choose_pmos {design folder} {
 
 # admittance of node A without the tank: common mode at 2fo, differential
 # at the LO frequency, with the share of current that reaches the quad
-proc sizing::node {design corners folder {tank ""} {lo_offset 0}} {
+proc sizing::node {design corners folder {tank ""} {lo_offset 0} {pins terminated}} {
     variable f_tank
     variable f_lo
     set decks {}
     set extra [expr {$tank eq "" ? "" : "\n.include [sizing::model]\n[sizing::tank_netlist $tank]"}]
     foreach corner $corners {
-        set core "[sizing::core_netlist $design $lo_offset]$extra"
+        set core "[sizing::core_netlist $design $lo_offset {dc 0} $pins]$extra"
         dict set decks ${corner}_cm "[sizing::header {node A in common mode} $corner]\n$core\n[sizing::drive cm]\n[sizing::ac_control $f_tank]"
         dict set decks ${corner}_dm "[sizing::header {node A in differential mode} $corner]\n$core\n[sizing::drive dm]\n[sizing::ac_control $f_lo]"
     }
@@ -223,24 +243,6 @@ proc sizing::cmim {w units} {
 
 # the largest pMOS finger width whose gm stays under 0.7 of the quad's at
 # the LO crossing, from a sweep at every corner and linear interpolation
-proc sizing::widest_pmos {design corners folder} {
-    set widths {0.6 1.0 1.5 2.0 3.0 4.0 6.0}
-    set ratios {}
-    foreach p_w $widths index [lsearch -all $widths *] {
-        set results [sizing::operating [dict merge $design [list p_w $p_w]] $corners [file join $folder sweep_$index]]
-        foreach corner $corners {
-            dict set ratios $corner $p_w [dict get [sizing::judge $results $corner 0] ratio]
-        }
-    }
-    set widest ""
-    foreach corner $corners {
-        set crossing [sizing::crossing [dict get $ratios $corner] [sizing::limit pmos_ratio_max]]
-        if {$crossing ne "" && ($widest eq "" || $crossing < $widest)} {
-            set widest $crossing
-        }
-    }
-    return [list $widest $ratios]
-}
 
 # where a rising table {x y ...} first reaches the level, interpolated
 proc sizing::crossing {table level} {
@@ -270,28 +272,27 @@ proc sizing::main {folder param_path} {
     variable f_lo
     variable lo_amplitude
     variable dc_block
+    variable sizing_corners
+    variable latch_widths
+    variable bias_devices
     variable printed {}
     variable seed
-    set corners {tt ss ff ss_bcs ss_wcs}
+    set corners $sizing_corners
     file mkdir $folder
 
-    # pMOS pair and operating point at the LO crossing
+    # pMOS pair, operating point at the LO crossing and saturation column
     lassign [sizing::choose_pmos $seed [file join $folder choose]] margin design
     set op [sizing::operating $design $corners [file join $folder op]]
     set loads [sizing::loads $design $corners [file join $folder load]]
     set judged {}
     foreach corner $corners {
-        set vdd [dict get [sizing::corner $corner] vdd]
-        set figures [sizing::judge $op $corner $vdd]
+        set figures [sizing::judge $op $corner]
         dict set judged $corner $figures
         sizing::hold $corner bleed [dict get $figures bleed]
         sizing::hold $corner pmos_ratio [dict get $figures ratio]
-        set core [expr {-1e3 * [sizing::get $op $corner i_vdd]}]
-        sizing::hold $corner core_current_ma $core
-        sizing::hold $corner tc_current_ma [expr {1e3 * [dict get $figures i_m1]}]
-        sizing::print $corner tc_current_ma [expr {1e3 * [dict get $figures i_m1]}]
+        sizing::print $corner tc_current_crossing_ma [expr {1e3 * [dict get $figures i_m1]}]
         sizing::print $corner tc_gm_ms [expr {1e3 * [sizing::get $op $corner gm_m1]}]
-        sizing::print $corner core_current_ma $core
+        sizing::print $corner core_current_crossing_ma [expr {-1e3 * [sizing::get $op $corner i_vdd]}]
         sizing::print $corner bleed_pct [expr {100 * [dict get $figures bleed]}]
         sizing::print $corner pmos_to_quad_gm [dict get $figures ratio]
         sizing::print $corner lo_common_v [sizing::get $op $corner v_lo]
@@ -299,14 +300,52 @@ proc sizing::main {folder param_path} {
         sizing::print $corner if_v [sizing::get $op $corner v_if]
         sizing::print $corner quad_vds_v [expr {[sizing::get $op $corner v_if] - [dict get $figures v_a]}]
         sizing::print $corner reference_drain_v [sizing::get $op $corner v_ref]
-        sizing::print $corner source_headroom_v [dict get $figures source_headroom]
+        sizing::print $corner ibias_v [sizing::get $op $corner v_ibias]
         sizing::print $corner rl_ohm [dict get $loads $corner]
+        lassign [sizing::saturation $op $corner] saturation least
+        foreach {device type} $bias_devices {
+            sizing::print $corner vds_$device [sizing::get $op $corner vds_$device]
+            sizing::print $corner vdsat_$device [sizing::get $op $corner vdsat_$device]
+        }
+        foreach device {m1 m3 p1} {
+            sizing::print $corner vds_$device [sizing::get $op $corner vds_$device]
+            sizing::print $corner vdsat_$device [sizing::get $op $corner vdsat_$device]
+        }
+        sizing::print $corner bias_margin_v [lindex $least 1]
+        sizing::hold $corner bias_margin_v $least
     }
     sizing::print all pmos_margin $margin
+    sizing::print all pmos_finger_um [dict get $design p_w]
+    sizing::print all pmos_l_um [dict get $design p_l]
     sizing::print all mirror_ratio [expr {[dict get $design tc_fingers] / double([dict get $design ref_fingers])}]
 
-    # node A without the tank
+    # the LO running: means over whole periods
+    set cycle [sizing::cycle $design $corners [file join $folder cycle]]
+    set amplitudes {}
+    foreach corner $corners {
+        set figures [dict get $cycle $corner]
+        dict with figures {}
+        set tc_ma [expr {1e3 * $i_m1}]
+        set core_ma [expr {1e3 * $i_vdd}]
+        dict set amplitudes $corner $gate_amplitude
+        sizing::print $corner tc_current_ma $tc_ma
+        sizing::print $corner core_current_ma $core_ma
+        sizing::print $corner bleed_mean_pct [expr {100 * $i_p1 / $i_m1}]
+        sizing::print $corner if_mean_v $v_if
+        sizing::print $corner node_a_mean_v $v_a
+        sizing::print $corner node_a_least_v $v_a_min
+        sizing::print $corner on_switch_vds_least_v $vds_on_min
+        sizing::print $corner m1_margin_least_v $m1_margin_min
+        sizing::print $corner lo_gate_amplitude_v $gate_amplitude
+        sizing::hold $corner tc_current_ma $tc_ma
+        sizing::hold $corner core_current_ma $core_ma
+        sizing::hold $corner m1_margin_v $m1_margin_min
+    }
+
+    # node A without the tank, with the pins terminated as in the cell and
+    # with the gates tied to their DC level as the first sizing had them
     set node [sizing::node $design $corners [file join $folder node]]
+    set tied [sizing::node $design $corners [file join $folder node_tied] "" 0 tied]
     set omega_tank [expr {2 * $sizing::pi * $f_tank}]
     set omega_lo [expr {2 * $sizing::pi * $f_lo}]
     foreach corner $corners {
@@ -317,6 +356,9 @@ proc sizing::main {folder param_path} {
         dict set judged $corner c_dm [expr {[sizing::get $node ${corner}_dm b] / $omega_lo}]
         sizing::print $corner node_g_ms [expr {1e3 * $g}]
         sizing::print $corner node_c_ff [expr {1e15 * $c}]
+        sizing::print $corner node_g_tied_ms [expr {1e3 * [sizing::get $tied ${corner}_cm g]}]
+        sizing::print $corner node_c_tied_ff [expr {1e15 * [sizing::get $tied ${corner}_cm b] / $omega_tank}]
+        sizing::print $corner node_c_dm_ff [expr {1e15 * [dict get $judged $corner c_dm]}]
         sizing::print $corner omega_c_over_g [expr {$omega_tank * $c / $g}]
     }
 
@@ -377,8 +419,11 @@ proc sizing::main {folder param_path} {
     sizing::print all c_ab_unit_um $ab_w
     sizing::print all c_dc_pf [expr {1e12 * $c_dc}]
 
-    # with the tank: share of RF current, gain, and the differential loss
-    # against the pair's negative conductance at three LO phases
+    # with the tank: share of RF current at the crossing and over the cycle,
+    # gain, and the differential loss against the pair's negative
+    # conductance at three LO phases
+    set dividers [sizing::rf_divider $design $corners [file join $folder rf_divider]]
+    set shares [sizing::share_cycle $design $tank $amplitudes $corners [file join $folder share_cycle]]
     foreach {phase offset} [list crossing 0 high $lo_amplitude low [expr {-$lo_amplitude}]] {
         set tuned [sizing::node $design $corners [file join $folder tuned_$phase] $tank $offset]
         set phase_op [sizing::operating $design $corners [file join $folder op_$phase] $offset]
@@ -387,31 +432,57 @@ proc sizing::main {folder param_path} {
             sizing::print $corner osc_margin_${phase}_ms [expr {1e3 * $g_dm}]
             sizing::print $corner pair_gm_${phase}_ms [expr {1e3 * [sizing::get $phase_op $corner gm_p1]}]
             if {$phase eq "crossing"} {
+                set gm [sizing::get $op $corner gm_m1]
+                set rl [dict get $loads $corner]
+                set divider [dict get $dividers $corner]
                 set share [sizing::get $tuned ${corner}_dm share]
-                sizing::print $corner node_share $share
-                set gain [sizing::gain_db [sizing::get $op $corner gm_m1] [dict get $loads $corner] $share]
-                sizing::print $corner gain_db $gain
+                sizing::print $corner rf_divider $divider
+                sizing::print $corner node_share_crossing $share
+                sizing::print $corner node_share [dict get $shares $corner]
+                sizing::print $corner gain_crossing_db [sizing::gain_db $gm $rl [expr {$share * $divider}]]
+                sizing::print $corner gain_db [sizing::gain_db $gm $rl [expr {[dict get $shares $corner] * $divider}]]
             }
         }
     }
 
-    # worst corners of the main figures
-    foreach {figure sense} {gain_db min core_current_ma max bleed_pct min bleed_pct max pmos_to_quad_gm max osc_margin_crossing_ms min} {
-        set values {}
-        foreach line $printed {
-            if {[regexp "^(\\w+)\\.$figure = (\\S+)\$" $line -> corner value] && $corner in $corners} {
-                dict set values $corner $value
-            }
-        }
-        set corner [sizing::worst $values $sense]
-        sizing::print all ${figure}_$sense [dict get $values $corner]
+    # the latch bound of the untuned pair over the pMOS finger width, and
+    # the chosen width against it
+    lassign [sizing::latch_table $design $latch_widths $corners [file join $folder latch]] table offsets
+    set least [sizing::latch_least $table]
+    dict for {p_w g} $least {
+        sizing::print all latch_g_[string map {. _} $p_w]_ms [expr {1e3 * $g}]
+    }
+    set level [expr {1e-3 * [sizing::limit latch_g_min_ms]}]
+    set bound [sizing::latch_bound $least $level]
+    set negative [sizing::latch_negative $least]
+    sizing::print all pmos_finger_max_um $bound
+    sizing::print all pmos_finger_negative_um $negative
+    lassign [sizing::latch_table $design [list [dict get $design p_w]] $corners [file join $folder latch_chosen]] chosen
+    foreach corner $corners {
+        set g [tcl::mathfunc::min {*}[dict get $chosen [dict get $design p_w] $corner]]
+        sizing::print $corner latch_g_ms [expr {1e3 * $g}]
+        sizing::hold $corner latch_g_ms [expr {1e3 * $g}]
     }
 
-    # the pMOS sweep's bound and the node's omega C / G over the widths
-    lassign [sizing::widest_pmos $design $corners [file join $folder widest]] widest ratios
-    sizing::print all pmos_finger_max_um [expr {$widest eq "" ? 0 : $widest}]
-    foreach p_w {0.5 0.8 1.5 3.0} {
-        foreach sw_fingers {10 18 30} {
+    # DC solutions of the forced A - B at the bound and where the
+    # conductance turns negative, at the corner and LO offset of the least
+    # conductance there
+    foreach {name p_w} [list bound [expr {floor($bound * 100) / 100.0}] negative $negative] {
+        set variant [dict merge $design [list p_w $p_w]]
+        set sweep [sizing::latch_table $variant [list $p_w] $corners [file join $folder latch_$name]]
+        lassign [sizing::latch_worst [dict get [lindex $sweep 0] $p_w] $offsets] corner offset
+        set count [sizing::latch_solutions $variant $corner $offset [file join $folder solutions_$name]]
+        sizing::print $corner latch_solutions_$name $count
+        sizing::print $corner latch_solutions_${name}_width_um $p_w
+        set expected [expr {$name eq "bound" ? 1 : 3}]
+        if {$count != $expected} {
+            error "sizing: the forced A - B sweep at $p_w um and $corner finds $count DC solutions, not $expected"
+        }
+    }
+
+    # the node's omega C / G over the pMOS and switch widths
+    foreach p_w {0.5 0.9 1.5 3.0} {
+        foreach sw_fingers {18 27 36} {
             set variant [dict merge $design [list p_w $p_w sw_fingers $sw_fingers]]
             set result [sizing::node $variant tt [file join $folder table_${p_w}_$sw_fingers]]
             set g [sizing::get $result tt_cm g]
@@ -422,10 +493,37 @@ proc sizing::main {folder param_path} {
         }
     }
 
+    # worst corners of the main figures
+    foreach {figure sense} {gain_db min tc_current_ma max tc_current_ma min core_current_ma max
+            bleed_pct min bleed_pct max pmos_to_quad_gm max m1_margin_least_v min bias_margin_v min
+            latch_g_ms min osc_margin_crossing_ms min} {
+        set values {}
+        foreach line $printed {
+            if {[regexp "^(\\w+)\\.$figure = (\\S+)\$" $line -> corner value] && $corner in $corners} {
+                dict set values $corner $value
+            }
+        }
+        set corner [sizing::worst $values $sense]
+        sizing::print all ${figure}_$sense [dict get $values $corner]
+    }
+
     sizing::write_param $param_path $design $tank
     set channel [open [file join $folder figures.txt] w]
     puts $channel [join $printed \n]
     close $channel
+}
+
+# the corner and LO offset of the least conductance of one width
+proc sizing::latch_worst {corners offsets} {
+    set worst ""
+    dict for {corner conductances} $corners {
+        foreach g $conductances offset $offsets {
+            if {$worst eq "" || $g < [lindex $worst 0]} {
+                set worst [list $g $corner $offset]
+            }
+        }
+    }
+    return [lrange $worst 1 2]
 }
 
 # the sizes, for the schematics to include

@@ -45,35 +45,44 @@ proc sizing::header {title corner} {
 }
 
 # Writes every deck into its own folder and runs them side by side, one
-# ngspice thread each. decks: name -> deck text whose control block echoes
-# "figure = value" lines. Returns name -> figure -> value.
+# ngspice thread each and at most jobs at a time (SIZING_JOBS, default 8).
+# decks: name -> deck text whose control block echoes "figure = value"
+# lines. Returns name -> figure -> value.
 proc sizing::run {folder decks} {
+    global env
     set ngspice [sizing::kit]
-    set channels {}
-    dict for {name text} $decks {
-        set run [file join $folder $name]
-        file mkdir $run
-        file copy -force [file join $ngspice .spiceinit] [file join $run .spiceinit]
-        set channel [open [file join $run deck.spice] w]
-        puts $channel $text
-        close $channel
-        set here [pwd]
-        cd $run
-        dict set channels $name [open "|ngspice -b deck.spice 2>@1"]
-        cd $here
+    set jobs [expr {[info exists env(SIZING_JOBS)] ? $env(SIZING_JOBS) : 8}]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "sizing: SIZING_JOBS is \"$jobs\", not a count of runs"
     }
+    set names [dict keys $decks]
     set results {}
-    dict for {name channel} $channels {
-        set output [read $channel]
-        set failed [catch {close $channel} message]
-        set log [open [file join $folder $name run.log] w]
-        puts $log $output
-        close $log
-        if {$failed || [regexp -line {^(Error|ERROR)\y.*$} $output line]} {
-            set reason [expr {[info exists line] ? $line : $message}]
-            error "sizing: ngspice failed on $name ($reason), see [file join $folder $name run.log]"
+    for {set first 0} {$first < [llength $names]} {incr first $jobs} {
+        set channels {}
+        foreach name [lrange $names $first [expr {$first + $jobs - 1}]] {
+            set run [file join $folder $name]
+            file mkdir $run
+            file copy -force [file join $ngspice .spiceinit] [file join $run .spiceinit]
+            set channel [open [file join $run deck.spice] w]
+            puts $channel [dict get $decks $name]
+            close $channel
+            set here [pwd]
+            cd $run
+            dict set channels $name [open "|ngspice -b deck.spice 2>@1"]
+            cd $here
         }
-        dict set results $name [sizing::figures $name $output]
+        dict for {name channel} $channels {
+            set output [read $channel]
+            set failed [catch {close $channel} message]
+            set log [open [file join $folder $name run.log] w]
+            puts $log $output
+            close $log
+            if {$failed || [regexp -line {^(Error|ERROR)\y.*$} $output line]} {
+                set reason [expr {[info exists line] ? $line : $message}]
+                error "sizing: ngspice failed on $name ($reason), see [file join $folder $name run.log]"
+            }
+            dict set results $name [sizing::figures $name $output]
+        }
     }
     return $results
 }

@@ -1,0 +1,101 @@
+namespace eval sizing {
+    # the gate feeds (rppd into the coupling caps) settle in about 40 ns
+    variable settle 60e-9
+    variable periods 24
+    variable cycle_figures {
+        t_end i_m1 i_p1 i_vdd v_if v_a v_a_min vds_on_min m1_margin_min gate_amplitude
+    }
+}
+
+# The core with its bias and no tank, the LO running from its 50 ohm
+# sources as in the benches and no RF, averaged over whole LO periods.
+proc sizing::cycle {design corners folder} {
+    variable settle
+    variable periods
+    variable f_lo
+    variable lo_amplitude
+    lassign [sizing::cycle_control $settle $periods $f_lo] control stop
+    set decks {}
+    foreach corner $corners {
+        set wave "dc 0 sin(0 $lo_amplitude $f_lo)"
+        dict set decks $corner "[sizing::header {core over the LO cycle} $corner]\n[sizing::core_netlist $design 0 $wave]\n$control"
+    }
+    set results [sizing::run $folder $decks]
+    set figures {}
+    foreach corner $corners {
+        dict set figures $corner [sizing::cycle_check $corner [dict get $results $corner] $stop]
+    }
+    return $figures
+}
+
+# every figure of a cycle run, from a run that reached its last time point
+proc sizing::cycle_check {name figures stop} {
+    variable cycle_figures
+    foreach key $cycle_figures {
+        if {![dict exists $figures $key]} {
+            error "sizing: the cycle run $name printed no $key, so it did not finish"
+        }
+    }
+    set end [dict get $figures t_end]
+    if {$end < $stop * (1 - 1e-6)} {
+        error "sizing: the cycle run $name stopped at [format %.3f [expr {$end * 1e9}]] ns, short of [format %.3f [expr {$stop * 1e9}]] ns"
+    }
+    return $figures
+}
+
+# share of the differential RF current that reaches the quad, with the tank,
+# averaged over a quarter LO period with the LO standing at amplitude sin(phase)
+# (the other quarters repeat it); trapezoid rule over five phases
+proc sizing::share_cycle {design tank amplitudes corners folder} {
+    variable f_lo
+    set phases {0 1 2 3 4}
+    set decks {}
+    foreach corner $corners {
+        foreach phase $phases {
+            set offset [expr {[dict get $amplitudes $corner] * sin($sizing::pi / 2 * $phase / 4.0)}]
+            set core "[sizing::core_netlist $design $offset]\n.include [sizing::model]\n[sizing::tank_netlist $tank]"
+            dict set decks ${corner}_$phase "[sizing::header {share over the LO cycle} $corner]\n$core\n[sizing::drive dm]\n[sizing::ac_control $f_lo]"
+        }
+    }
+    set results [sizing::run $folder $decks]
+    set shares {}
+    foreach corner $corners {
+        set values {}
+        foreach phase $phases {
+            lappend values [sizing::get $results ${corner}_$phase share]
+        }
+        dict set shares $corner [sizing::trapezoid_mean $values]
+    }
+    return $shares
+}
+
+# mean of equally spaced samples over their span, ends weighted by half
+proc sizing::trapezoid_mean {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "sizing: a mean over a span needs two samples or more, not $count"
+    }
+    set sum [expr {([lindex $values 0] + [lindex $values end]) / 2.0}]
+    foreach value [lrange $values 1 end-1] {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / ($count - 1)}]
+}
+
+# voltage divider of the RF coupling at the LO frequency, gate over pin
+proc sizing::rf_divider {design corners folder} {
+    variable f_lo
+    set decks {}
+    set control [join [list ".control" "set num_threads=1" "ac lin 1 $f_lo $f_lo" \
+        "let divider = abs(v(g1) / v(rfpin))" "echo \"divider = \$&divider\"" ".endc" ".end"] \n]
+    foreach corner $corners {
+        set core [string map {"Vrfs rfs 0 dc 0" "Vrfs rfs 0 dc 0 ac 1"} [sizing::core_netlist $design 0]]
+        dict set decks $corner "[sizing::header {RF coupling} $corner]\n$core\n$control"
+    }
+    set results [sizing::run $folder $decks]
+    set dividers {}
+    foreach corner $corners {
+        dict set dividers $corner [sizing::get $results $corner divider]
+    }
+    return $dividers
+}
