@@ -11,7 +11,8 @@ CASES := $(basename $(notdir $(wildcard tests/cases/*.tcl)))
 LAYOUTS := $(CASES:%=build/gds/%.gds)
 SPIRAL_CASES := $(basename $(notdir $(shell grep -l '^set generator \(spiral\|tank\)$$' tests/cases/*.tcl)))
 EXTRACTED := $(SPIRAL_CASES:%=build/extracted/%.spice)
-SOURCES := $(wildcard lib/*.tcl) scripts/build_case.tcl scripts/cases.tcl
+# every case reads the sizing's parameter file
+SOURCES := $(wildcard lib/*.tcl) scripts/build_case.tcl scripts/cases.tcl sizing/mixer.param
 
 .PHONY: all layouts extracted signoff test unit check pytest sizing sizing-check clean
 .DELETE_ON_ERROR:

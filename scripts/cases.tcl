@@ -1,4 +1,36 @@
-# case files run in a safe interpreter and may only set these
+set sized_path [file join [file dirname [file dirname [file normalize [info script]]]] sizing mixer.param]
+
+# the sizing's .param lines as a dict, values as written
+proc read_param {path} {
+    if {![file readable $path]} {
+        error "parameter file $path is missing or unreadable"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set pattern {^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)$}
+    set values {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {![regexp $pattern $line -> name value]} {
+            error "parameter file $path line $line_number is not a comment, a blank line or .param name=number: $line"
+        }
+        dict set values $name $value
+    }
+    if {[dict size $values] == 0} {
+        error "parameter file $path holds no .param line"
+    }
+    return $values
+}
+
+# case files run in a safe interpreter and may only set these. The sizing's
+# parameters are there before the case runs, as the dict sized
 proc read_case {path} {
     if {![file readable $path]} {
         error "case file $path is missing or unreadable"
@@ -6,7 +38,9 @@ proc read_case {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
+    set sized [read_param $::sized_path]
     set sandbox [interp create -safe]
+    $sandbox eval [list set sized $sized]
     set preset [$sandbox eval {info vars}]
     set failed [catch {$sandbox eval $text} message]
     if {$failed} {

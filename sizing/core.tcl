@@ -5,7 +5,7 @@ namespace eval sizing {
         tc_w 2.4 tc_fingers 84 tc_l 0.13
         ref_fingers 3 diode_fingers 1 shift_fingers 4
         sw_w 2.0 sw_fingers 28 sw_l 0.13
-        p_w 0.9 p_fingers 26 p_l 0.2
+        p_w 0.9 p_fingers 28 p_l 0.2
         replica_p_fingers 2 replica_s_fingers 3 cascode_fingers 2
         sink_fingers 6 feed_fingers 3
         source_w 4.0 source_fingers 128 source_l 1.0

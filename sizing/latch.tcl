@@ -54,7 +54,7 @@ proc sizing::latch_least {table} {
 proc sizing::latch_bound {least level} {
     set previous ""
     dict for {p_w g} $least {
-        if {![string is double -strict $g]} {
+        if {![sizing::finite $g]} {
             error "sizing: the latch conductance at $p_w um is no number ($g)"
         }
         if {$g < $level} {
@@ -99,8 +99,8 @@ proc sizing::read_sweep {path points} {
     close $channel
     set currents {}
     foreach line [split [string trim $text] \n] {
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]] \
-                || ![string is double -strict [lindex $line 1]]} {
+        if {[llength $line] != 2 || ![sizing::finite [lindex $line 0]] \
+                || ![sizing::finite [lindex $line 1]]} {
             error "sizing: line \"$line\" of $path is not a voltage and a current"
         }
         lappend currents [lindex $line 1]

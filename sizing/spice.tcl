@@ -95,12 +95,18 @@ proc sizing::figures {name output} {
             continue
         }
         set value [string trim $value]
-        if {![string is double -strict $value]} {
+        if {![sizing::finite $value]} {
             error "sizing: $name printed $key = $value, which is not a number"
         }
         dict set figures $key $value
     }
     return $figures
+}
+
+# Tcl takes nan and inf as doubles, ngspice prints them for failed runs
+proc sizing::finite {value} {
+    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value] \
+        && ![string match -nocase *inf* $value]}]
 }
 
 # one figure of a run, or a clear stop when the run did not print it

@@ -1,4 +1,4 @@
-# the sized switches: 18 fingers of 2 um each (make sizing)
+# the first sizing's switches: 18 fingers of 2 um each
 set cell quad_n36_l013
 set generator quad
 set params {w 2.0 l 0.13 fingers 18 dummies 2}

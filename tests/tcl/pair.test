@@ -1,6 +1,6 @@
 namespace import -force tcltest::*
 
-set pair_cases {pair_min pair_n77_l013 pair_n8_l050 pmos_pair_n8 pmos_pair_n20 pmos_pair_n22_l020}
+set pair_cases {pair_min pair_n77_l013 pair_n8_l050 pmos_pair_n8 pmos_pair_n20 pmos_pair_n22_l020 pmos_pair_mixer}
 set all_cases [lmap path [lsort [glob [file join $root tests cases *.tcl]]] {file rootname [file tail $path]}]
 
 test pair-order-1 {four fingers each, one dummy per end} -body {
@@ -60,7 +60,7 @@ foreach cell $pair_cases {
 }
 
 # the cross-coupled drains: each device's gate on the other's drain
-foreach cell {pmos_pair_n8 pmos_pair_n20 pmos_pair_n22_l020} {
+foreach cell {pmos_pair_n8 pmos_pair_n20 pmos_pair_n22_l020 pmos_pair_mixer} {
     test pair-readback-cross-$cell "gates of $cell on the other device's drain" -body {
         set pairs {}
         foreach finger [readback_fingers [file join $build gds $cell.gds] $cell] {

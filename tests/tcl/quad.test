@@ -30,7 +30,7 @@ proc quad_switch {gate terminals} {
     return "wrong($key)"
 }
 
-foreach cell {quad_min quad_n20_l013 quad_n36_l013} {
+foreach cell {quad_min quad_n20_l013 quad_n36_l013 quad_mixer} {
     set params [dict get [read_case [file join $root tests cases $cell.tcl]] params]
     set fingers [dict get $params fingers]
     set dummies [dict get $params dummies]

@@ -8,6 +8,7 @@ foreach {cell diffusion contact} {
     ring_pmos_pair_n8 nsubdiff nsubdiffcont
     ring_pmos_pair_n20 nsubdiff nsubdiffcont
     ring_pmos_pair_n22_l020 nsubdiff nsubdiffcont
+    ring_pmos_pair_mixer nsubdiff nsubdiffcont
 } {
     set result [read_result $cell]
     readback_load [file join $build gds $cell.gds] $cell
@@ -25,7 +26,7 @@ foreach {cell diffusion contact} {
 }
 
 # the n-well covers the ring and everything inside it
-foreach cell {ring_pmos_pair_n8 ring_pmos_pair_n20 ring_pmos_pair_n22_l020} {
+foreach cell {ring_pmos_pair_n8 ring_pmos_pair_n20 ring_pmos_pair_n22_l020 ring_pmos_pair_mixer} {
     test ring-well-$cell "n-well under the whole of $cell" -body {
         set tiles [readback_tiles $cell]
         readback_cover $tiles nwell [lmap value [dict get [read_result $cell] bbox] {ermine::iu $value}]

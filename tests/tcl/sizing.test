@@ -129,6 +129,10 @@ test sizing-missing {a figure the run did not print} -body {
     sizing::get {tt {gm_m1 1e-3}} tt v_a
 } -returnCodes error -result {sizing: run tt printed no v_a}
 
+test sizing-nan {ngspice's nan is refused} -body {
+    sizing::figures tt "g = nan"
+} -returnCodes error -result {sizing: tt printed g = nan, which is not a number}
+
 test sizing-garbled {a figure that is no number} -body {
     sizing::figures tt "v_a = 0.41\ngm_m1 = nan(x)"
 } -returnCodes error -result {sizing: tt printed gm_m1 = nan(x), which is not a number}
@@ -148,3 +152,246 @@ test sizing-nokit {the kit name nokit stops the sizing} -body {
 test sizing-unknown-corner {a corner not in the table} -body {
     sizing::header title nokit_corner
 } -returnCodes error -match glob -result {sizing: unknown corner nokit_corner*}
+
+# cycle limits just past each bound
+foreach {name corner figure value code} {
+    m1-margin-ss ss m1_margin_v 0.099 1
+    m1-margin-ss-bcs ss_bcs m1_margin_v 0.099 1
+    m1-margin-held ss m1_margin_v 0.101 0
+    m1-margin-tt tt m1_margin_v 0.099 0
+    bias-low ff bias_margin_v {psrc 0.049} 1
+    bias-held ff bias_margin_v {psrc 0.051} 0
+    latch-low ff latch_g_ms 0.99 1
+    latch-held ff latch_g_ms 1.01 0
+    tc-mean-high tt tc_current_ma 1.681 1
+    core-mean-ff ff core_current_ma 3.801 1
+} {
+    test sizing-cycle-limit-$name "$figure $value at $corner" -body {
+        list [catch {sizing::hold $corner $figure $value} message] [string match "sizing: *" $message]
+    } -result [list $code $code]
+}
+
+test sizing-bias-names-device {a bias device out of saturation is named} -body {
+    sizing::hold ss bias_margin_v {fc 0.049}
+} -returnCodes error -match glob -result {*bias device fc*}
+
+# a cycle run must reach its last point and print every figure
+set cycle_good {t_end 1e-7 i_m1 1.6e-3 i_p1 4e-4 i_vdd 3.4e-3 v_if 0.7 v_a 0.5 v_a_min 0.4
+    vds_on_min 0.09 m1_margin_min 0.3 gate_amplitude 0.37}
+test sizing-cycle-check-good {a whole run passes} -body {
+    dict get [sizing::cycle_check tt $cycle_good 1e-7] i_m1
+} -result 1.6e-3
+
+test sizing-cycle-check-short {a run that stopped early} -body {
+    sizing::cycle_check tt [dict replace $cycle_good t_end 6.2e-8] 1e-7
+} -returnCodes error -result {sizing: the cycle run tt stopped at 62.000 ns, short of 100.000 ns}
+
+test sizing-cycle-check-missing {a run that printed no M1 current} -body {
+    sizing::cycle_check tt [dict remove $cycle_good i_m1] 1e-7
+} -returnCodes error -result {sizing: the cycle run tt printed no i_m1, so it did not finish}
+
+test sizing-cycle-check-empty {a run that printed nothing} -body {
+    sizing::cycle_check tt [sizing::figures tt ""] 1e-7
+} -returnCodes error -result {sizing: the cycle run tt printed no t_end, so it did not finish}
+
+test sizing-cycle-garbled {a mean that is no number} -body {
+    sizing::figures tt "t_end = 1e-7\ni_m1 = \$&meas_m1"
+} -returnCodes error -result {sizing: tt printed i_m1 = $&meas_m1, which is not a number}
+
+# means and the latch bound
+test sizing-trapezoid {a ramp averages to its middle} -body {
+    sizing::trapezoid_mean {1.0 2.0 3.0 4.0 5.0}
+} -result 3.0
+
+test sizing-trapezoid-ends {the ends count half} -body {
+    sizing::trapezoid_mean {1.0 0.0 0.0}
+} -result 0.25
+
+test sizing-trapezoid-one {one sample is no span} -body {
+    sizing::trapezoid_mean {1.0}
+} -returnCodes error -match glob -result {*two samples*}
+
+foreach {name table expected} {
+    first {0.8 {tt {3e-3 2e-3 1e-3} ss {0.5e-3 4e-3 4e-3}}} 0.5e-3
+    second {0.8 {ss {0.5e-3 4e-3 4e-3} tt {3e-3 2e-3 1e-3}}} 0.5e-3
+    offset {0.8 {tt {3e-3 2e-3 0.7e-3} ss {4e-3 4e-3 4e-3}}} 0.7e-3
+} {
+    test sizing-latch-least-$name "least conductance over corners and offsets" -body {
+        dict get [sizing::latch_least $table] 0.8
+    } -result $expected
+}
+
+foreach {name corners expected} {
+    first {tt {3e-3 2e-3 1e-3} ss {0.5e-3 4e-3 4e-3}} {ss 0}
+    second {ss {4e-3 4e-3 0.5e-3} tt {3e-3 2e-3 1e-3}} {ss -0.4}
+} {
+    test sizing-latch-worst-$name "corner and offset of the least conductance" -body {
+        sizing::latch_worst $corners {0 0.4 -0.4}
+    } -result $expected
+}
+
+test sizing-latch-bound {1 mS between 1.0 and 2.0 um, interpolated} -body {
+    format %.3f [sizing::latch_bound {0.6 4e-3 1.0 3e-3 2.0 0.5e-3 3.0 -1e-3} 1e-3]
+} -result 1.800
+
+test sizing-latch-bound-narrowest {the narrowest width already under the level} -body {
+    sizing::latch_bound {0.6 0.9e-3 1.0 0.5e-3} 1e-3
+} -returnCodes error -match glob -result {*narrowest pMOS finger*}
+
+test sizing-latch-bound-none {no width under the level} -body {
+    sizing::latch_bound {0.6 4e-3 1.0 3e-3} 1e-3
+} -returnCodes error -match glob -result {*does not bound the pair*}
+
+test sizing-latch-bound-garbled {a conductance that is no number} -body {
+    sizing::latch_bound {0.6 4e-3 1.0 nan} 1e-3
+} -returnCodes error -match glob -result {*no number*}
+
+test sizing-latch-negative {first width below zero} -body {
+    sizing::latch_negative {0.6 4e-3 1.0 1e-4 1.4 -2e-4 1.8 -1e-3}
+} -result 1.4
+
+foreach {name currents expected} {
+    one {-3e-6 -2e-6 -1e-6 1e-12 1e-6 2e-6 3e-6} 1
+    three {2e-6 1e-6 -1e-6 -2e-6 -1e-6 1e-6 2e-6 1e-6 -1e-6 -2e-6} 3
+    zero-run {-1e-6 0 0 0 1e-6} 1
+} {
+    test sizing-solutions-$name "sign changes of the forced current" -body {
+        sizing::count_solutions $currents
+    } -result $expected
+}
+
+test sizing-sweep-missing {a sweep that wrote no file} -body {
+    sizing::read_sweep [file join [pwd] nokit_sweep.txt] 3
+} -returnCodes error -match glob -result {*wrote no*}
+
+test sizing-sweep-garbled {a line that is no voltage and current} -body {
+    set path [file join [pwd] sweep_garbled.txt]
+    set channel [open $path w]
+    puts $channel " -4.0e-01  1.0e-06\n -3.9e-01  abc\n -3.8e-01  1.0e-06"
+    close $channel
+    sizing::read_sweep $path 3
+} -returnCodes error -match glob -result {*is not a voltage and a current*}
+
+test sizing-sweep-short {a sweep that stopped early} -body {
+    set path [file join [pwd] sweep_short.txt]
+    set channel [open $path w]
+    puts $channel " -4.0e-01  1.0e-06\n -3.9e-01  1.0e-06"
+    close $channel
+    sizing::read_sweep $path 201
+} -returnCodes error -match glob -result {*holds 2 points of the sweep's 201*}
+
+# the committed design, as the schematics and cases read it
+set sized [read_param [file join $root sizing mixer.param]]
+set sized_design [dict filter $sized script {key value} {dict exists $sizing::seed $key}]
+
+# The cycle means at tt against the hand-written deck of the same core,
+# which is run straight by ngspice. The deck writes out its unit counts.
+test sizing-cycle-second-deck {M1 and core current at tt within 2 percent of a second deck} -body {
+    foreach {key units} {rl_units 4 cl_units 4 lo_cc_units 2 rf_cc_units 3 l_dec_units 2} {
+        if {[dict get $sized $key] != $units} {
+            error "tests/cases/core_cycle.spice draws $units for $key, the parameter file [dict get $sized $key]"
+        }
+    }
+    set folder [file join [pwd] sizing_second_deck]
+    file mkdir $folder
+    file copy -force [file join $root tests cases core_cycle.spice] [file join $root sizing mixer.param] $folder
+    file copy -force [file join [sizing::kit] .spiceinit] $folder
+    set here [pwd]
+    cd $folder
+    set channel [open "|ngspice -b core_cycle.spice 2>@1"]
+    cd $here
+    set cycle [dict get [sizing::cycle $sized_design tt [file join [pwd] sizing_cycle_tt]] tt]
+    set hand [sizing::figures core_cycle [read $channel]]
+    close $channel
+    set m1 [expr {1e3 * [dict get $cycle i_m1]}]
+    set core [expr {1e3 * [dict get $cycle i_vdd]}]
+    set result {}
+    foreach {name sizing_value hand_value} [list m1 $m1 [dict get $hand m1_ma] core $core [dict get $hand core_ma]] {
+        if {abs($sizing_value / $hand_value - 1) > 0.02} {
+            lappend result "$name $sizing_value against $hand_value"
+        }
+    }
+    expr {$result eq "" ? "ok" : $result}
+} -result ok
+
+# the latch bound's two ends at ff, each checked with the forced A - B sweep
+test sizing-latch-sweep-ff {one DC solution at the 1 mS bound, three where the conductance turns negative} -body {
+    set folder [file join [pwd] sizing_latch_ff]
+    lassign [sizing::latch_table $sized_design $sizing::latch_widths ff $folder] table offsets
+    set least [sizing::latch_least $table]
+    set bound [expr {floor([sizing::latch_bound $least 1e-3] * 100) / 100.0}]
+    set negative [sizing::latch_negative $least]
+    set counts {}
+    foreach {name p_w} [list bound $bound negative $negative] {
+        set variant [dict merge $sized_design [list p_w $p_w]]
+        lassign [sizing::latch_table $variant [list $p_w] ff [file join $folder check_$name]] single
+        lassign [sizing::latch_worst [dict get $single $p_w] $offsets] corner offset
+        lappend counts [sizing::latch_solutions $variant ff $offset [file join $folder solutions_$name]]
+    }
+    set counts
+} -result {1 3}
+
+# Common-mode capacitance of node A at 4.79 GHz from the operating point's
+# device capacitances. The gate lines of M1 and the switches are not AC
+# ground: each moves by k of node A through its gate-drain or gate-source
+# capacitance against its termination (50 ohm and the coupling caps), and
+# the device's gm acts on that motion.
+namespace eval sizing_test {
+    proc add {a b} {list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]}
+    proc multiply {a b} {
+        lassign $a ar ai
+        lassign $b br bi
+        list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+    }
+    proc divide {a b} {
+        lassign $a ar ai
+        lassign $b br bi
+        set magnitude [expr {$br * $br + $bi * $bi}]
+        list [expr {($ar * $br + $ai * $bi) / $magnitude}] [expr {($ai * $br - $ar * $bi) / $magnitude}]
+    }
+}
+
+test sizing-node-c-hand {terminated node capacitance at tt within 10 percent of the hand estimate} -body {
+    set wanted {
+        m1 nmos {cdd cdg cgd cjd cgdol cgsol cgg gm}
+        m3 nmos {css csg cgs cjs cgsol cgdol cgg gm}
+        p1 pmos {cdd cdg cjd}
+        p2 pmos {cgg cgd cgsol}
+    }
+    set lines {".control" "set num_threads=1" "op"}
+    foreach {device type quantities} $wanted {
+        foreach quantity $quantities {
+            lappend lines "let ${device}_$quantity = [sizing::device_vector $device $type $quantity]" \
+                "echo \"${device}_$quantity = \$&${device}_$quantity\""
+        }
+    }
+    lappend lines ".endc" ".end"
+    set deck "[sizing::header {device capacitances} tt]\n[sizing::core_netlist $sized_design 0]\n[join $lines \n]"
+    set op [dict get [sizing::run [file join [pwd] sizing_node_hand] [dict create tt $deck]] tt]
+    dict with op {}
+    dict with sized {}
+
+    set omega [expr {2 * $sizing::pi * 4.79e9}]
+    set unit [expr {1.5e-15 * $lo_cc_w * $lo_cc_w + 0.04e-15 * 4 * $lo_cc_w}]
+    set rf_term [list 50 [expr {-1 / ($omega * $rf_cc_units * $unit)}]]
+    set lo_term [list 50 [expr {-1 / ($omega * $lo_cc_units * $unit)}]]
+    set k1 [sizing_test::divide [list 0 [expr {$omega * ($m1_cgd + $m1_cgdol)}]] \
+        [sizing_test::add [list 0 [expr {$omega * ($m1_cgg + $m1_cgdol + $m1_cgsol)}]] [sizing_test::divide {1 0} $rf_term]]]
+    # each LO line carries one switch on A and one on B, which move together
+    set k_lo [sizing_test::divide [list 0 [expr {2 * $omega * ($m3_cgs + $m3_cgsol)}]] \
+        [sizing_test::add [list 0 [expr {2 * $omega * ($m3_cgg + $m3_cgsol + $m3_cgdol)}]] [sizing_test::divide {1 0} $lo_term]]]
+
+    set y [list 0 [expr {$omega * ($m1_cdd + $m1_cjd + $m1_cgdol)}]]
+    set y [sizing_test::add $y [sizing_test::multiply [list $m1_gm [expr {-$omega * ($m1_cdg + $m1_cgdol)}]] $k1]]
+    foreach switch {m3 m4} {
+        set y [sizing_test::add $y [list 0 [expr {$omega * ($m3_css + $m3_cjs + $m3_cgsol)}]]]
+        set y [sizing_test::add $y [sizing_test::multiply [list [expr {-$m3_gm}] [expr {-$omega * ($m3_csg + $m3_cgsol)}]] $k_lo]]
+    }
+    # the pair: P1's drain and gate, P2's gate and drain move together
+    set y [sizing_test::add $y [list 0 [expr {$omega * ($p1_cdd - $p1_cdg + $p1_cjd + $p2_cgg - $p2_cgd + $p2_cgsol)}]]]
+    set hand [expr {[lindex $y 1] / $omega}]
+
+    set node [sizing::node $sized_design tt [file join [pwd] sizing_node_ac]]
+    set simulated [expr {[sizing::get $node tt_cm b] / $omega}]
+    expr {abs($simulated / $hand - 1) < 0.10 ? "ok" : "[expr {$simulated * 1e15}] fF against [expr {$hand * 1e15}] fF by hand"}
+} -result ok
