@@ -482,7 +482,7 @@ proc sizing::main {folder param_path} {
 
     # the node's omega C / G over the pMOS and switch widths
     foreach p_w {0.5 0.9 1.5 3.0} {
-        foreach sw_fingers {18 27 36} {
+        foreach sw_fingers {18 28 36} {
             set variant [dict merge $design [list p_w $p_w sw_fingers $sw_fingers]]
             set result [sizing::node $variant tt [file join $folder table_${p_w}_$sw_fingers]]
             set g [sizing::get $result tt_cm g]
