@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row gives a failing case found before design work, its severity, the fix, and the test or run that covers it. Findings 14 and 15 came from a second reading of the design, and findings 16 to 20 from the review of the changed tank. No finding is covered in full yet, because most tests named below belong to a block or bench that is not built. Findings 2 and 3 set the width and finger of the design-size pair case (pair_n77_l013), and the mirror cases share its finger. The tests of finding 2 come with the sizing code, and finding 3 is covered so far only at tt and only for the mirror's ratio. Findings 5 and 6 concern the cross-coupled pMOS pair and the quad, which are now drawn, but not yet the benches that cover them. The sizing code (``make sizing``, doc/sizing.rst) covers the parts of findings 2 to 6, 12 and 16 to 20 that an operating point and a small-signal run can show. The pair, mirror, quad and ring cells are held to DRC, LVS and extraction by ``signoff run signoff/mixer.toml``, to their read-back tests by ``make unit`` and to ring closure and symmetry by ``make check``. The spiral cases and the tank are held to the same run and to the deck's own measures of each spiral in ``make unit``.
+Each row gives a failing case found before design work, its severity, the fix, and the test or run that covers it. Findings 14 and 15 came from a second reading of the design, findings 16 to 20 from the review of the changed tank, findings 21 to 25 from the review of the built sizing with transients of the core, and finding 36 from the review of the bench plan. Findings 26 to 35 concern the layouts and the spiral extraction and are not in this table yet. No finding is covered in full yet, because most tests named below belong to a block or bench that is not built. Findings 2 and 3 set the width and finger of the design-size pair case (pair_n77_l013), and the mirror cases share its finger. The tests of finding 2 come with the sizing code, and finding 3 is covered so far only at tt and only for the mirror's ratio. Findings 5 and 6 concern the cross-coupled pMOS pair and the quad, which are now drawn, but not yet the benches that cover them. The sizing code (``make sizing``, doc/sizing.rst) covers the parts of findings 2 to 6, 12 and 16 to 20 that an operating point and a small-signal run can show. The pair, mirror, quad and ring cells are held to DRC, LVS and extraction by ``signoff run signoff/mixer.toml``, to their read-back tests by ``make unit`` and to ring closure and symmetry by ``make check``. The spiral cases and the tank are held to the same run and to the deck's own measures of each spiral in ``make unit``.
 
 .. list-table::
    :header-rows: 1
@@ -20,28 +20,28 @@ Each row gives a failing case found before design work, its severity, the fix, a
    * - 2
      - W 40 um at 1.6 mA gives gm/Id of 8.1, 11.0 mS at ss and 125 C, and about 10 dB before losses.
      - serious
-     - Transconductors of 70 to 80 um, sized from kit operating points at ss MOS with bcs passives. The design-size pair case is 76.8 um per device, in 64 fingers of 1.2 um.
-     - ``make sizing`` (doc/sizing.rst, commit 372fb19) reads gm of the 76.8 um transconductor from the operating point at every corner: 13.8 mS at ss, 16.1 mS at tt, and a gain estimate of 10.65 dB at ss_bcs. The test sizing-interpolation holds an interpolated gm to a direct operating point within 5 percent. The gain on the schematic is covered when the gain bench is built.
+     - Transconductors sized from kit operating points at ss MOS with bcs passives. The first sizing took 76.8 um per device (case pair_n77_l013, 64 fingers of 1.2 um), and the sizing over the LO cycle (findings 21 to 25) took 201.6 um, 84 fingers of 2.4 um.
+     - ``make sizing`` (doc/sizing.rst, commit 2e8a060) reads gm of the 201.6 um transconductor from the operating point at every corner: 18.4 mS at ss, 20.5 mS at tt, and a gain estimate of 10.87 dB at ss_bcs with the share of RF current averaged over the LO cycle. The test sizing-interpolation holds an interpolated gm to a direct operating point within 5 percent. The gain on the schematic is covered when the gain bench is built.
    * - 3
      - Mirror fingers of 1.25 um against transconductor fingers of 5 um and a different Vds give 1.28 to 1.91 mA for a 1.6 mA target, and 4.05 mA of core current at ff.
      - serious
      - Transconductors drawn from the mirror's unit finger (1.2 um in pair_n77_l013 and the mirror cases), and the reference drain held near node A by a replica.
-     - The mirror is drawn by ``ermine::mirror`` in the same 1.2 um fingers as the design-size transconductor case pair_n77_l013 (64 fingers, 76.8 um). In mirror_1to32, 50 uA into the reference unit gives 1.600 mA out of 64 fingers in ngspice at tt with the output held at the reference's voltage (``make unit`` at 603955a, test mirror-ngspice-mirror_1to32). The sizing code draws the replica switch that holds the reference drain near node A (0.39 V against 0.41 V at tt) and reads 1.60 to 1.65 mA per transconductor and at most 3.51 mA of core current at ff (``make sizing``, commit 372fb19). The current with the LO running is covered when the gain bench is built.
+     - The mirror is drawn by ``ermine::mirror`` in the same 1.2 um fingers as the design-size transconductor case pair_n77_l013 (64 fingers, 76.8 um). In mirror_1to32, 50 uA into the reference unit gives 1.600 mA out of 64 fingers in ngspice at tt with the output held at the reference's voltage (``make unit`` at 603955a, test mirror-ngspice-mirror_1to32). The sizing code draws the replica switch that holds the reference drain near node A at the crossing (0.41 V against 0.44 V at tt). With the LO running it reads 1.580 to 1.635 mA per transconductor on the mean and at most 3.49 mA of core current (``make sizing``, commit 2e8a060), with the mirror ratio set to 28 for the mean (finding 21). The transconductor and mirror cases still draw the first sizing's 1.2 um finger. The current in the gain bench is covered when that bench is built.
    * - 4
      - No bias sets the pMOS bleed, which spans 13 to 87 percent over the width and LO common level at ss.
      - serious
      - Bleed designed to 40 to 50 percent at every corner, with the LO common level from a replica branch.
-     - The LO common level comes from a replica of node A at a thirty-second of its current, which forces the share of the pMOS replica (doc/sizing.rst). ``make sizing`` reads a bleed of 41.97 to 47.69 percent over tt, ss, ff, ss_bcs and ss_wcs and refuses a design outside 40 to 50 percent (tests sizing-refuse-bleed-low and -high). The bleed with the LO running is covered when the gain bench prints it and the pMOS width sweep is run.
+     - The LO common level comes from a replica of node A, which forces the share of the pMOS replica (doc/sizing.rst). ``make sizing`` (commit 2e8a060) reads a bleed of 46.14 to 48.41 percent at the crossing over tt, ss, ff, ss_bcs and ss_wcs and refuses a design outside 40 to 50 percent (tests sizing-refuse-bleed-low and -high). Averaged over the LO cycle the bleed is 22.0 to 26.1 percent, printed beside it. The bleed in the gain bench is covered when that bench prints it and the pMOS width sweep is run.
    * - 5
      - The cross-coupled pMOS pair latches once its gm passes the quad's, from 16 um at 0.8 V common level, and the tank bench would linearise a latched point.
      - serious
      - The sizing code holds gm of the pair under 0.7 of the quad's and clips the sweep there, the spiral shorts A to B at DC, and a kick bench runs with the LO off.
-     - The cross-coupled pair is drawn by ``ermine::pair`` with ``wiring cross`` (cases pmos_pair_n8 and pmos_pair_n20, 8 and 20 um per device, each also in an n-well ring), and its read-back test finds each device's gate on the other's drain. The sizing code holds gm of one pMOS device under 0.7 of the two switches on its node at the LO crossing at every corner (at most 0.38 for the chosen 22.4 um, refused at 0.71 by test sizing-refuse-ratio) and bounds the later sweep at a finger of 1.62 um (45 um). The spirals join A and B at DC in the tank cell. The latch in time is covered when the kick bench and the tank bench's node offset are built.
+     - The cross-coupled pair is drawn by ``ermine::pair`` with ``wiring cross`` (cases pmos_pair_n8 and pmos_pair_n20, 8 and 20 um per device, each also in an n-well ring), and its read-back test finds each device's gate on the other's drain. The sizing code holds gm of one pMOS device under 0.7 of the two switches on its node at the LO crossing at every corner (at most 0.37 for the chosen 25.2 um, refused at 0.71 by test sizing-refuse-ratio). The later sweep is bounded by the differential conductance with the LO held at its extremes (finding 22), at a finger of 1.857 um (52 um). The spirals join A and B at DC in the tank cell. The latch in time is covered when the kick bench and the tank bench's node offset are built.
    * - 6
      - With a loaded Q near 0.3 the impedance magnitude is flat, its maximum sits at the bottom of the sweep, and a maximum search neither finds the tank nor catches the half-turn spiral.
      - serious
      - The peak is the last inductive-to-capacitive phase zero of the common-mode impedance between 2 and 12 GHz, and the sizing code uses the full lossy node admittance.
-     - The quad that loads the node is drawn by ``ermine::quad`` at the design size (quad_n20_l013, 20 um per switch), so its extracted netlist can give the node capacitance and conductance. The sizing code uses the full lossy node admittance (test sizing-zero-ngspice holds its phase zero to ngspice within 1 percent) and reads a loaded node of 16.7 mS and 96 fF at tt. The finding itself is covered when the tank bench and the half_spiral fault are built.
+     - The quad that loads the node is drawn by ``ermine::quad`` at the design size (quad_n20_l013, 20 um per switch), so its extracted netlist can give the node capacitance and conductance. The sizing code uses the full lossy node admittance (test sizing-zero-ngspice holds its phase zero to ngspice within 1 percent) and reads a loaded node of 18.8 mS and 271 fF at tt with the pins terminated (finding 36). The finding itself is covered when the tank bench and the half_spiral fault are built.
    * - 7
      - ngspice's default FFT pads the record and applies a Hanning window, so IIP3 reads about -23 dBm whatever the design.
      - serious
@@ -71,7 +71,7 @@ Each row gives a failing case found before design work, its severity, the fix, a
      - The worst gain corner is ss MOS with bcs passives, which ``signoff sim --at`` can't set.
      - serious
      - A crossings configuration of its own, and gain sized at ss with bcs passives.
-     - The sizing code runs ss MOS with bcs passives as its own corner (ss_bcs) and sizes the gain there, 10.65 dB estimated (``make sizing``, commit 372fb19). The crossing configuration for the benches is covered when the crossing runs are recorded.
+     - The sizing code runs ss MOS with bcs passives as its own corner (ss_bcs) and sizes the gain there, 10.87 dB estimated (``make sizing``, commit 2e8a060). The crossing configuration for the benches is covered when the crossing runs are recorded.
    * - 13
      - The node holds 78 to 86 fF, not 150 to 250 fF, and two single-ended spirals would take 0.205 mm2.
      - minor
@@ -91,7 +91,7 @@ Each row gives a failing case found before design work, its severity, the fix, a
      - At the first sizing the node is set by its conductance: at the LO crossing G is about 15 mS against about 3 mS of capacitive admittance at 4.79 GHz, so no tank raises the common-mode impedance at 2fo by more than a few percent, and the variant table would show no effect of the tank.
      - serious
      - The sizing code prints omega C / G over the pMOS and switch widths, and the pMOS sweep runs to where the tank matters, inside the latch limit of finding 5.
-     - ``make sizing`` (commit 372fb19) prints omega C / G of 0.17 at the chosen widths and 0.13 to 0.29 over pMOS devices of 14 to 84 um and switches of 20 to 60 um at tt. The finding stands: at these sizes the node is set by its conductance, and even the widest pMOS inside the latch limit leaves omega C / G under 0.3. The tank's effect is to be shown by the pMOS width sweep and the variant table.
+     - ``make sizing`` (commit 2e8a060) prints omega C / G of 0.44 at the chosen widths and 0.42 to 0.54 over pMOS devices of 14 to 84 um and switches of 36 to 72 um at tt, on the node with its pins terminated. The finding stands in part: the node is still set by its conductance, though the terminated pins and the wider transconductors have raised its capacitance to 271 fF. The tank's effect is to be shown by the pMOS width sweep and the variant table.
    * - 17
      - The centre-tapped tank has a common-mode Q near 2: the halves' inductance cancels to 1.03 nH but their resistance does not. Each node reads 54.9 ohm against 65.1 ohm untuned, and past about 190 fF at the node there is no phase zero at 4.79 GHz.
      - blocking
@@ -101,14 +101,44 @@ Each row gives a failing case found before design work, its severity, the fix, a
      - The phase zero follows the spiral's loss. In the centre-tapped tank it moves -0.23 percent for each percent of resistance, and aluminium's +35 percent at 125 C puts it at 4.25 GHz, below the 4.311 GHz limit.
      - serious
      - Finding 17's tank. The model carries the metal's temperature coefficient, and the sizing code prints the zero at the resistance of every corner and centres the tuning between them.
-     - The model's resistance at 125 C and at -40 C against the temperature coefficient (test_resistance_follows_temperature). ``make sizing`` puts the zero between 4.742 GHz (ss_bcs) and 4.804 GHz (ff). The extracted netlist is covered by the tank bench at ss and ff.
+     - The model's resistance at 125 C and at -40 C against the temperature coefficient (test_resistance_follows_temperature). ``make sizing`` (commit 2e8a060) puts the zero between 4.778 GHz (ss) and 4.807 GHz (ff). The extracted netlist is covered by the tank bench at ss and ff.
    * - 19
      - A model whose resistance comes only from sheet resistance has a Q near 19, while skin effect, proximity and substrate loss put silicon nearer 8.
      - serious
      - The model includes the skin effect and states what it leaves out, the sizing code places the zero at the model's loss and at 2.5 times that loss, and the datasheet says that the row rests on an analytical loss.
-     - The model's rise at 4.79 GHz against a hand skin-effect value (test_skin_effect_at_4g79) and its Q against omega L / R (test_q_at_4g79). The model's own notes (doc/inductor_model.rst) put crowding at 1.34 times the TopMetal2 resistance and substrate loss at a Q of 7.9, a Q near 6 together against the model's 30, so 2.5 times the loss still leaves it optimistic. ``make sizing`` puts the zero at 4.777 GHz with 2.5 times the model's loss and at 4.735 GHz with five times, inside the row, because the node's conductance dominates.
+     - The model's rise at 4.79 GHz against a hand skin-effect value (test_skin_effect_at_4g79) and its Q against omega L / R (test_q_at_4g79). The model's own notes (doc/inductor_model.rst) put crowding at 1.34 times the TopMetal2 resistance and substrate loss at a Q of 7.9, a Q near 6 together against the model's 30, so 2.5 times the loss still leaves it optimistic. ``make sizing`` (commit 2e8a060) puts the zero at 4.774 GHz with 2.5 times the model's loss and at 4.707 GHz with five times, inside the row, because the node's conductance dominates.
    * - 20
      - Finding 17's differential tank at 2.395 GHz beside the cross-coupled pMOS pair is the core of an LC oscillator. If the pair's negative conductance passes the loss of the differential node at any LO phase, the mixer oscillates near the LO frequency.
      - serious
      - The sizing code prints the margin at the LO crossing and at both extremes at every corner, and the kick bench holds the LO static at the crossing and at each extreme.
-     - ``make sizing`` reads the real part of the differential admittance of node A, the pair's negative conductance included, at 9.8 to 11.0 mS at the LO crossing and 15.6 to 19.3 mS with the LO held 0.4 V above or below its common level, beside a pair gm of 2.9 to 4.2 mS at the crossing. The time response is covered when the kick bench is built.
+     - ``make sizing`` (commit 2e8a060) reads the real part of the differential admittance of node A, the pair's negative conductance included, at 11.9 to 12.7 mS at the LO crossing and 20.8 to 25.7 mS with the LO held 0.4 V above or below its common level, beside a pair gm of 3.1 to 4.1 mS at the crossing. The time response is covered when the kick bench is built.
+   * - 21
+     - The sizing judged bleed, currents and headroom at one DC point with the LO at its crossing. With the LO running (0.4 V peak per side) the bleed averages 25 against 45 percent, M1 carries 1.725 mA on the mean (7.7 percent over 1.6 mA), the IF sits 0.16 V lower, the core draws 3.65 mA at tt, and the on switch has 0.10 V from drain to source at the LO peak, not the 0.41 V printed.
+     - serious
+     - A transient of the core with its bias at every corner, the LO driven from 50 ohm through the coupling caps, averaged over 24 whole LO periods after 60 ns of settling. The limits on DC currents are held on its means, and the mirror ratio went from 32 to 28 so that M1's mean is 1.6 mA. The bleed and gm ratio stay at the crossing, with the mean bleed printed beside them, and the on switch's least Vds is printed.
+     - ``make sizing`` (commit 2e8a060) reads 1.580 to 1.635 mA per transconductor and 3.38 to 3.49 mA of core current on the mean, a mean bleed of 22.0 to 26.1 percent, and an on switch of 0.10 V at least at tt. The test sizing-cycle-second-deck holds the cycle means at tt to the hand-written deck tests/cases/core_cycle.spice run straight by ngspice within 2 percent, and ``make unit`` prints both (1.603 against 1.601 mA and 3.426 against 3.421 mA at commit @UNIT@). A run that stops early or prints no figure stops the sizing (tests sizing-cycle-check-short, -missing, -empty, -garbled). The gain bench's mean bleed and core current are covered when that bench is built.
+   * - 22
+     - The latch bound came from the gm ratio at the crossing. With the LO held 0.4 V above its common level the net differential conductance of a node at 1 kHz is 0.31 mS at ff at the sweep's 1.62 um bound and negative at 2.0 um, where a DC sweep finds two extra solutions.
+     - serious
+     - The pMOS width bounded by the differential conductance at 1 kHz without the tank, with the LO held at the crossing and 0.4 V above and below it, at every corner, keeping 1 mS. A forced A - B sweep must find one DC solution at the bound and three where the conductance turns negative.
+     - ``make sizing`` (commit 2e8a060) bounds the finger at 1.857 um, where the sweep finds one solution (at ss), and finds three at 3.2 um (at ff), the first width with a negative conductance. The chosen 0.9 um keeps at least 2.35 mS. The test sizing-latch-sweep-ff finds one and three solutions at ff, and sizing-cycle-limit-latch-low refuses 0.99 mS. The kick bench at the widest width of the sweep is covered when that bench is built.
+   * - 23
+     - Node A's 0.15 V floor does not check M1's saturation. At ss M1's Vdsat is 0.222 V and node A sits at 0.262 V, its minimum over the LO cycle 0.255 V, and at -20 dBm per tone it falls to 0.218 V, so M1 enters triode.
+     - serious
+     - M1's Vds - Vdsat held at 0.1 V or more at its least over the LO cycle at the ss MOS corners. The LO common level could not rise, because the pMOS mirror that feeds it has too little headroom, so M1 went to 84 fingers of 2.4 um (Vdsat 0.18 V at ss) and the switches to 56 um.
+     - ``make sizing`` (commit 2e8a060) reads a least margin of 0.130 V at ss over the cycle, and the test sizing-cycle-limit-m1-margin-ss refuses 0.099 V. The cycle run has no RF, so the case at -20 dBm per tone is covered when the two-tone bench prints M1's least margin.
+   * - 24
+     - The gain estimate is 0.5 to 1.1 dB above the transient, because the share of RF current that reaches the quad is read at the crossing (1.175 at tt) and averages about 1.08 over the cycle.
+     - minor
+     - The share averaged over a quarter LO period from five static LO phases, scaled by the gate amplitude of the cycle run, and the crossing figure printed beside it as gain_crossing_db. The divider of the RF coupling caps is part of the estimate.
+     - ``make sizing`` (commit 2e8a060) reads a share of 0.97 over the cycle against 1.02 at the crossing at tt, and a gain estimate of 13.20 dB against 13.60 dB. The estimate against the gain bench is covered when that bench is built.
+   * - 25
+     - Two bias devices are in triode: the pMOS mirror that feeds the LO common level (Vds 0.185 V against Vdsat 0.206 V at tt), and the replica switch at the reference at ff (0.071 V against 0.187 V), which leaves the reference drain 55 mV under node A.
+     - minor
+     - Vds and Vdsat of every bias device printed at every corner and each held 50 mV into saturation. The pMOS mirror runs in weak inversion (128 fingers of 4 um at 1 um), and a follower drives the mirror gate, so the replica switch's drain can sit above the gate at ff.
+     - ``make sizing`` (commit 2e8a060) reads a least margin of 60 mV (the pMOS mirror at ff) and 221 mV for the replica switch at ff. The test sizing-cycle-limit-bias-low refuses 49 mV and names the device.
+   * - 36
+     - The sizing tuned the tank on a node whose switch gates float: LOP and LON were tied to L through 0 V sources, and L reached AC ground only through the replica, so most of the switches' Cgs dropped out of the 96.2 fF at tt.
+     - blocking
+     - Every node and tank deck of the sizing terminates the pins as the cell will: rppd feeds from L and from the mirror gate, two cap_cmim units of 25.8 um on each LO gate and three on each RF gate from 50 ohm, and L decoupled by two units. The spirals and C_AB are sized on that node, and the node with tied gates is printed beside it.
+     - ``make sizing`` (commit 2e8a060) reads 271 fF and 18.8 mS in common mode at tt with the pins terminated, against 200 fF and 21.8 mS with the gates tied, and retunes the spirals from 7.26 to 3.88 nH. The test sizing-node-c-hand holds the terminated capacitance at tt to a hand estimate from the operating point's device capacitances, with the gate lines' motion through their terminations, within 10 percent, and ``make unit`` prints both (271.4 against 267.9 fF at commit @UNIT@). The tank bench on mixer_inject against the sizing within 2 percent is covered when that bench is built.

@@ -306,6 +306,7 @@ test sizing-cycle-second-deck {M1 and core current at tt within 2 percent of a s
     set m1 [expr {1e3 * [dict get $cycle i_m1]}]
     set core [expr {1e3 * [dict get $cycle i_vdd]}]
     set result {}
+    puts "cycle means at tt, sizing against the second deck: M1 [format %.4f $m1] against [dict get $hand m1_ma] mA, core [format %.4f $core] against [dict get $hand core_ma] mA"
     foreach {name sizing_value hand_value} [list m1 $m1 [dict get $hand m1_ma] core $core [dict get $hand core_ma]] {
         if {abs($sizing_value / $hand_value - 1) > 0.02} {
             lappend result "$name $sizing_value against $hand_value"
@@ -393,5 +394,6 @@ test sizing-node-c-hand {terminated node capacitance at tt within 10 percent of 
 
     set node [sizing::node $sized_design tt [file join [pwd] sizing_node_ac]]
     set simulated [expr {[sizing::get $node tt_cm b] / $omega}]
+    puts "node A common-mode capacitance at tt: [format %.1f [expr {$simulated * 1e15}]] fF simulated, [format %.1f [expr {$hand * 1e15}]] fF by hand"
     expr {abs($simulated / $hand - 1) < 0.10 ? "ok" : "[expr {$simulated * 1e15}] fF against [expr {$hand * 1e15}] fF by hand"}
 } -result ok

@@ -69,7 +69,7 @@ Every generator is one proc in its own file under `lib/`, loaded into the namesp
 
 ## Test cases
 
-Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, `inner` (the case it surrounds). It is read in a safe interpreter, and a missing file, a file that does not parse or one that sets anything else stops the build. Files under `tests/cases/bad/` are the refused cases of the unit tests and are not built.
+Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, `inner` (the case it surrounds). It is read in a safe interpreter, and a missing file, a file that does not parse or one that sets anything else stops the build. The interpreter holds the values of `sizing/mixer.param` in the dict `sized`, so a case can take its sizes from the sizing. A missing parameter file, or a line in it that is neither a comment, a blank line nor `.param name=number`, stops the build as well. Files under `tests/cases/bad/` are the refused cases of the unit tests and are not built.
 
 | cell | generator | parameters | area (um2) |
 |---|---|---|---|
@@ -85,9 +85,12 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, 
 | pmos_pair_n20 | pair | sg13_lv_pmos, cross, w 2.5, l 0.13, 8 fingers per device (20 um), 2 dummies | 88.442 |
 | ring_pmos_pair_n8 | ring_nwell | pmos_pair_n8 inside, gap 0.5, width 0.5, 1 row | 103.61 |
 | ring_pmos_pair_n20 | ring_nwell | pmos_pair_n20 inside, gap 0.6, width 0.84, 2 rows | 170.38 |
-| quad_n36_l013 | quad | w 2.0, l 0.13, 18 fingers per switch (36 um, the sized switch), 2 dummies | 219.63 |
-| pmos_pair_n22_l020 | pair | sg13_lv_pmos, cross, w 0.8, l 0.2, 28 fingers per device (22.4 um, the sized pair), 2 dummies | 188.72 |
+| quad_n36_l013 | quad | w 2.0, l 0.13, 18 fingers per switch (36 um, the first sizing's switch), 2 dummies | 219.63 |
+| pmos_pair_n22_l020 | pair | sg13_lv_pmos, cross, w 0.8, l 0.2, 28 fingers per device (22.4 um, the first sizing's pair), 2 dummies | 188.72 |
 | ring_pmos_pair_n22_l020 | ring_nwell | pmos_pair_n22_l020 inside, gap 0.6, width 0.84, 2 rows | 350.81 |
+| quad_mixer | quad | from sizing/mixer.param, w 2.0, l 0.13, 28 fingers per switch (56 um), 2 dummies | 323.06 |
+| pmos_pair_mixer | pair | from sizing/mixer.param, sg13_lv_pmos, cross, w 0.9, l 0.2, 28 fingers per device (25.2 um), 2 dummies | 192.5 |
+| ring_pmos_pair_mixer | ring_nwell | pmos_pair_mixer inside, gap 0.6, width 0.84, 2 rows | 354.94 |
 | mirror_1to1 | mirror | w 1.2, l 0.13, ratio 1, 2 reference units, 2 dummies | 33.653 |
 | mirror_1to8 | mirror | w 1.2, l 0.13, ratio 8, 1 reference unit, 2 dummies | 56.909 |
 | mirror_1to32 | mirror | w 1.2, l 0.13, ratio 32, 1 reference unit (64 output fingers, 76.8 um), 2 dummies | 168.54 |
@@ -106,13 +109,15 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, 
 
 The transconductor case and the mirrors share one 1.2 um finger, so that 50 uA into one reference unit of two fingers sets 1.6 mA in 64 transconductor fingers. The areas are signoff's `CELL.area_um2` figures from `bash .ci/run` with an empty `HOME` on a clean clone at commit 639b45e, where all 30 cells passed drc, lvs and pex and the run ended `SIGNOFF OPEN` on the spec rows of `signoff/pending`.
 
+quad_mixer, pmos_pair_mixer and ring_pmos_pair_mixer read their sizes from `sizing/mixer.param`, so they follow the sizing, and the table gives the values of the committed file. Their areas are from the clean-clone `bash .ci/run` at commit @CI@, in which all 33 cells passed drc, lvs and pex. The pair generator takes a multiple of 4 fingers (ABBA units of two fingers), so the sizing keeps the pair's finger count to one. The transconductor case pair_n77_l013 and the mirrors draw the first sizing's 1.2 um finger. The current sizing's transconductors (84 fingers of 2.4 um, ratio 28) get a folded case of their own with the current-density work.
+
 The inductances in parentheses are the modified-Wheeler values of the drawn squares, which pick the geometry. The tank spiral is the first sizing of the mixer's tank, and spiral_half is the geometry of the half_spiral fault. signoff holds every spiral cell and the tank to the kit's KLayout deck in LVS and to the own extracted netlist in pex (doc/generators.rst). The spiral's model is the project's analytical subcircuit in `models/inductor2.spice` ([doc/inductor_model.rst](doc/inductor_model.rst)), which signoff reads through `[spice] include`.
 
 The IF load of each side is res_if_load with cap_if_load across it, which puts the IF pole at 99 MHz. The LO bias divider res_lo_bias runs from VDD at A to VSS at B, so its tap sits at two thirds of VDD, 0.8 V from 1.2 V, and it draws 74 uA. The values in parentheses are the nominal values at the typical corner (doc/generators.rst).
 
 ## Sizing
 
-`make sizing` sizes the mixer core from the kit's operating points at tt, ss, ff and the crossings ss_bcs and ss_wcs, writes `sizing/mixer.param` for the schematics and the figure table of [doc/sizing.rst](doc/sizing.rst), and stops when a design limit (bleed, pMOS to quad gm, transconductor current, core current at ff, tank phase zero) is missed. Both outputs are generated and committed. `make sizing-check`, part of `make test`, runs it again into `build/` and fails if the parameter file differs.
+`make sizing` sizes the mixer core from the kit's operating points, from transients of the core with the LO running and from small-signal runs, at tt, ss, ff and the crossings ss_bcs and ss_wcs, with the pins terminated as in the cell. It writes `sizing/mixer.param` for the schematics and the layout cases and the figure table of [doc/sizing.rst](doc/sizing.rst), and stops when a design limit is missed: the bleed and the pMOS to quad gm at the LO crossing, the transconductor current and the core current at ff on the mean over the LO cycle, M1's least Vds - Vdsat over the cycle at ss, the saturation of every bias device, the differential conductance that bounds the pMOS pair against latching, and the tank's phase zero. Both outputs are generated and committed. `make sizing-check`, part of `make test`, runs it again into `build/` and fails if the parameter file differs. It takes about 45 s on 8 cores.
 
 ## Own checks
 
@@ -127,7 +132,7 @@ It prints what it read and the worst mismatch of each cell with its place, and e
 
 ## Unit tests
 
-`make unit` runs `tests/tcl/*.test` with tcltest inside Magic, and `make pytest` runs `tests/python` on the own checks, drawing its own small GDS fixtures. The tests read the built GDS back: the finger order, the dummies and the bulk from a flat extraction of each pair, mirror and quad, the unit order, dummies, sizes and string of each resistor array and the units of each MIM array from the same extraction, the centroids of both pair devices, the cross-coupled gates, the mirror image of every quad finger on the other LO net, every port label on metal drawn in the top cell, and the coverage of each side of each ring by diffusion, contacts and Metal1 (and of a well ring by n-well) from the flattened tiles. The ratio of mirror_1to8 and mirror_1to32 is simulated in ngspice at tt from their netlists, 50 uA into REF with OUT held at the voltage of REF, and must lie within 2 percent of 8 and 32. The sizing's expressions are held to hand values and its phase zero to an ngspice AC run of the same network, and every design limit is tried just past its bound. They also check the generators' refusal of every bad parameter and the build's refusal of bad case files. Each array case's netlist is run in ngspice at the typical corner, one thread, in its own folder under `build/run/ngspice/`, and its resistance (operating point) or capacitance (AC at 1 MHz) must lie within 2 percent of the nominal value. A missing model, an ngspice error or a figure that the run does not print fails such a test, and four tests hold the check to that. The bounding box and terminal grid test reads the dict that the generator returned, not the layout.
+`make unit` runs `tests/tcl/*.test` with tcltest inside Magic, and `make pytest` runs `tests/python` on the own checks, drawing its own small GDS fixtures. The tests read the built GDS back: the finger order, the dummies and the bulk from a flat extraction of each pair, mirror and quad, the unit order, dummies, sizes and string of each resistor array and the units of each MIM array from the same extraction, the centroids of both pair devices, the cross-coupled gates, the mirror image of every quad finger on the other LO net, every port label on metal drawn in the top cell, and the coverage of each side of each ring by diffusion, contacts and Metal1 (and of a well ring by n-well) from the flattened tiles. The ratio of mirror_1to8 and mirror_1to32 is simulated in ngspice at tt from their netlists, 50 uA into REF with OUT held at the voltage of REF, and must lie within 2 percent of 8 and 32. The sizing's expressions are held to hand values and its phase zero to an ngspice AC run of the same network, and every design limit is tried just past its bound. Its cycle means at tt are held within 2 percent to a hand-written deck of the same core (`tests/cases/core_cycle.spice`) that ngspice runs directly, its terminated node capacitance within 10 percent to a hand estimate from the devices' capacitances, and its latch bound to a forced A - B DC sweep at ff (one solution at the bound, three where the conductance turns negative). They also check the generators' refusal of every bad parameter and the build's refusal of bad case files. Each array case's netlist is run in ngspice at the typical corner, one thread, in its own folder under `build/run/ngspice/`, and its resistance (operating point) or capacitance (AC at 1 MHz) must lie within 2 percent of the nominal value. A missing model, an ngspice error or a figure that the run does not print fails such a test, and four tests hold the check to that. The bounding box and terminal grid test reads the dict that the generator returned, not the layout.
 
 Each spiral is measured in its built GDS as the kit's LVS deck measures an inductor2, by `checks/spiral_measure.py` in KLayout Python. The TopMetal2 pieces inside the IND marker must number nr_r, the minimum TopMetal2 width and space must equal w and s, and d derived from the outer extent must lie within 5 percent. The segments file must parse, run end to end from LA to LB, hold as many TopVia2 cuts as the GDS, and have a total length within 2 percent of the centreline length that the test works out from the parameters. The own extracted netlist must hold the device line with `cplate=0` and the plate capacitance on both terminals. For the tank the tests also read both spirals, their distance apart, the distance from either spiral to the nearest MIM plate and the nets of every device in the own extraction. `tests/python/test_spiral_measure.py` holds the measuring script to small drawn fixtures.
 
