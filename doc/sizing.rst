@@ -244,7 +244,7 @@ The terminated node holds 271 fF and 18.8 mS in common mode at tt, against 200 f
 
 The chosen pair keeps at least 2.35 mS of differential conductance at 1 kHz. The bound of the pMOS sweep is 1.857 um, where the forced A - B sweep finds one solution (at ss), and the conductance is negative from 3.2 um, where it finds three (at ff). The crossing gm ratio had put the bound at 1.62 um.
 
-The cases quad_mixer, pmos_pair_mixer and ring_pmos_pair_mixer read their sizes from the parameter file. The tank and spiral cases still draw the first sizing.
+The cases quad_mixer, pmos_pair_mixer, ring_pmos_pair_mixer, spiral_mixer and tank_mixer read their sizes from the parameter file. The tank of the sizing takes 0.166 mm2, against 0.238 mm2 for the first sizing's tank. The cases spiral_tank and tank keep the first sizing.
 
 Figures
 -------

@@ -17,7 +17,7 @@ import skin_ladder  # noqa: E402
 MU0 = 4e-7 * math.pi
 EPS0 = 8.854e-12
 FREQUENCY = 4.79e9
-BUILT = ["spiral_tank", "spiral_half", "spiral_small"]
+BUILT = ["spiral_tank", "spiral_half", "spiral_small", "spiral_mixer"]
 REFERENCE = ROOT / "tests" / "cases" / "spiral_ref.segments"
 REFERENCE_PARAMS = {"w": 8, "s": 2.1, "d": 100, "nr_r": 3}
 REFERENCE_LEAD = 10.0

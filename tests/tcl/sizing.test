@@ -397,3 +397,29 @@ test sizing-node-c-hand {terminated node capacitance at tt within 10 percent of 
     puts "node A common-mode capacitance at tt: [format %.1f [expr {$simulated * 1e15}]] fF simulated, [format %.1f [expr {$hand * 1e15}]] fF by hand"
     expr {abs($simulated / $hand - 1) < 0.10 ? "ok" : "[expr {$simulated * 1e15}] fF against [expr {$hand * 1e15}] fF by hand"}
 } -result ok
+
+# the least saturation margin, with unequal margins in both orders
+proc saturation_results {psrc_vds c_vds} {
+    set figures {}
+    foreach {device type} $sizing::bias_devices {
+        dict set figures vds_$device 0.5
+        dict set figures vdsat_$device 0.2
+    }
+    dict set figures vds_psrc $psrc_vds
+    dict set figures vds_c $c_vds
+    return [dict create tt $figures]
+}
+
+foreach {name psrc c expected} {
+    psrc-least 0.26 0.30 {psrc 0.06}
+    c-least 0.30 0.26 {c 0.06}
+} {
+    test sizing-saturation-$name "the least margin names its device" -body {
+        lassign [lindex [sizing::saturation [saturation_results $psrc $c] tt] 1] device margin
+        list $device [format %.2f $margin]
+    } -result $expected
+}
+
+test sizing-saturation-missing {a device the run did not print} -body {
+    sizing::saturation [dict create tt [dict remove [dict get [saturation_results 0.3 0.3] tt] vdsat_fc]] tt
+} -returnCodes error -result {sizing: run tt printed no vdsat_fc}

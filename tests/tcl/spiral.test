@@ -1,7 +1,7 @@
 namespace import -force tcltest::*
 source [file join $root tests tcl passives.tcl]
 
-set spiral_cases {spiral_tank spiral_half spiral_small}
+set spiral_cases {spiral_tank spiral_half spiral_small spiral_mixer}
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 
 # sizes of each spiral as the kit's LVS deck measures them, from checks/spiral_measure.py
