@@ -116,7 +116,7 @@ Each row gives a failing case found before design work, its severity, the fix, a
      - The sizing judged bleed, currents and headroom at one DC point with the LO at its crossing. With the LO running (0.4 V peak per side) the bleed averages 25 against 45 percent, M1 carries 1.725 mA on the mean (7.7 percent over 1.6 mA), the IF sits 0.16 V lower, the core draws 3.65 mA at tt, and the on switch has 0.10 V from drain to source at the LO peak, not the 0.41 V printed.
      - serious
      - A transient of the core with its bias at every corner, the LO driven from 50 ohm through the coupling caps, averaged over 24 whole LO periods after 60 ns of settling. The limits on DC currents are held on its means, and the mirror ratio went from 32 to 28 so that M1's mean is 1.6 mA. The bleed and gm ratio stay at the crossing, with the mean bleed printed beside them, and the on switch's least Vds is printed.
-     - ``make sizing`` (commit 2e8a060) reads 1.580 to 1.635 mA per transconductor and 3.38 to 3.49 mA of core current on the mean, a mean bleed of 22.0 to 26.1 percent, and an on switch of 0.10 V at least at tt. The test sizing-cycle-second-deck holds the cycle means at tt to the hand-written deck tests/cases/core_cycle.spice run straight by ngspice within 2 percent, and ``make unit`` prints both (1.603 against 1.601 mA and 3.426 against 3.421 mA at commit @UNIT@). A run that stops early or prints no figure stops the sizing (tests sizing-cycle-check-short, -missing, -empty, -garbled). The gain bench's mean bleed and core current are covered when that bench is built.
+     - ``make sizing`` (commit 2e8a060) reads 1.580 to 1.635 mA per transconductor and 3.38 to 3.49 mA of core current on the mean, a mean bleed of 22.0 to 26.1 percent, and an on switch of 0.10 V at least at tt. The test sizing-cycle-second-deck holds the cycle means at tt to the hand-written deck tests/cases/core_cycle.spice run straight by ngspice within 2 percent, and ``make unit`` prints both (1.603 against 1.601 mA and 3.426 against 3.421 mA at commit a7384c0). A run that stops early or prints no figure stops the sizing (tests sizing-cycle-check-short, -missing, -empty, -garbled). The gain bench's mean bleed and core current are covered when that bench is built.
    * - 22
      - The latch bound came from the gm ratio at the crossing. With the LO held 0.4 V above its common level the net differential conductance of a node at 1 kHz is 0.31 mS at ff at the sweep's 1.62 um bound and negative at 2.0 um, where a DC sweep finds two extra solutions.
      - serious
@@ -141,4 +141,4 @@ Each row gives a failing case found before design work, its severity, the fix, a
      - The sizing tuned the tank on a node whose switch gates float: LOP and LON were tied to L through 0 V sources, and L reached AC ground only through the replica, so most of the switches' Cgs dropped out of the 96.2 fF at tt.
      - blocking
      - Every node and tank deck of the sizing terminates the pins as the cell will: rppd feeds from L and from the mirror gate, two cap_cmim units of 25.8 um on each LO gate and three on each RF gate from 50 ohm, and L decoupled by two units. The spirals and C_AB are sized on that node, and the node with tied gates is printed beside it.
-     - ``make sizing`` (commit 2e8a060) reads 271 fF and 18.8 mS in common mode at tt with the pins terminated, against 200 fF and 21.8 mS with the gates tied, and retunes the spirals from 7.26 to 3.88 nH. The test sizing-node-c-hand holds the terminated capacitance at tt to a hand estimate from the operating point's device capacitances, with the gate lines' motion through their terminations, within 10 percent, and ``make unit`` prints both (271.4 against 267.9 fF at commit @UNIT@). The tank bench on mixer_inject against the sizing within 2 percent is covered when that bench is built.
+     - ``make sizing`` (commit 2e8a060) reads 271 fF and 18.8 mS in common mode at tt with the pins terminated, against 200 fF and 21.8 mS with the gates tied, and retunes the spirals from 7.26 to 3.88 nH. The test sizing-node-c-hand holds the terminated capacitance at tt to a hand estimate from the operating point's device capacitances, with the gate lines' motion through their terminations, within 10 percent, and ``make unit`` prints both (271.4 against 267.9 fF at commit a7384c0). The tank bench on mixer_inject against the sizing within 2 percent is covered when that bench is built.

@@ -241,25 +241,6 @@ proc sizing::cmim {w units} {
     return [expr {$units * (1.5e-15 * $w * $w + 0.04e-15 * 4 * $w)}]
 }
 
-# the largest pMOS finger width whose gm stays under 0.7 of the quad's at
-# the LO crossing, from a sweep at every corner and linear interpolation
-
-# where a rising table {x y ...} first reaches the level, interpolated
-proc sizing::crossing {table level} {
-    set previous ""
-    dict for {x y} $table {
-        if {$y >= $level} {
-            if {$previous eq ""} {
-                return $x
-            }
-            lassign $previous x0 y0
-            return [expr {$x0 + ($level - $y0) * ($x - $x0) / ($y - $y0)}]
-        }
-        set previous [list $x $y]
-    }
-    return ""
-}
-
 proc sizing::print {corner figure value {format %.4g}} {
     variable printed
     set text [format $format $value]

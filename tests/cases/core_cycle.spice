@@ -1,7 +1,7 @@
 mixer core over the LO cycle, tt
-* Written out by hand from the circuit described in doc/sizing.rst, as a
-* second simulation of the sizing's cycle means. Device sizes come from
-* sizing/mixer.param; the unit counts of the passives are written out and
+* A hand-written netlist of the circuit in doc/sizing.rst, the second
+* simulation of the sizing's cycle means. Device sizes come from
+* sizing/mixer.param. The unit counts of the passives are written out, and
 * the test holds them to the parameter file.
 .include mixer.param
 .lib cornerMOSlv.lib mos_tt

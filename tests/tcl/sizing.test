@@ -108,10 +108,6 @@ test sizing-worst-garbled {a corner without a number is refused} -body {
     sizing::worst {tt 1.0 ss abc} max
 } -returnCodes error -match glob -result {*ss has no number*}
 
-test sizing-crossing {a rising table crosses 0.7 between its points} -body {
-    format %.3f [sizing::crossing {1.0 0.5 2.0 0.9} 0.7]
-} -result 1.500
-
 # interpolated gm against a direct operating point between table points
 test sizing-interpolation {gm of the pair at 1.25 um fingers, interpolated and direct, within 5 percent} -body {
     set folder [file join [pwd] sizing_interpolation]
