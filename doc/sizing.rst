@@ -3,6 +3,8 @@ Sizing
 
 The mixer core is sized by ``make sizing``, which runs ``sizing/sizing.tcl``. It writes ngspice decks of the core, its bias and the tank spiral with the kit's models, one run folder per deck under ``build/sizing/`` and one ngspice thread per run, at most eight runs at a time (``SIZING_JOBS``), and reads back operating points, means over the LO cycle and small-signal admittances. From these it chooses the pMOS injection pair, finds the tank inductance, picks the spiral geometry from the project's spiral model, sizes C_AB and bounds the pMOS width against latching. It prints every figure as ``corner.figure = value``, writes the sizes to ``sizing/mixer.param`` for the schematics and the layout cases, and ``sizing/table.tcl`` turns the figures into the table at the end of this page. Both files are generated and are committed beside their generators. ``make sizing-check``, part of ``make test``, runs the sizing again and fails if the parameter file differs.
 
+Every figure on this page is from ``make sizing`` at commit 2e8a060, on the kit's models with ngspice 45, unless it names another run.
+
 The sizing stops with a message when a run fails, prints no figure that it reads or prints one that is no number (nan included), when a cycle run ends before its last time point, when the kit is not installed, and when a design limit below is missed at any corner.
 
 Corners

@@ -119,7 +119,7 @@ The IF load of each side is res_if_load with cap_if_load across it, which puts t
 
 ## Sizing
 
-`make sizing` sizes the mixer core from the kit's operating points, from transients of the core with the LO running and from small-signal runs, at tt, ss, ff and the crossings ss_bcs and ss_wcs, with the pins terminated as in the cell. It writes `sizing/mixer.param` for the schematics and the layout cases and the figure table of [doc/sizing.rst](doc/sizing.rst), and stops when a design limit is missed: the bleed and the pMOS to quad gm at the LO crossing, the transconductor current and the core current at ff on the mean over the LO cycle, M1's least Vds - Vdsat over the cycle at ss, the saturation of every bias device, the differential conductance that bounds the pMOS pair against latching, and the tank's phase zero. Both outputs are generated and committed. `make sizing-check`, part of `make test`, runs it again into `build/` and fails if the parameter file differs. It takes about 45 s on 8 cores.
+`make sizing` sizes the mixer core from the kit's operating points, from transients of the core with the LO running and from small-signal runs, at tt, ss, ff and the crossings ss_bcs and ss_wcs, with the pins terminated as in the cell. It writes `sizing/mixer.param` for the schematics and the layout cases and the figure table of [doc/sizing.rst](doc/sizing.rst), and stops when a design limit is missed: the bleed and the pMOS to quad gm at the LO crossing, the transconductor current and the core current at ff on the mean over the LO cycle, M1's least Vds - Vdsat over the cycle at ss, the saturation of every bias device, the differential conductance that bounds the pMOS pair against latching, and the tank's phase zero. Both outputs are generated and committed. `make sizing-check`, part of `make test`, runs it again into `build/` and fails if the parameter file differs. `make sizing` at commit 2e8a060 took 43 s on 8 cores.
 
 ## Own checks
 
