@@ -1,6 +1,7 @@
 """Guard-ring closure and mirror symmetry of the built cells."""
 
 import argparse
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -37,16 +38,26 @@ RING_KINDS = ("psub", "nwell")
 RING_NEEDS = ["Activ", "Cont", "Metal1"]
 RING_IMPLANT = {"psub": "pSD", "nwell": "NWell"}
 
-# Each contact on a ring grows by this much before the cuts are merged, so
-# any stretch of contact row without a cut longer than 0.36 um opens the
-# ring. One missing cut leaves at least 0.52 um; the widest gap on the built
-# rings is 0.20 um, because the generator draws its cuts one by one.
-BRIDGE_UM = 0.18
+# Half the kit's minimum width of each ring layer (Act.a 0.15 um, M1.a
+# 0.16 um). A ring is eroded by it before its holes are counted, so sides
+# that meet only at a corner point, or through a neck at or under the
+# minimum width, leave the ring open.
+ERODE_UM = {"Activ": 0.075, "Metal1": 0.08}
 
-# areas under one dbu squared are taken as zero
-AREA_FLOOR_UM2 = 1e-6
+# Along each contact row's centre line, corners included, no stretch without
+# a cut may be longer than this. One missing cut leaves at least 0.52 um; the
+# widest stretch on the built rings is 0.18 um, at the corners of two-row
+# rings.
+MAX_GAP_UM = 0.36
 
-ENTRY_KEYS = {"name", "rings", "symmetric", "allow", "reason"}
+# a cut more than this off a row's centre line starts a row of its own
+ROW_SPREAD_UM = 0.04
+
+# metals and cuts followed when two nets are compared
+NET_LAYERS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
+LABEL_DATATYPE = 25
+
+ENTRY_KEYS = {"name", "rings", "symmetric", "unmatched", "nets", "reason"}
 
 
 class CheckError(Exception):
@@ -58,9 +69,15 @@ class CheckError(Exception):
 def load_config(path):
     try:
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
+            raw = handle.read()
     except OSError as error:
         raise CheckError(f"config {path}: cannot be read ({error.strerror})")
+    try:
+        source = raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise CheckError(f"config {path}: not UTF-8 text (byte 0x{raw[error.start]:02x} at offset {error.start})")
+    try:
+        data = tomllib.loads(source)
     except tomllib.TOMLDecodeError as error:
         raise CheckError(f"config {path}: not valid TOML ({error})")
 
@@ -86,6 +103,23 @@ def load_config(path):
     return config
 
 
+def is_number(value):
+    return type(value) in (int, float) and math.isfinite(value)
+
+
+def check_boxes(where, layer, boxes):
+    if not isinstance(boxes, list) or not boxes:
+        raise CheckError(f"{where}: unmatched.{layer} must be a list of boxes [x0, y0, x1, y1] in um")
+    for box in boxes:
+        if not isinstance(box, list) or len(box) != 4:
+            raise CheckError(f"{where}: unmatched.{layer} box {box!r} is not four numbers [x0, y0, x1, y1]")
+        if not all(is_number(value) for value in box):
+            raise CheckError(f"{where}: unmatched.{layer} box {box!r} must hold finite numbers")
+        if not (box[0] < box[2] and box[1] < box[3]):
+            raise CheckError(f"{where}: unmatched.{layer} box {box!r} is empty")
+    return [tuple(float(value) for value in box) for box in boxes]
+
+
 def check_entry(where, entry):
     unknown = set(entry) - ENTRY_KEYS
     if unknown:
@@ -109,27 +143,36 @@ def check_entry(where, entry):
     if not isinstance(symmetric, bool):
         raise CheckError(f"{where}: symmetric must be true or false")
 
-    allow = entry.get("allow", {})
-    if not isinstance(allow, dict):
-        raise CheckError(f"{where}: allow must be a table such as {{ Via2 = 0.15 }}")
-    for layer, area in allow.items():
+    unmatched = entry.get("unmatched", {})
+    if not isinstance(unmatched, dict):
+        raise CheckError(f"{where}: unmatched must be a table such as {{ Via2 = [[x0, y0, x1, y1]] }}")
+    for layer in unmatched:
         if layer not in SYMMETRY_LAYERS:
-            raise CheckError(f"{where}: allow names {layer}, which is not a checked layer")
-        if type(area) not in (int, float) or not area >= 0:
-            raise CheckError(f"{where}: allow.{layer} must be an area in um2 of at least 0")
+            raise CheckError(f"{where}: unmatched names {layer}, which is not a checked layer")
+    unmatched = {layer: check_boxes(where, layer, boxes) for layer, boxes in unmatched.items()}
+
+    nets = entry.get("nets", [])
+    if not isinstance(nets, list):
+        raise CheckError(f"{where}: nets must be a list of pairs such as [[\"IFP\", \"IFN\"]]")
+    for pair in nets:
+        if (not isinstance(pair, list) or len(pair) != 2
+                or not all(isinstance(net, str) and net for net in pair) or pair[0] == pair[1]):
+            raise CheckError(f"{where}: nets entry {pair!r} is not a pair of two net names")
+
     reason = entry.get("reason")
     if reason is not None and (not isinstance(reason, str) or not reason.strip()):
         raise CheckError(f"{where}: reason must be a sentence")
-    if allow and not symmetric:
-        raise CheckError(f"{where}: allow is set but symmetric is not true")
-    if allow and reason is None:
-        raise CheckError(f"{where}: allow needs a reason")
-    if reason is not None and not allow:
-        raise CheckError(f"{where}: reason is set but nothing is allowed")
+    if (unmatched or nets) and not symmetric:
+        raise CheckError(f"{where}: {'unmatched' if unmatched else 'nets'} is set but symmetric is not true")
+    if unmatched and reason is None:
+        raise CheckError(f"{where}: unmatched needs a reason")
+    if reason is not None and not unmatched:
+        raise CheckError(f"{where}: reason is set but nothing is unmatched")
 
     if rings is None and not symmetric:
         raise CheckError(f"{where}: the entry asks for no check (set rings or symmetric = true)")
-    return {"rings": rings, "symmetric": symmetric, "allow": dict(allow), "reason": reason}
+    return {"rings": rings, "symmetric": symmetric, "unmatched": unmatched,
+            "nets": [tuple(pair) for pair in nets], "reason": reason}
 
 
 # reading
@@ -184,6 +227,12 @@ class Cell:
         index = self.counts[LAYERS[name]][0]
         return db.Region(self.top.begin_shapes_rec(index)).merged()
 
+    def dbu_units(self, microns, what):
+        units = microns / self.dbu
+        if abs(units - round(units)) > 1e-6:
+            raise CheckError(f"{self.path}: {what} {microns} um is off the {self.dbu:g} um database grid")
+        return int(round(units))
+
     def um(self, value):
         return value * self.dbu
 
@@ -204,8 +253,6 @@ def require(cell, layers, check):
         raise CheckError(f"{cell.path}: layer {', '.join(missing)} absent from cell {cell.name}, needed by the {check} check")
 
 
-# ring closure
-
 def counted(count, word):
     return f"{count} {word}" + ("" if count == 1 else "s")
 
@@ -213,6 +260,84 @@ def counted(count, word):
 def pieces(count, holes):
     return f"{counted(count, 'piece')} with {counted(holes, 'hole')}"
 
+
+# contact rows
+
+def row_insets(boxes, outer, hole, spread):
+    """Distances, doubled, of the cut centres from the outer edge, read on
+    each side away from the corners and grouped into rows."""
+    insets = []
+    for box in boxes:
+        x2, y2 = box.left + box.right, box.bottom + box.top
+        if 2 * hole.left <= x2 <= 2 * hole.right:
+            if y2 < 2 * hole.bottom:
+                insets.append(y2 - 2 * outer.bottom)
+            elif y2 > 2 * hole.top:
+                insets.append(2 * outer.top - y2)
+        if 2 * hole.bottom <= y2 <= 2 * hole.top:
+            if x2 < 2 * hole.left:
+                insets.append(x2 - 2 * outer.left)
+            elif x2 > 2 * hole.right:
+                insets.append(2 * outer.right - x2)
+
+    rows = []
+    for inset in sorted(insets):
+        if rows and inset - rows[-1][0] <= 2 * spread:
+            rows[-1].append(inset)
+        else:
+            rows.append([inset])
+    # each row on its most common centre line, the inner one on a tie
+    return [max(set(row), key=lambda value: (row.count(value), value)) for row in rows]
+
+
+def widest_gap(boxes, outer, inset):
+    """The longest stretch without a cut along the closed centre line at
+    inset (doubled units) from the outer edge, with its middle point."""
+    x0, y0 = 2 * outer.left + inset, 2 * outer.bottom + inset
+    x1, y1 = 2 * outer.right - inset, 2 * outer.top - inset
+    across, up = x1 - x0, y1 - y0
+    perimeter = 2 * (across + up)
+
+    covered = []
+    for box in boxes:
+        left, bottom, right, top = 2 * box.left, 2 * box.bottom, 2 * box.right, 2 * box.top
+        if bottom <= y0 <= top and right >= x0 and left <= x1:
+            covered.append((max(left, x0) - x0, min(right, x1) - x0))
+        if left <= x1 <= right and top >= y0 and bottom <= y1:
+            covered.append((across + max(bottom, y0) - y0, across + min(top, y1) - y0))
+        if bottom <= y1 <= top and right >= x0 and left <= x1:
+            covered.append((across + up + x1 - min(right, x1), across + up + x1 - max(left, x0)))
+        if left <= x0 <= right and top >= y0 and bottom <= y1:
+            covered.append((2 * across + up + y1 - min(top, y1), 2 * across + up + y1 - max(bottom, y0)))
+
+    if not covered:
+        return perimeter, (x0 + x1) / 4, y0 / 2
+    covered.sort()
+    gap, start = 0, None
+    reach = covered[0][1]
+    for begin, end in covered[1:]:
+        if begin - reach > gap:
+            gap, start = begin - reach, reach
+        reach = max(reach, end)
+    wrap = perimeter - reach + covered[0][0]
+    if wrap > gap:
+        gap, start = wrap, reach
+    if start is None:
+        return 0, x0 / 2, y0 / 2
+
+    middle = (start + gap / 2) % perimeter
+    if middle <= across:
+        point = (x0 + middle, y0)
+    elif middle <= across + up:
+        point = (x1, y0 + middle - across)
+    elif middle <= 2 * across + up:
+        point = (x1 - (middle - across - up), y1)
+    else:
+        point = (x0, y1 - (middle - 2 * across - up))
+    return gap, point[0] / 2, point[1] / 2
+
+
+# ring closure
 
 def check_rings(cell, expected):
     needed = RING_NEEDS + [RING_IMPLANT[kind] for kind in RING_KINDS if expected[kind]]
@@ -230,39 +355,52 @@ def check_rings(cell, expected):
         "psub": ((activ & psd) - nwell).merged(),
         "nwell": ((activ - psd) & nwell).merged(),
     }
-    bridge = int(round(BRIDGE_UM / cell.dbu))
+    erode = {layer: cell.dbu_units(value, f"{layer} erosion") for layer, value in ERODE_UM.items()}
+    limit = cell.dbu_units(MAX_GAP_UM, "contact gap")
+    spread = cell.dbu_units(ROW_SPREAD_UM, "row spread")
 
     findings, notes = [], []
     holes = db.Region()
     for kind in RING_KINDS:
         tie = ties[kind] - ties[kind].interacting(poly)
-        rings = [polygon for polygon in tie.each() if polygon.holes() == 1]
-        if len(rings) != expected[kind]:
-            findings.append(f"{kind} rings: {len(rings)} found, {expected[kind]} expected")
+        core = tie.sized(-erode["Activ"])
+        loops = [polygon for polygon in core.each() if polygon.holes() == 1]
+        if len(loops) != expected[kind]:
+            findings.append(f"{kind} rings: {len(loops)} found, {expected[kind]} expected")
 
-        for polygon in sorted(rings, key=lambda item: (item.bbox().left, item.bbox().bottom)):
-            where = f"{kind} ring at {cell.box_text(polygon.bbox())}"
-            ring = db.Region(polygon)
-            hole = db.Polygon(list(polygon.each_point_hole(0)))
-            holes.insert(hole)
+        for loop in sorted(loops, key=lambda item: (item.bbox().left, item.bbox().bottom)):
+            ring = (db.Region(loop).sized(erode["Activ"]) & tie).merged()
+            hole = db.Region(db.Polygon(list(loop.each_point_hole(0)))).sized(-erode["Activ"])
+            outer, inner = ring.bbox(), hole.bbox()
+            where = f"{kind} ring at {cell.box_text(outer)}"
+            holes += hole
 
-            inside = gates.inside(db.Region(hole)).count()
+            inside = gates.inside(hole).count()
             if inside == 0:
                 findings.append(f"{where}: no gate inside the ring")
 
-            metal = (metal1 & ring).merged()
+            metal = (metal1 & ring).merged().sized(-erode["Metal1"])
             metal_holes = sum(item.holes() for item in metal.each())
             if metal.count() != 1 or metal_holes != 1:
-                findings.append(f"{where}: Metal1 on the ring is open ({pieces(metal.count(), metal_holes)})")
+                findings.append(f"{where}: Metal1 on the ring is open ({pieces(metal.count(), metal_holes)} "
+                                f"when eroded by {ERODE_UM['Metal1']} um)")
 
-            cuts = cont & ring
-            row = cuts.sized(bridge).merged()
-            row_holes = sum(item.holes() for item in row.each())
-            if row.count() != 1 or row_holes != 1:
-                findings.append(
-                    f"{where}: contact row is open ({cuts.count()} cuts, "
-                    f"{pieces(row.count(), row_holes)} when bridged by {BRIDGE_UM} um)")
-            notes.append(f"{where}: {counted(inside, 'gate')} inside, {counted(cuts.count(), 'contact')}")
+            cuts = [polygon.bbox() for polygon in (cont & ring).each()]
+            annulus = db.Region(outer) - db.Region(inner)
+            if not (ring ^ annulus).is_empty():
+                findings.append(f"{where}: not a rectangular ring, so its contact rows can't be followed")
+                continue
+            insets = row_insets(cuts, outer, inner, spread)
+            if not insets:
+                findings.append(f"{where}: no contact row")
+            for inset in insets:
+                gap, x, y = widest_gap(cuts, outer, inset)
+                if gap > 2 * limit:
+                    findings.append(
+                        f"{where}: contact row {cell.um(inset / 2):.3f} um in from the outer edge is open, "
+                        f"{cell.um(gap / 2):.3f} um without a cut at ({cell.um(x):.3f}, {cell.um(y):.3f})")
+            notes.append(f"{where}: {counted(inside, 'gate')} inside, {counted(len(cuts), 'contact')} "
+                         f"in {counted(len(insets), 'row')}")
 
     stray = gates if holes.is_empty() else gates.not_inside(holes.merged())
     if not stray.is_empty():
@@ -273,7 +411,22 @@ def check_rings(cell, expected):
 
 # mirror symmetry
 
-def check_symmetry(cell, allow):
+def take_unmatched(cell, regions, unmatched):
+    """Each listed box must be one whole shape of its layer, which is then
+    left out of the comparison."""
+    findings = []
+    for name, boxes in unmatched.items():
+        for box_um in boxes:
+            box = db.Box(*(cell.dbu_units(value, f"unmatched {name} coordinate") for value in box_um))
+            shapes = list(regions[name].interacting(db.Region(box)).each())
+            if len(shapes) != 1 or not shapes[0].is_box() or shapes[0].bbox() != box:
+                findings.append(f"{name}: unmatched box {cell.box_text(box)} is not one whole shape of the layer")
+                continue
+            regions[name] -= db.Region(box)
+    return findings
+
+
+def check_symmetry(cell, unmatched):
     require(cell, SYMMETRY_NEEDS, "symmetry")
     regions = {name: cell.region(name) for name in SYMMETRY_LAYERS}
 
@@ -282,42 +435,102 @@ def check_symmetry(cell, allow):
         extent += region.bbox()
     mirror = db.Trans(db.Trans.M90, extent.left + extent.right, 0)
 
-    findings = []
+    findings = take_unmatched(cell, regions, unmatched)
     notes = [f"axis at x = {cell.um(extent.left + extent.right) / 2:.4f} um"]
     absent = [name for name in SYMMETRY_LAYERS if regions[name].is_empty()]
     if absent:
         notes.append(f"absent: {', '.join(absent)}")
-    worst = None
+    for name, boxes in unmatched.items():
+        notes.append(f"{name}: {counted(len(boxes), 'unmatched box')} left out")
+
+    worst = {}
     for name in SYMMETRY_LAYERS:
         region = regions[name]
         if region.is_empty():
             continue
         difference = (region ^ region.transformed(mirror)).merged()
-        area = cell.um2(difference.area())
-        limit = allow.get(name)
-        text = f"{name}: XOR area {area:.6f} um2"
-        if limit is not None:
-            text += f", {limit} um2 allowed"
-        notes.append(text)
-        if limit is None and area >= AREA_FLOOR_UM2:
-            findings.append(f"{name}: not symmetric, XOR area {area:.6f} um2")
-        elif limit is not None and area > limit:
-            findings.append(f"{name}: not symmetric, XOR area {area:.6f} um2 over the {limit} um2 allowed")
-        # ties go to the leftmost, lowest polygon, so that the report does not
+        area = difference.area()
+        notes.append(f"{name}: XOR area {cell.um2(area):.6f} um2")
+        if area == 0:
+            continue
+        findings.append(f"{name}: not symmetric, XOR area {cell.um2(area):.6f} um2")
+        # the leftmost, lowest of equal polygons, so the report does not
         # depend on the order of drawing
-        for polygon in difference.each():
-            box = polygon.bbox()
-            key = (polygon.area(), -box.left, -box.bottom)
-            if worst is None or key > worst[0]:
-                worst = (key, name, box)
+        polygon = max(difference.each(), key=lambda item: (item.area(), -item.bbox().left, -item.bbox().bottom))
+        worst[name] = (polygon.area(), polygon.bbox())
 
-    if worst is None:
+    if not worst:
         worst_text = "worst mismatch none"
     else:
-        (area, _, _), name, box = worst
-        worst_text = f"worst mismatch {name} {cell.um2(area):.6f} um2 at {cell.point_text(box)}"
+        largest = max(area for area, _ in worst.values())
+        places = [f"{name} {cell.um2(area):.6f} um2 at {cell.point_text(box)}"
+                  for name, (area, box) in worst.items() if area == largest]
+        worst_text = "worst mismatch " + " and ".join(places)
     notes.append(worst_text)
     return findings, notes, worst_text
+
+
+# nets held to each other
+
+def trace_nets(cell, names):
+    """Area of every metal and count of every cut on each named net, read
+    from the labels of the flattened cell."""
+    layout = db.Layout()
+    layout.read(str(cell.path))
+    top = layout.cell(cell.name)
+    top.flatten(True)
+
+    netlist_of = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {}
+    for name in NET_LAYERS:
+        index = layout.find_layer(*LAYERS[name])
+        layers[name] = netlist_of.make_layer(index, name) if index is not None else netlist_of.make_layer(name)
+        netlist_of.connect(layers[name])
+    for lower, cut, upper in zip(NET_LAYERS[0::2], NET_LAYERS[1::2], NET_LAYERS[2::2]):
+        netlist_of.connect(layers[lower], layers[cut])
+        netlist_of.connect(layers[cut], layers[upper])
+    for layer, metal in METALS.items():
+        index = layout.find_layer(layer, LABEL_DATATYPE)
+        if index is not None:
+            labels = netlist_of.make_text_layer(index, f"{metal} labels")
+            netlist_of.connect(layers[metal], labels)
+    netlist_of.extract_netlist()
+
+    circuit = netlist_of.netlist().circuit_by_name(cell.name)
+    figures = {}
+    for name in names:
+        net = circuit.net_by_name(name) if circuit is not None else None
+        if net is None:
+            raise CheckError(f"{cell.path}: no net {name} in cell {cell.name} (no label on a traced metal)")
+        figures[name] = {}
+        for layer in NET_LAYERS:
+            shapes = netlist_of.shapes_of_net(net, layers[layer], True)
+            if layer.startswith("Via"):
+                figures[name][layer] = shapes.merged().count()
+            else:
+                figures[name][layer] = shapes.merged().area()
+    return figures
+
+
+def check_nets(cell, pairs):
+    figures = trace_nets(cell, sorted({name for pair in pairs for name in pair}))
+    findings, notes = [], []
+    for first, second in pairs:
+        differences = []
+        for layer in NET_LAYERS:
+            one, other = figures[first][layer], figures[second][layer]
+            if layer.startswith("Via"):
+                text = f"{layer} {one} against {other} cuts"
+            else:
+                text = f"{layer} {cell.um2(one):.6f} against {cell.um2(other):.6f} um2"
+            if one != other:
+                differences.append(text)
+        summary = ", ".join(f"{layer} {figures[first][layer]}" for layer in NET_LAYERS
+                            if layer.startswith("Via") and figures[first][layer])
+        notes.append(f"{first} and {second}: {'differ' if differences else 'equal'} ({summary or 'no cuts'} on {first})")
+        if differences:
+            findings.append(f"{first} and {second} differ: {'; '.join(differences)}")
+    return findings, notes
 
 
 # per cell
@@ -337,11 +550,17 @@ def check_cell(name, entry, gds_dir):
         findings += [f"ring {line}" for line in found]
     if entry["symmetric"]:
         asked.append("symmetry")
-        found, notes, worst = check_symmetry(cell, entry["allow"])
+        found, notes, worst = check_symmetry(cell, entry["unmatched"])
         for line in notes:
             print(f"{name}: symmetry {line}")
         findings += [f"symmetry {line}" for line in found]
         asked[-1] += f" ({worst})"
+    if entry["nets"]:
+        asked.append("nets")
+        found, notes = check_nets(cell, entry["nets"])
+        for line in notes:
+            print(f"{name}: nets {line}")
+        findings += [f"nets {line}" for line in found]
 
     for line in findings:
         print(f"{name}: FAIL {line}")

@@ -15,11 +15,15 @@ import layout_check  # noqa: E402
 class Drawing:
     def __init__(self):
         self.layers = {}
+        self.labels = []
 
     def add(self, layer, *boxes):
         region = self.layers.setdefault(layer, db.Region())
         for box in boxes:
             region.insert(db.Box(*box))
+
+    def label(self, layer, x, y, text):
+        self.labels.append((layer, x, y, text))
 
     def cut(self, layer, box):
         self.layers[layer] -= db.Region(db.Box(*box))
@@ -41,6 +45,10 @@ class Drawing:
             for layer, region in drawing.layers.items():
                 index = layout.layer(*layout_check.LAYERS[layer])
                 cell.shapes(index).insert(region)
+            for layer, x, y, text in drawing.labels:
+                number = layout_check.LAYERS[layer][0]
+                index = layout.layer(number, layout_check.LABEL_DATATYPE)
+                cell.shapes(index).insert(db.Text(text, db.Trans(x, y)))
         layout.write(str(path))
         return path
 

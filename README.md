@@ -127,10 +127,11 @@ The IF load of each side is res_if_load with cap_if_load across it, which puts t
 
 | check | passes when |
 |---|---|
-| ring closure | each p+ tie ring (substrate) and n+ tie ring (n-well) expected in the cell is one diffusion polygon with one hole, its Metal1 is one loop with one hole, its contacts grown by 0.18 um merge into one loop, every gate of the cell lies inside a ring, and no ring is empty |
-| symmetry | every drawn layer from Activ to Metal5, mirrored about the vertical centre line of the drawn layers, equals itself, except for an area that the cell's entry allows on a named layer with a reason |
+| ring closure | each p+ tie ring (substrate) and n+ tie ring (n-well) expected in the cell, eroded by half the minimum width of its layer, is one diffusion polygon with one hole, its Metal1 eroded the same way is one loop with one hole, every contact row along its own centre line, corners included, has no stretch without a cut longer than 0.36 um, every gate of the cell lies inside a ring, and no ring is empty |
+| symmetry | every drawn layer from Activ to Metal5, mirrored about the vertical centre line of the drawn layers, equals itself to the database unit, after the shapes that the cell's entry lists by their exact boxes with a reason are left out |
+| nets | each pair of nets that the cell's entry names, traced from their labels through Metal1 to Metal5 and their vias, holds the same area on every metal and the same number of cuts on every via layer |
 
-It prints what it read and the worst mismatch of each cell with its place, and exits 1 on a finding and 2 when a check can't run (a missing or unreadable GDS, a missing cell or layer, a bad configuration). A 5 nm slot across a ring's diffusion or Metal1, one missing contact, or a finger moved by 5 nm is found. The quad's entry allows 0.29 um2 of Via2, because its IF crossover has four Via2 cuts with no mirror image (0.2888 um2 with their missing images, doc/generators.rst). The fault `ring_gap` in `signoff/mixer.toml` removes one side of every ring from the ring generator, and `signoff run` shows the check finding it.
+It prints what it read and the worst mismatch of each cell with its place, from the layers that fail, and every layer whose worst mismatch has the same area. It exits 1 on a finding and 2 when a check can't run (a missing or unreadable GDS, a missing cell, layer or net label, a configuration that is not UTF-8 or not valid, a listed box that is not finite or off the database grid). A 5 nm slot across a ring's diffusion or Metal1, a ring cut open at a corner, one missing contact, a missing contact row on one side, a finger moved by 5 nm and a mismatch of one database unit squared are found. The quads list the four Via2 cuts of their IF crossover, which land the straps on the drain buses and have no mirror image (doc/generators.rst), and hold IFP and IFN to each other. The fault `ring_gap` in `signoff/mixer.toml` removes one side of every ring from the ring generator, and `signoff run` shows the check finding it.
 
 ## Unit tests
 
