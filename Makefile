@@ -33,7 +33,7 @@ build/gds/%.gds: tests/cases/%.tcl $(wildcard tests/cases/*.tcl) $(SOURCES)
 # the own netlists of the cells that hold spirals, which Magic can't extract
 extracted: $(EXTRACTED)
 
-build/extracted/%.spice: build/gds/%.gds scripts/extract_spiral.tcl $(SOURCES)
+build/extracted/%.spice: build/gds/%.gds scripts/extract_spiral.tcl models/inductor2.spice $(SOURCES)
 	rm -rf build/run/extract/$* && mkdir -p build/run/extract/$*
 	cd build/run/extract/$* && CELL=$* BUILD=$(BUILD) \
 		$(MAGIC) $(CURDIR)/scripts/extract_spiral.tcl </dev/null >extract.log 2>&1 \

@@ -416,7 +416,11 @@ Plate capacitance and the own extraction
 
 Magic extracts no inductor, and a flat extraction joins LA and LB through the spiral's metal. Each cell that holds a spiral therefore names its own extracted netlist, ``build/extracted/CELL.spice``, which ``scripts/extract_spiral.tcl`` writes from the built GDS in Magic (``make extracted``). The script flattens the cell and removes the TopMetal2, TopMetal1 and TopVia2 inside each spiral's IND marker. Magic extracts what remains with its wiring capacitance, and each spiral comes back as its device line with the generator's sizes.
 
-The plate capacitance of the spiral metal to the substrate is counted in the wiring of this netlist. The script extracts each spiral's conductor alone and puts half of its capacitance to the substrate on each terminal, as the capacitors ``Cplate`` at the top level of the netlist, and the device line carries ``cplate=0`` so that the model leaves its own plate capacitance out. In the schematic netlist the model counts its plate capacitance itself (``cplate`` is 1 by default). Capacitance between the turns is left out of the wiring, because Magic would give it as one capacitor between the two halves of the spiral. signoff counts only the capacitors at the top level of an own netlist and needs at least half of what its flat Magic extraction finds, which for a spiral cell is the plate capacitance and that of the leads.
+The plate capacitance of the spiral metal to the substrate is counted in the wiring of this netlist, as the capacitors ``Cplate<i>a`` and ``Cplate<i>b`` from the two terminals of spiral i to the substrate at the top level of the netlist, and the device line carries ``cplate=0`` so that the model leaves its own plate capacitance out. Their values are the model's plate and rim capacitance, ``c_half`` of ``models/inductor2.spice`` with ``cplate=1``, which the script reads from ngspice in batch (one thread, the deck and its log in ``build/run/extract/CELL/plate.cir`` and ``plate.log``). The same run gives the area part alone with ``fringe=0``. Magic's capacitance inside the IND marker is not used, because Magic adds no fringe from TopMetal2 to the substrate, and it read 27 to 48 percent under the model over the cases. The script still extracts each spiral's conductor alone and writes that figure, per side, on a comment line beside the model's area and rim parts, for example::
+
+    * spiral 0: model plate 81.4674 fF per side (area 58.9614, rim 22.506); Magic inside the IND marker 59.315 fF per side, area only
+
+An ngspice error, or a figure that the run does not print or that is no positive number, stops the extraction with exit 1. ``tests/python/test_extracted_plate.py`` holds each Cplate to the model within 10 percent, the model's area part to Magic's figure within 10 percent, and the figure of spiral_tank to a hand calculation within 2 percent. In the schematic netlist the model counts its plate capacitance itself (``cplate`` is 1 by default). Capacitance between the turns is left out of the wiring, because Magic would give it as one capacitor between the two halves of the spiral. signoff counts only the capacitors at the top level of an own netlist and needs at least half of what its flat Magic extraction finds, which for a spiral cell is the plate capacitance and that of the leads.
 
 Figures of the cases
 ~~~~~~~~~~~~~~~~~~~~
@@ -516,4 +520,4 @@ The inner leads join in a TopMetal2 bus under the spirals, and X drops from it o
      - Metal5
      - the DC block's bottom plate and the substrate
 
-The netlist holds the two spiral lines, ``XL0 A X VSS`` and ``XL1 B X VSS``, and the two arrays as subcircuits. The own extraction gives the same spiral lines with ``cplate=0``, the plate capacitance of each spiral on its two nets, and Magic's cap_cmim units and wiring.
+The netlist holds the two spiral lines, ``XL0 A X VSS`` and ``XL1 B X VSS``, and the two arrays as subcircuits. The own extraction gives the same spiral lines with ``cplate=0``, the model's plate capacitance of each spiral on its two nets, and Magic's cap_cmim units and wiring. ``tests/python/test_mixer_sizes.py`` holds tank_mixer and spiral_mixer to ``sizing/mixer.param``: the spiral sizes on the netlist lines of both netlists and as drawn within the 5 nm grid, and the cap_cmim units of C_AB and the DC block in both netlists and as MIM plates in the GDS.

@@ -25,10 +25,13 @@ The kit has no model for its spirals, so ``models/inductor2.spice`` holds the pr
      - turns, a whole number
    * - cplate
      - 1
-     - 1 for the plate capacitance to SUB, 0 where Magic's wiring capacitance holds it (the own extracted netlist)
+     - 1 for the plate capacitance to SUB, 0 where the wiring holds it (the own extracted netlist)
    * - lead
      - 0
      - length of each TopMetal2 lead in um, which the netlist does not carry
+   * - fringe
+     - 31e-18
+     - rim capacitance in F per um of outer and inner rim; 0 leaves the area part alone
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +81,7 @@ The model leaves out three effects, which make it optimistic.
      - not estimated; the neighbouring turns shield the inner edges
      - none
 
-With crowding and substrate loss together the Q of this spiral at 4.79 GHz comes to about 6, against the model's 30. A tank placed at 2.5 times the model's loss therefore still rests on a loss that is optimistic by about a factor of two. The own extracted netlist leaves the model's plate capacitance out (cplate=0) and takes the spiral's capacitance from Magic.
+With crowding and substrate loss together the Q of this spiral at 4.79 GHz comes to about 6, against the model's 30. A tank placed at 2.5 times the model's loss therefore still rests on a loss that is optimistic by about a factor of two. The own extracted netlist runs the model with cplate=0 and puts the model's plate and rim capacitance, read from ngspice, on its top-level capacitors Cplate, since Magic gives no fringe from TopMetal2 to the substrate.
 
 Figures
 -------

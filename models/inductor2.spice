@@ -14,7 +14,8 @@
 * resistivity with the simulator temperature.
 * The plate capacitance is the drawn metal area over the oxide down to the substrate, with the
 * fringe of the outer and inner rims at Magic's 31 aF/um of TopMetal2 perimeter, half at P and half
-* at M towards SUB, with no substrate resistance. cplate=0 leaves it out.
+* at M towards SUB, with no substrate resistance. cplate=0 leaves it out, and fringe=0 leaves the
+* area part alone, which the own extraction reads to hold the model against Magic's plate figure.
 *
 * Left out, with estimates at 4.79 GHz for w 6, s 2.1, d 167.4, nr_r 5 (10.0 nH, R 9.9 ohm, Q 30):
 * - current crowding across the width, from the other turns and the strip's own edges. A 2D filament
@@ -43,10 +44,10 @@
 * middle of its bottom side for the two leads, each of length lead. The netlist carries no lead, so
 * the leads (1.5 w plus the 30 um keep-out each, as drawn) are left out unless lead is given.
 
-.subckt inductor2 P M SUB w=2 s=2.1 d=20 nr_r=1 cplate=1 lead=0
+.subckt inductor2 P M SUB w=2 s=2.1 d=20 nr_r=1 cplate=1 lead=0 fringe=31e-18
 
 * a geometry outside these limits divides by zero, and ngspice stops on the infinite value
-.param okay={1 / ((nr_r >= 1) * (nr_r == floor(nr_r)) * (w >= 2) * (s >= 2) * (d > 0) * (lead >= 0) * ((cplate == 0) + (cplate == 1)))}
+.param okay={1 / ((nr_r >= 1) * (nr_r == floor(nr_r)) * (w >= 2) * (s >= 2) * (d > 0) * (lead >= 0) * (fringe >= 0) * ((cplate == 0) + (cplate == 1)))}
 
 * kit figures
 .param rsh_tm2=0.011 rsh_tm1=0.018 tc_tm2=3.8e-3 tc_tm1=3.7e-3
@@ -88,7 +89,6 @@
 
 * plate capacitance, and the fringe at the outer and inner rims, which a tank tuned without it
 * would leave about 7 percent high
-.param fringe=31e-18
 .param c_half={cplate * (eps0 * eps_ox * 1e-6 * w * (length_tm2 / height_tm2 + length_tm1 / height_tm1) + fringe * 4 * (outer + d)) / 2}
 
 Rtm2 P tm2_1 r={r_tm2} tc1={tc_tm2}

@@ -12,7 +12,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 REQUIRED = ("w", "s", "d", "nr_r")
-OPTIONAL = ("cplate", "lead")
+OPTIONAL = ("cplate", "lead", "fringe")
 FREQUENCY = 4.79e9
 
 # kit figures that turn the model's resistors back into lengths

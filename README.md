@@ -136,7 +136,7 @@ It prints what it read and the worst mismatch of each cell with its place, and e
 
 `make unit` runs `tests/tcl/*.test` with tcltest inside Magic, and `make pytest` runs `tests/python` on the own checks, drawing its own small GDS fixtures. The tests read the built GDS back: the finger order, the dummies and the bulk from a flat extraction of each pair, mirror and quad, the unit order, dummies, sizes and string of each resistor array and the units of each MIM array from the same extraction, the centroids of both pair devices, the cross-coupled gates, the mirror image of every quad finger on the other LO net, every port label on metal drawn in the top cell, and the coverage of each side of each ring by diffusion, contacts and Metal1 (and of a well ring by n-well) from the flattened tiles. The ratio of mirror_1to8 and mirror_1to32 is simulated in ngspice at tt from their netlists, 50 uA into REF with OUT held at the voltage of REF, and must lie within 2 percent of 8 and 32. The sizing's expressions are held to hand values and its phase zero to an ngspice AC run of the same network, and every design limit is tried just past its bound. Its cycle means at tt are held within 2 percent to a hand-written deck of the same core (`tests/cases/core_cycle.spice`) that ngspice runs directly, its terminated node capacitance within 10 percent to a hand estimate from the devices' capacitances, and its latch bound to a forced A - B DC sweep at ff (one solution at the bound, three where the conductance turns negative). They also check the generators' refusal of every bad parameter and the build's refusal of bad case files. Each array case's netlist is run in ngspice at the typical corner, one thread, in its own folder under `build/run/ngspice/`, and its resistance (operating point) or capacitance (AC at 1 MHz) must lie within 2 percent of the nominal value. A missing model, an ngspice error or a figure that the run does not print fails such a test, and four tests hold the check to that. The bounding box and terminal grid test reads the dict that the generator returned, not the layout.
 
-Each spiral is measured in its built GDS as the kit's LVS deck measures an inductor2, by `checks/spiral_measure.py` in KLayout Python. The TopMetal2 pieces inside the IND marker must number nr_r, the minimum TopMetal2 width and space must equal w and s, and d derived from the outer extent must lie within 5 percent. The segments file must parse, run end to end from LA to LB, hold as many TopVia2 cuts as the GDS, and have a total length within 2 percent of the centreline length that the test works out from the parameters. The own extracted netlist must hold the device line with `cplate=0` and the plate capacitance on both terminals. For the tank the tests also read both spirals, their distance apart, the distance from either spiral to the nearest MIM plate and the nets of every device in the own extraction. `tests/python/test_spiral_measure.py` holds the measuring script to small drawn fixtures.
+Each spiral is measured in its built GDS as the kit's LVS deck measures an inductor2, by `checks/spiral_measure.py` in KLayout Python. The TopMetal2 pieces inside the IND marker must number nr_r, the minimum TopMetal2 width and space must equal w and s, and d derived from the outer extent must lie within 5 percent. The segments file must parse, run end to end from LA to LB, hold as many TopVia2 cuts as the GDS, and have a total length within 2 percent of the centreline length that the test works out from the parameters. The own extracted netlist must hold the device line with `cplate=0` and the plate capacitance on both terminals. `tests/python/test_extracted_plate.py` holds that capacitance on each side to the model's within 10 percent, the model's area part to Magic's figure on the netlist's comment line within 10 percent, and the figure of spiral_tank to a hand calculation within 2 percent. `tests/python/test_mixer_sizes.py` holds tank_mixer and spiral_mixer to `sizing/mixer.param`, in both netlists and as drawn, and a changed or garbled parameter file must fail it. For the tank the tests also read both spirals, their distance apart, the distance from either spiral to the nearest MIM plate and the nets of every device in the own extraction. `tests/python/test_spiral_measure.py` holds the measuring script to small drawn fixtures.
 
 ## Known limits
 
