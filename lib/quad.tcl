@@ -19,9 +19,10 @@ proc ermine::quad_order {fingers dummies} {
 # Two rows mirrored in y around a routing channel. Row A holds M3 and M4 on
 # source A, row B holds M6 and M5 on source B, so each LO net stays on its
 # own side of the axis and the mirror maps LOP onto LON and A, B onto
-# themselves. IFP and IFN must then cross the axis: they cross on Metal3 and
-# Metal4 with symmetric metal, and only their four Via2 cuts have no mirror
-# image.
+# themselves. IFP and IFN must then cross the axis. Each crosses on a Metal4
+# bar of its own, joined by two Via3 cuts to two Metal3 straps, and both
+# nets get the same cuts and metal. Only the four Via2 cuts that land the
+# straps on the drain buses have no mirror image.
 proc ermine::quad {params} {
     set p [ermine::quad_check $params]
     dict with p {}
@@ -55,8 +56,8 @@ proc ermine::quad {params} {
     set y_a [expr {$y_b - 2 * $sd + 5 * $step}]
     set if_a [expr {$y_a + $sd - $step}]
     set if_b [expr {$if_a - 3 * $step}]
-    set cross_m3 [expr {$if_a - $step}]
-    set cross_m4 [expr {$if_a - 2 * $step}]
+    set bar_ifp [expr {$if_a - $step}]
+    set bar_ifn [expr {$if_a - 2 * $step}]
     set lo_a [expr {$y_a + $gate}]
     set lo_b [expr {$y_b - $gate}]
     set height [expr {$lo_a + $bus_i / 2}]
@@ -115,20 +116,24 @@ proc ermine::quad {params} {
         dict set terminals $net [list metal3 [expr {$x - 30}] [expr {$lo_mid - 30}] [expr {$x + 30}] [expr {$lo_mid + 30}]]
     }
 
-    # IF crossover: four Metal3 straps, IFP joined on Metal3, IFN on Metal4
+    # IF straps on Metal3
     foreach x [list [expr {$cx - $cross_outer}] [expr {$cx - $cross_inner}] [expr {$cx + $cross_inner}] [expr {$cx + $cross_outer}]] {
         ermine::rect m3 [expr {$x - 30}] [expr {$if_b - 30}] [expr {$x + 30}] [expr {$if_a + 30}]
     }
-    ermine::rect m3 [expr {$cx - $cross_inner - 30}] [expr {$cross_m3 - 30}] [expr {$cx + $cross_inner + 30}] [expr {$cross_m3 + 30}]
-    ermine::rect m4 [expr {$cx - $cross_outer - 30}] [expr {$cross_m4 - 30}] [expr {$cx + $cross_outer + 30}] [expr {$cross_m4 + 30}]
-    ermine::via3 [expr {$cx - $cross_outer}] $cross_m4
-    ermine::via3 [expr {$cx + $cross_outer}] $cross_m4
     ermine::via2 [expr {$cx - $cross_inner}] $if_a
     ermine::via2 [expr {$cx + $cross_inner}] $if_b
     ermine::via2 [expr {$cx + $cross_outer}] $if_a
     ermine::via2 [expr {$cx - $cross_outer}] $if_b
-    dict set terminals IFP [list metal3 [expr {$cx - 30}] [expr {$cross_m3 - 30}] [expr {$cx + 30}] [expr {$cross_m3 + 30}]]
-    dict set terminals IFN [list metal4 [expr {$cx - 30}] [expr {$cross_m4 - 30}] [expr {$cx + 30}] [expr {$cross_m4 + 30}]]
+
+    # Both Metal4 bars span the outer straps. The IFP bar passes over the IFN
+    # straps without a cut, so that the two nets carry the same metal.
+    foreach net {IFP IFN} y [list $bar_ifp $bar_ifn] strap [list $cross_inner $cross_outer] {
+        ermine::rect m4 [expr {$cx - $cross_outer - 30}] [expr {$y - 30}] [expr {$cx + $cross_outer + 30}] [expr {$y + 30}]
+        ermine::via3 [expr {$cx - $strap}] $y
+        ermine::via3 [expr {$cx + $strap}] $y
+        dict set terminals $net [list metal4 [expr {$cx - 30}] [expr {$y - 30}] [expr {$cx + 30}] [expr {$y + 30}]]
+    }
+
     dict set terminals VSS [list metal1 0 0 $tap_height $tap_height]
 
     dict for {net terminal} $terminals {

@@ -5,6 +5,7 @@ foreach {cell diffusion contact} {
     ring_pair_min psubdiff psubdiffcont
     ring_pair_n77_l013 psubdiff psubdiffcont
     ring_quad_n20_l013 psubdiff psubdiffcont
+    ring_quad_mixer psubdiff psubdiffcont
     ring_pmos_pair_n8 nsubdiff nsubdiffcont
     ring_pmos_pair_n20 nsubdiff nsubdiffcont
     ring_pmos_pair_n22_l020 nsubdiff nsubdiffcont

@@ -89,6 +89,7 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, 
 | pmos_pair_n22_l020 | pair | sg13_lv_pmos, cross, w 0.8, l 0.2, 28 fingers per device (22.4 um, the first sizing's pair), 2 dummies | 188.72 |
 | ring_pmos_pair_n22_l020 | ring_nwell | pmos_pair_n22_l020 inside, gap 0.6, width 0.84, 2 rows | 350.81 |
 | quad_mixer | quad | from sizing/mixer.param, w 2.0, l 0.13, 28 fingers per switch (56 um), 2 dummies | 323.06 |
+| ring_quad_mixer | ring_sub | quad_mixer inside, gap 0.6, width 0.84, 2 rows | 453.36 |
 | pmos_pair_mixer | pair | from sizing/mixer.param, sg13_lv_pmos, cross, w 0.9, l 0.2, 28 fingers per device (25.2 um), 2 dummies | 192.5 |
 | ring_pmos_pair_mixer | ring_nwell | pmos_pair_mixer inside, gap 0.6, width 0.84, 2 rows | 354.94 |
 | mirror_1to1 | mirror | w 1.2, l 0.13, ratio 1, 2 reference units, 2 dummies | 33.653 |
@@ -111,7 +112,7 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, 
 
 The transconductor case and the mirrors share one 1.2 um finger, so that 50 uA into one reference unit of two fingers sets 1.6 mA in 64 transconductor fingers. The areas are signoff's `CELL.area_um2` figures from `bash .ci/run` with an empty `HOME` on a clean clone at commit 639b45e, where all 30 cells passed drc, lvs and pex and the run ended `SIGNOFF OPEN` on the spec rows of `signoff/pending`.
 
-quad_mixer, pmos_pair_mixer, ring_pmos_pair_mixer, spiral_mixer and tank_mixer read their sizes from `sizing/mixer.param`, so they follow the sizing, and the table gives the values of the committed file. Their areas are from the clean-clone `bash .ci/run` at commit a7384c0, in which all 35 cells passed drc, lvs and pex. The pair generator takes a multiple of 4 fingers (ABBA units of two fingers), so the sizing keeps the pair's finger count to one. The transconductor case pair_n77_l013 and the mirrors draw the first sizing's 1.2 um finger. The current sizing's transconductors (84 fingers of 2.4 um, ratio 28) get a folded case of their own with the current-density work.
+quad_mixer, ring_quad_mixer, pmos_pair_mixer, ring_pmos_pair_mixer, spiral_mixer and tank_mixer read their sizes from `sizing/mixer.param`, so they follow the sizing, and the table gives the values of the committed file. Their areas are from the clean-clone `bash .ci/run` at commit a7384c0, in which all 35 cells passed drc, lvs and pex. ring_quad_mixer came later, and its area is signoff's figure from a `signoff run` in a working tree. The pair generator takes a multiple of 4 fingers (ABBA units of two fingers), so the sizing keeps the pair's finger count to one. The transconductor case pair_n77_l013 and the mirrors draw the first sizing's 1.2 um finger. The current sizing's transconductors (84 fingers of 2.4 um, ratio 28) get a folded case of their own with the current-density work.
 
 The inductances in parentheses are the modified-Wheeler values of the drawn squares, which pick the geometry. The tank spiral is the first sizing of the mixer's tank, and spiral_half is the geometry of the half_spiral fault. signoff holds every spiral cell and the tank to the kit's KLayout deck in LVS and to the own extracted netlist in pex (doc/generators.rst). The spiral's model is the project's analytical subcircuit in `models/inductor2.spice` ([doc/inductor_model.rst](doc/inductor_model.rst)), which signoff reads through `[spice] include`.
 
