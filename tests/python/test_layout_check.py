@@ -584,3 +584,16 @@ def test_built_quad_moved_shape_is_named(tmp_path, built, layer, name):
     x, y = worst_place(output, name)
     axis = float(re.search(r"axis at x = ([-0-9.]+) um", output).group(1))
     assert min(abs(x - centre.x), abs(x - (2 * axis - centre.x))) < 0.2 and abs(y - centre.y) < 0.2, (x, y, centre)
+
+
+# one Via3 cut of the IF crossover taken out, which parts IFN from one of
+# its drain buses
+def test_built_quad_if_nets_differ(tmp_path, built):
+    layout, top = built_copy("quad_min")
+    shapes = top.shapes(layout.find_layer(49, 0))
+    lowest = min(shapes.each(), key=lambda shape: (shape.bbox().bottom, shape.bbox().left))
+    shapes.erase(lowest)
+    result, output = check_copy(tmp_path, layout, "quad_min")
+    assert result == 1, output
+    assert "FAIL nets IFP and IFN differ: Metal1 0.681200 against 0.340600 um2" in output
+    assert "Via3 2 against 1 cuts" in output
