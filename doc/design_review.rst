@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row gives a failing case found before design work, its severity, the fix, and the test or run that covers it. Findings 14 and 15 came from a second reading of the design, findings 16 to 20 from the review of the changed tank, findings 21 to 25 from the review of the built sizing with transients of the core, and finding 36 from the review of the bench plan. Findings 26 to 35 concern the layouts and the spiral extraction and are not in this table yet. No finding is covered in full yet, because most tests named below belong to a block or bench that is not built. Findings 2 and 3 set the width and finger of the design-size pair case (pair_n77_l013), and the mirror cases share its finger. The tests of finding 2 come with the sizing code, and finding 3 is covered so far only at tt and only for the mirror's ratio. Findings 5 and 6 concern the cross-coupled pMOS pair and the quad, which are now drawn, but not yet the benches that cover them. The sizing code (``make sizing``, doc/sizing.rst) covers the parts of findings 2 to 6, 12 and 16 to 20 that an operating point and a small-signal run can show. The pair, mirror, quad and ring cells are held to DRC, LVS and extraction by ``signoff run signoff/mixer.toml``, to their read-back tests by ``make unit`` and to ring closure and symmetry by ``make check``. The spiral cases and the tank are held to the same run and to the deck's own measures of each spiral in ``make unit``.
+Each row gives a failing case found before design work, its severity, the fix, and the test or run that covers it. Findings 14 and 15 came from a second reading of the design, findings 16 to 20 from the review of the changed tank, findings 21 to 25 from the review of the built sizing with transients of the core, and finding 36 from the review of the bench plan. Findings 26, 27, 29 to 32 and 35 came from the review of the built layouts and the spiral extraction, which probed the own checks with modified copies of the built GDS files. Findings 28, 33 and 34 from the same review are not in this table yet. No finding is covered in full yet, because most tests named below belong to a block or bench that is not built. Findings 2 and 3 set the width and finger of the design-size pair case (pair_n77_l013), and the mirror cases share its finger. The tests of finding 2 come with the sizing code, and finding 3 is covered so far only at tt and only for the mirror's ratio. Findings 5 and 6 concern the cross-coupled pMOS pair and the quad, which are now drawn, but not yet the benches that cover them. The sizing code (``make sizing``, doc/sizing.rst) covers the parts of findings 2 to 6, 12 and 16 to 20 that an operating point and a small-signal run can show. The pair, mirror, quad and ring cells are held to DRC, LVS and extraction by ``signoff run signoff/mixer.toml``, to their read-back tests by ``make unit`` and to ring closure and symmetry by ``make check``. The spiral cases and the tank are held to the same run and to the deck's own measures of each spiral in ``make unit``.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,41 @@ Each row gives a failing case found before design work, its severity, the fix, a
      - minor
      - Vds and Vdsat of every bias device printed at every corner and each held 50 mV into saturation. The pMOS mirror runs in weak inversion (128 fingers of 4 um at 1 um), and a follower drives the mirror gate, so the replica switch's drain can sit above the gate at ff.
      - ``make sizing`` (commit 2e8a060) reads a least margin of 60 mV (the pMOS mirror at ff) and 221 mV for the replica switch at ff. The test sizing-cycle-limit-bias-low refuses 49 mV and names the device.
+   * - 26
+     - The ring check passed a ring cut open at its corners. With both lower corner squares removed on every ring layer, the remaining sides still touched at one inner corner point, the merge made one polygon with one hole, and ring_pair_n77_l013 and ring_pmos_pair_n22_l020 passed.
+     - blocking
+     - The tie diffusion of each ring is eroded by half the minimum active width (0.075 um) and its Metal1 by half the minimum Metal1 width (0.08 um) before the holes are counted, so sides that meet at a point or through a neck at or under the minimum width leave the ring open.
+     - ``make pytest`` (commit fe8acf2): test_built_ring_cut_at_corners removes one and both lower corners of every ring layer of both cells, and each copy fails with no ring found. The drawn fixtures drop_corner, drop_two_corners and neck_activ fail in the same way, and drop_metal1_corner with its Metal1 open.
+   * - 27
+     - The ring check missed missing contacts on two-row rings and at corners. Each cut grew by 0.18 um and the rows are 0.18 um apart, so either row alone closed the loop. The 206 cuts of the outer bottom row of ring_pair_n77_l013, the 119 of the n-well ring of ring_pmos_pair_n22_l020, and both corner cuts of a one-row ring could be removed.
+     - serious
+     - Each contact row is followed on its own centre line, corners included, and no stretch of it without a cut may be longer than 0.36 um. The rows are found from the cuts on the middle of each side, so a row missing on one side opens its whole loop.
+     - ``make pytest`` (commit fe8acf2): test_built_ring_outer_row_removed removes the 206 and 119 cuts and test_built_ring_corner_cuts_removed one or both corner cuts of ring_pair_min, and every copy fails at the row 0.25 um in from the outer edge. test_contact_gap_at_the_limit passes two cuts 0.360 um apart and fails them 0.361 um apart.
+   * - 29
+     - The symmetry check named the wrong place when the quad failed, because its worst mismatch was taken over every layer, the allowed Via2 included, and the Via2 allowance was an area (0.29 um2) that left 0.0012 um2 spare. A 5 nm move of an LO Via2 was reported at the IF crossover cut.
+     - serious
+     - The four crossover cuts of each quad are listed by their exact boxes and left out of the comparison, each box must be one whole shape of the layer, and no area is allowed. The worst mismatch is taken from the failing layers only, and every layer whose worst mismatch has the same area is named.
+     - ``make pytest`` (commit fe8acf2): test_built_quad_moved_shape_is_named moves an LO Via2, an LO Via1 and a gate of quad_min by 5 nm, and each is named within 0.2 um of its own place or its mirror image. A mismatch of one database unit squared fails, equal mismatches on Metal2 and Via2 are both named in either drawing order, and a listed box 1 nm short of its cut fails.
+   * - 30
+     - A configuration that is not UTF-8 ended in a traceback with exit 1, the code of a layout finding, and an allowance of inf was accepted.
+     - minor
+     - A file that is not UTF-8 is refused with exit 2 and the offset of the first bad byte. The area allowance is gone, and every coordinate of a listed box must be a finite number on the database grid.
+     - ``make pytest`` (commit fe8acf2): test_config_not_utf8 (a Latin-1 byte and a UTF-16 file) and test_bad_config (inf, nan and true in a box, an old allowance) exit with 2.
+   * - 31
+     - The own extracted netlists of the spiral cells held only the area part of the plate capacitance, because Magic adds no fringe from TopMetal2 to the substrate: 118.6 fF against the model's 163.0 fF for spiral_tank.
+     - serious
+     - The extraction runs the model in ngspice and puts its plate and rim capacitance (c_half with cplate=1) on the top-level capacitors Cplate of each terminal. Magic's figure inside the IND marker stays as a comment beside the model's area and rim parts.
+     - ``make pytest`` (commit fe8acf2): tests/python/test_extracted_plate.py holds every extracted Cplate to the model within 10 percent, the model's area part to Magic's figure within 10 percent (0.6 to 4.4 percent apart over the six cells), and spiral_tank to a hand figure of 81.47 fF per side within 2 percent. signoff's pex reads 165.4 fF for spiral_tank against 121.1 fF before.
+   * - 32
+     - The tank cell was not the sized tank. It drew spirals of d 123 um (10.19 nH) and a C_AB of 10.6 um, where the sizing asked for d 86.36 um and 10.79 um, and its common-mode zero with the node at tt fell under the limit.
+     - serious
+     - The cases tank_mixer and spiral_mixer take the spiral, C_AB and the DC block from sizing/mixer.param, so they follow the sizing. The tank and spiral_tank cases stay as the first sizing's cells.
+     - ``make pytest`` (commit fe8acf2): tests/python/test_mixer_sizes.py holds both cells to the parameter file, the spiral sizes on their netlist lines and as measured in the GDS within 5 nm, and C_AB and the DC block in both netlists and as MIM boxes. A copy of the file with d moved by 1 um, w by 10 nm, one turn more, another ab_w or one more DC block unit fails.
+   * - 35
+     - The quad's IF nets were not mirror images: IFN had two Via3 cuts and a 2.1 um Metal4 bar that IFP did not, and the sized quad had no ring case.
+     - minor
+     - IFP and IFN each cross on a Metal4 bar of 2.1 um joined to their straps by two Via3 cuts, at two heights in the channel. The symmetry check traces both nets from their labels and holds them to the same metal area on every layer and the same cuts. ring_quad_mixer puts a substrate ring around quad_mixer.
+     - ``make check`` (commit fe8acf2) finds IFP and IFN equal on all six quad cells (2 Via2 and 2 Via3 cuts each), where the previous quad differed by 2 Via3 cuts and 0.63 um2 of Metal4. test_built_quad_if_nets_differ removes one Via3 cut and fails. signoff holds ring_quad_mixer to drc, lvs and pex.
    * - 36
      - The sizing tuned the tank on a node whose switch gates float: LOP and LON were tied to L through 0 V sources, and L reached AC ground only through the replica, so most of the switches' Cgs dropped out of the 96.2 fF at tt.
      - blocking

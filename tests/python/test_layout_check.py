@@ -597,3 +597,21 @@ def test_built_quad_if_nets_differ(tmp_path, built):
     assert result == 1, output
     assert "FAIL nets IFP and IFN differ: Metal1 0.681200 against 0.340600 um2" in output
     assert "Via3 2 against 1 cuts" in output
+
+
+# The outer row taken out on all four sides leaves a closed one-row ring,
+# which the check passes: it finds the rows from the cuts and does not know
+# that the generator drew two.
+@pytest.mark.xfail(strict=True, reason="miss:layout_check:ring_row_count in signoff/pending")
+def test_built_ring_outer_row_removed_on_every_side(tmp_path, built):
+    layout, top = built_copy("ring_pair_n77_l013")
+    shapes = top.shapes(layout.find_layer(6, 0))
+    outer = top.bbox_per_layer(layout.find_layer(1, 0))
+    inset = round(0.25 / layout.dbu)
+    for shape in list(shapes.each()):
+        centre = shape.bbox().center()
+        if inset in (centre.x - outer.left, outer.right - centre.x, centre.y - outer.bottom, outer.top - centre.y):
+            shapes.erase(shape)
+    result, output = check_copy(tmp_path, layout, "ring_pair_n77_l013")
+    assert "1 row" in output
+    assert result == 1, output

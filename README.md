@@ -112,7 +112,7 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params` and, for a ring, 
 
 The transconductor case and the mirrors share one 1.2 um finger, so that 50 uA into one reference unit of two fingers sets 1.6 mA in 64 transconductor fingers. The areas are signoff's `CELL.area_um2` figures from `bash .ci/run` with an empty `HOME` on a clean clone at commit 639b45e, where all 30 cells passed drc, lvs and pex and the run ended `SIGNOFF OPEN` on the spec rows of `signoff/pending`.
 
-quad_mixer, ring_quad_mixer, pmos_pair_mixer, ring_pmos_pair_mixer, spiral_mixer and tank_mixer read their sizes from `sizing/mixer.param`, so they follow the sizing, and the table gives the values of the committed file. Their areas are from the clean-clone `bash .ci/run` at commit a7384c0, in which all 35 cells passed drc, lvs and pex. ring_quad_mixer came later, and its area is signoff's figure from a `signoff run` in a working tree. The pair generator takes a multiple of 4 fingers (ABBA units of two fingers), so the sizing keeps the pair's finger count to one. The transconductor case pair_n77_l013 and the mirrors draw the first sizing's 1.2 um finger. The current sizing's transconductors (84 fingers of 2.4 um, ratio 28) get a folded case of their own with the current-density work.
+quad_mixer, ring_quad_mixer, pmos_pair_mixer, ring_pmos_pair_mixer, spiral_mixer and tank_mixer read their sizes from `sizing/mixer.param`, so they follow the sizing, and the table gives the values of the committed file. Their areas are from the clean-clone `bash .ci/run` at commit a7384c0, in which all 35 cells passed drc, lvs and pex. ring_quad_mixer came later, and its area is from the clean-clone `bash .ci/run` at commit fe8acf2, in which all 36 cells passed drc, lvs and pex and no other area changed. The pair generator takes a multiple of 4 fingers (ABBA units of two fingers), so the sizing keeps the pair's finger count to one. The transconductor case pair_n77_l013 and the mirrors draw the first sizing's 1.2 um finger. The current sizing's transconductors (84 fingers of 2.4 um, ratio 28) get a folded case of their own with the current-density work.
 
 The inductances in parentheses are the modified-Wheeler values of the drawn squares, which pick the geometry. The tank spiral is the first sizing of the mixer's tank, and spiral_half is the geometry of the half_spiral fault. signoff holds every spiral cell and the tank to the kit's KLayout deck in LVS and to the own extracted netlist in pex (doc/generators.rst). The spiral's model is the project's analytical subcircuit in `models/inductor2.spice` ([doc/inductor_model.rst](doc/inductor_model.rst)), which signoff reads through `[spice] include`.
 
@@ -132,7 +132,7 @@ The IF load of each side is res_if_load with cap_if_load across it, which puts t
 | symmetry | every drawn layer from Activ to Metal5, mirrored about the vertical centre line of the drawn layers, equals itself to the database unit, after the shapes that the cell's entry lists by their exact boxes with a reason are left out |
 | nets | each pair of nets that the cell's entry names, traced from their labels through Metal1 to Metal5 and their vias, holds the same area on every metal and the same number of cuts on every via layer |
 
-It prints what it read and the worst mismatch of each cell with its place, from the layers that fail, and every layer whose worst mismatch has the same area. It exits 1 on a finding and 2 when a check can't run (a missing or unreadable GDS, a missing cell, layer or net label, a configuration that is not UTF-8 or not valid, a listed box that is not finite or off the database grid). A 5 nm slot across a ring's diffusion or Metal1, a ring cut open at a corner, one missing contact, a missing contact row on one side, a finger moved by 5 nm and a mismatch of one database unit squared are found. The quads list the four Via2 cuts of their IF crossover, which land the straps on the drain buses and have no mirror image (doc/generators.rst), and hold IFP and IFN to each other. The fault `ring_gap` in `signoff/mixer.toml` removes one side of every ring from the ring generator, and `signoff run` shows the check finding it.
+It prints what it read and the worst mismatch of each cell with its place, from the layers that fail, and every layer whose worst mismatch has the same area. It exits 1 on a finding and 2 when a check can't run (a missing or unreadable GDS, a missing cell, layer or net label, a configuration that is not UTF-8 or not valid, a listed box that is not finite or off the database grid). A 5 nm slot across a ring's diffusion or Metal1, a ring cut open at a corner, one missing contact, a missing contact row on one side, a finger moved by 5 nm and a mismatch of one database unit squared are found. The quads list the four Via2 cuts of their IF crossover, which land the straps on the drain buses and have no mirror image (doc/generators.rst), and hold IFP and IFN to each other. The fault `ring_gap` in `signoff/mixer.toml` removes one side of every ring from the ring generator, and `signoff run` shows the check finding it. The tests also modify copies of the built GDS files: rings cut at one or both lower corners, a whole outer contact row or the corner cuts removed, an LO Via2, an LO Via1 or a gate of a quad moved by 5 nm, and one Via3 cut of the IF crossover removed. One case is a listed miss (`miss:layout_check:ring_row_count` in `signoff/pending`), kept as a strict expected failure: a two-row ring stripped of its outer row on all four sides passes as a closed one-row ring.
 
 ## Unit tests
 
