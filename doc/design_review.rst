@@ -161,7 +161,7 @@ Each row gives a failing case found before design work, its severity, the fix, a
      - The own extracted netlists of the spiral cells held only the area part of the plate capacitance, because Magic adds no fringe from TopMetal2 to the substrate: 118.6 fF against the model's 163.0 fF for spiral_tank.
      - serious
      - The extraction runs the model in ngspice and puts its plate and rim capacitance (c_half with cplate=1) on the top-level capacitors Cplate of each terminal. Magic's figure inside the IND marker stays as a comment beside the model's area and rim parts.
-     - ``make pytest`` (commit fe8acf2): tests/python/test_extracted_plate.py holds every extracted Cplate to the model within 10 percent, the model's area part to Magic's figure within 10 percent (0.6 to 4.4 percent apart over the six cells), and spiral_tank to a hand figure of 81.47 fF per side within 2 percent. signoff's pex reads 165.4 fF for spiral_tank against 121.1 fF before.
+     - ``make pytest`` (commit fe8acf2): tests/python/test_extracted_plate.py holds every extracted Cplate to the model within 10 percent, the model's area part to Magic's figure within 10 percent (0.6 to 4.4 percent apart over the six cells in the clean-clone ``bash .ci/run`` at commit b5ab716), and spiral_tank to a hand figure of 81.47 fF per side within 2 percent. In that run signoff's pex reads 165.4 fF for spiral_tank, where the own netlist of commit c9c95f7 held 121.1 fF (2 x 59.3 fF of Magic's plate and 2.4 fF of wiring).
    * - 32
      - The tank cell was not the sized tank. It drew spirals of d 123 um (10.19 nH) and a C_AB of 10.6 um, where the sizing asked for d 86.36 um and 10.79 um, and its common-mode zero with the node at tt fell under the limit.
      - serious
@@ -171,7 +171,7 @@ Each row gives a failing case found before design work, its severity, the fix, a
      - The quad's IF nets were not mirror images: IFN had two Via3 cuts and a 2.1 um Metal4 bar that IFP did not, and the sized quad had no ring case.
      - minor
      - IFP and IFN each cross on a Metal4 bar of 2.1 um joined to their straps by two Via3 cuts, at two heights in the channel. The symmetry check traces both nets from their labels and holds them to the same metal area on every layer and the same cuts. ring_quad_mixer puts a substrate ring around quad_mixer.
-     - ``make check`` (commit fe8acf2) finds IFP and IFN equal on all six quad cells (2 Via2 and 2 Via3 cuts each), where the previous quad differed by 2 Via3 cuts and 0.63 um2 of Metal4. test_built_quad_if_nets_differ removes one Via3 cut and fails. signoff holds ring_quad_mixer to drc, lvs and pex.
+     - ``make check`` (commit fe8acf2) finds IFP and IFN equal on all six quad cells (2 Via2 and 2 Via3 cuts each), while the same check on the quads built at commit c9c95f7 found them differing by 2 Via3 cuts, 0.63 um2 of Metal4 and 0.09 um2 of Metal3. test_built_quad_if_nets_differ removes one Via3 cut and fails. signoff holds ring_quad_mixer to drc, lvs and pex.
    * - 36
      - The sizing tuned the tank on a node whose switch gates float: LOP and LON were tied to L through 0 V sources, and L reached AC ground only through the replica, so most of the switches' Cgs dropped out of the 96.2 fF at tt.
      - blocking

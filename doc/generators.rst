@@ -87,7 +87,7 @@ The cross-coupled switching quad of a Gilbert cell, four sg13_lv_nmos switches o
 
 The quad is two rows of fingers mirrored in y about a routing channel. The upper row holds M3 on the left and M4 on the right, both on source A. The lower row holds M6 on the left and M5 on the right, both on source B, with its poly contacts at the bottom. Each row has its dummies at both ends, strapped to its own source. The Metal2 source buses (A, B) and the drain buses run in the channel, and the LO buses run along the top and bottom edges.
 
-Mirrored about the vertical axis, the layout maps M3 onto M4 and M6 onto M5. LOP then lies wholly on the left and LON wholly on the right, joined top to bottom by a Metal3 strap each, so the two LO nets are mirror images with the same length, layers, vias and coupling to A, B and their own IF side. A net that crosses the axis is mapped onto itself, so a layout in which the mirror exchanges two nets can't have either of them cross the axis. In a Gilbert quad one pair of exchanged nets must cross, and this generator lets IFP and IFN do so because they carry only the IF. They cross in the channel, each on a Metal4 bar of its own that two Via3 cuts join to its two Metal3 straps, IFP to the inner pair and IFN to the outer. Both bars span the outer straps, and the IFP bar passes over the IFN straps without a cut, so each net has two Via2 cuts, two Via3 cuts, two straps of the same length and one bar of the same length, with every metal shape mirrored. Only the four Via2 cuts that land the straps on the drain buses have no mirror image. The symmetry check leaves out exactly those, listed by their boxes in ``checks/layout.toml``, and holds IFP and IFN to the same metal area on every layer and the same cuts. The two bars sit at different heights in the channel, so their coupling is not the same: in signoff's extraction of quad_mixer IFN has 1.844 fF to VSS and IFP 1.754 fF, while their coupling to A and B agrees within 0.1 percent.
+Mirrored about the vertical axis, the layout maps M3 onto M4 and M6 onto M5. LOP then lies wholly on the left and LON wholly on the right, joined top to bottom by a Metal3 strap each, so the two LO nets are mirror images with the same length, layers, vias and coupling to A, B and their own IF side. A net that crosses the axis is mapped onto itself, so a layout in which the mirror exchanges two nets can't have either of them cross the axis. In a Gilbert quad one pair of exchanged nets must cross, and this generator lets IFP and IFN do so because they carry only the IF. They cross in the channel, each on a Metal4 bar of its own that two Via3 cuts join to its two Metal3 straps, IFP to the inner pair and IFN to the outer. Both bars span the outer straps, and the IFP bar passes over the IFN straps without a cut, so each net has two Via2 cuts, two Via3 cuts, two straps of the same length and one bar of the same length, with every metal shape mirrored. Only the four Via2 cuts that land the straps on the drain buses have no mirror image. The symmetry check leaves out exactly those, listed by their boxes in ``checks/layout.toml``, and holds IFP and IFN to the same metal area on every layer and the same cuts. The two bars sit at different heights in the channel, so their coupling is not the same: in signoff's pex netlist of quad_mixer (clean-clone ``bash .ci/run`` at commit b5ab716) IFN has 1.844 fF to VSS and IFP 1.754 fF, while their coupling to A and B agrees within 0.1 percent.
 
 A p+ tap row along the bottom edge ties the substrate.
 
@@ -416,7 +416,7 @@ Plate capacitance and the own extraction
 
 Magic extracts no inductor, and a flat extraction joins LA and LB through the spiral's metal. Each cell that holds a spiral therefore names its own extracted netlist, ``build/extracted/CELL.spice``, which ``scripts/extract_spiral.tcl`` writes from the built GDS in Magic (``make extracted``). The script flattens the cell and removes the TopMetal2, TopMetal1 and TopVia2 inside each spiral's IND marker. Magic extracts what remains with its wiring capacitance, and each spiral comes back as its device line with the generator's sizes.
 
-The plate capacitance of the spiral metal to the substrate is counted in the wiring of this netlist, as the capacitors ``Cplate<i>a`` and ``Cplate<i>b`` from the two terminals of spiral i to the substrate at the top level of the netlist, and the device line carries ``cplate=0`` so that the model leaves its own plate capacitance out. Their values are the model's plate and rim capacitance, ``c_half`` of ``models/inductor2.spice`` with ``cplate=1``, which the script reads from ngspice in batch (one thread, the deck and its log in ``build/run/extract/CELL/plate.cir`` and ``plate.log``). The same run gives the area part alone with ``fringe=0``. Magic's capacitance inside the IND marker is not used, because Magic adds no fringe from TopMetal2 to the substrate, and it read 27 to 48 percent under the model over the cases. The script still extracts each spiral's conductor alone and writes that figure, per side, on a comment line beside the model's area and rim parts, for example::
+The plate capacitance of the spiral metal to the substrate is counted in the wiring of this netlist, as the capacitors ``Cplate<i>a`` and ``Cplate<i>b`` from the two terminals of spiral i to the substrate at the top level of the netlist, and the device line carries ``cplate=0`` so that the model leaves its own plate capacitance out. Their values are the model's plate and rim capacitance, ``c_half`` of ``models/inductor2.spice`` with ``cplate=1``, which the script reads from ngspice in batch (one thread, the deck and its log in ``build/run/extract/CELL/plate.cir`` and ``plate.log``). The same run gives the area part alone with ``fringe=0``. Magic's capacitance inside the IND marker is not used, because Magic adds no fringe from TopMetal2 to the substrate, and it read 27 to 48 percent under the model over the cases. The script still extracts each spiral's conductor alone and writes that figure, per side, on a comment line beside the model's area and rim parts, as in spiral_tank from the clean-clone ``bash .ci/run`` at commit b5ab716::
 
     * spiral 0: model plate 81.4674 fF per side (area 58.9614, rim 22.506); Magic inside the IND marker 59.315 fF per side, area only
 
