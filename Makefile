@@ -12,7 +12,7 @@ LAYOUTS := $(CASES:%=build/gds/%.gds)
 SPIRAL_CASES := $(basename $(notdir $(shell grep -l '^set generator \(spiral\|tank\)$$' tests/cases/*.tcl)))
 EXTRACTED := $(SPIRAL_CASES:%=build/extracted/%.spice)
 # every case reads the sizing's parameter file
-SOURCES := $(wildcard lib/*.tcl) scripts/build_case.tcl scripts/cases.tcl sizing/mixer.param
+SOURCES := $(wildcard lib/*.tcl) lib/current_limits.txt scripts/build_case.tcl scripts/cases.tcl sizing/mixer.param
 
 .PHONY: all layouts extracted signoff test unit check pytest sizing sizing-check clean
 .DELETE_ON_ERROR:
@@ -40,9 +40,10 @@ build/extracted/%.spice: build/gds/%.gds scripts/extract_spiral.tcl models/induc
 		|| { tail -20 extract.log; exit 1; }
 	test -s $@
 
-# ring closure and symmetry of the built cells
+# ring closure, symmetry and current density of the built cells
 check: layouts
 	$(PYTHON_EXE) -B checks/layout_check.py --config checks/layout.toml --gds build/gds
+	$(PYTHON_EXE) -B checks/current_density.py --gds build/gds --currents build/cases $(CASES)
 
 pytest: layouts
 	$(PYTHON_EXE) -B -m pytest -q -p no:cacheprovider tests/python 2>&1 | tee build/pytest.log; \

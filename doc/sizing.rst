@@ -1,11 +1,11 @@
 Sizing
 ======
 
-The mixer core is sized by ``make sizing``, which runs ``sizing/sizing.tcl``. It writes ngspice decks of the core, its bias and the tank spiral with the kit's models, one run folder per deck under ``build/sizing/`` and one ngspice thread per run, at most eight runs at a time (``SIZING_JOBS``), and reads back operating points, means over the LO cycle and small-signal admittances. From these it chooses the pMOS injection pair, finds the tank inductance, picks the spiral geometry from the project's spiral model, sizes C_AB and bounds the pMOS width against latching. It prints every figure as ``corner.figure = value``, writes the sizes to ``sizing/mixer.param`` for the schematics and the layout cases, and ``sizing/table.tcl`` turns the figures into the table at the end of this page. Both files are generated and are committed beside their generators. ``make sizing-check``, part of ``make test``, runs the sizing again and fails if the parameter file differs.
+The mixer core is sized by ``make sizing``, which runs ``sizing/sizing.tcl``. It writes ngspice decks of the core, its bias and the tank spiral with the kit's models, one run folder per deck under ``build/sizing/`` and one ngspice thread per run, at most eight runs at a time (``SIZING_JOBS``), and reads back operating points, means over the LO cycle and small-signal admittances. From these it chooses the pMOS injection pair, finds the tank inductance, picks the spiral geometry from the project's spiral model, sizes C_AB and bounds the pMOS width against latching. It prints every figure as ``corner.figure = value``, writes the sizes and the DC currents of the core's terminals to ``sizing/mixer.param`` for the schematics and the layout cases, and ``sizing/table.tcl`` turns the figures into the table at the end of this page. Both files are generated and are committed beside their generators. ``make sizing-check``, part of ``make test``, runs the sizing again and fails if the parameter file differs.
 
 Every figure on this page is from ``make sizing`` at commit 2e8a060, on the kit's models with ngspice 45, unless it names another run.
 
-The sizing stops with a message when a run fails, prints no figure that it reads or prints one that is no number (nan included), when a cycle run ends before its last time point, when the kit is not installed, and when a design limit below is missed at any corner.
+The sizing stops with a message when a run fails, prints no figure that it reads or prints one that is no number (nan included), when a cycle run ends before its last time point, when a DC current of a terminal is not positive, when the kit is not installed, and when a design limit below is missed at any corner.
 
 Corners
 -------
@@ -133,7 +133,7 @@ The pMOS finger width and length are chosen from 0.6 to 1.2 um and 0.2 or 0.3 um
 The LO cycle
 ------------
 
-The LO moves every DC figure of the core, so the sizing runs a transient of the core with its bias and no tank at every corner. The LO runs from its 50 ohm sources through the coupling caps as in the benches, with no RF. The run settles for 60 ns, the time the gate feeds need, and is then averaged over 24 whole LO periods (10 ns) at 2 ps steps. It gives the means of M1's current, the pair's current and the supply current, the mean IF common level, the mean and least voltage of node A, the least Vds of the on switch (the one whose gate is higher) and the least Vds - Vdsat of M1. Each run must reach its last time point and print every figure.
+The LO moves every DC figure of the core, so the sizing runs a transient of the core with its bias and no tank at every corner. The LO runs from its 50 ohm sources through the coupling caps as in the benches, with no RF. The run settles for 60 ns, the time the gate feeds need, and is then averaged over 24 whole LO periods (10 ns) at 2 ps steps. It gives the means of M1's current, the pair's current, the switches' current into node A, the IF load current and the supply current, the mean IF common level, the mean and least voltage of node A, the least Vds of the on switch (the one whose gate is higher) and the least Vds - Vdsat of M1. Each run must reach its last time point and print every figure.
 
 The limits on DC currents are held on these means. The bleed and the gm ratio stay at the crossing, because they describe the injection during commutation, which is what the pair is for. The mean bleed is printed beside them and is about half the crossing figure. The on switch is in triode near the LO peak, where its Vds falls to about 0.1 V. It is printed and not held, because a switch in triode at the peak still commutates.
 
@@ -247,6 +247,37 @@ The terminated node holds 271 fF and 18.8 mS in common mode at tt, against 200 f
 The chosen pair keeps at least 2.35 mS of differential conductance at 1 kHz. The bound of the pMOS sweep is 1.857 um, where the forced A - B sweep finds one solution (at ss), and the conductance is negative from 3.2 um, where it finds three (at ff). The crossing gm ratio had put the bound at 1.62 um.
 
 The cases quad_mixer, pmos_pair_mixer, ring_pmos_pair_mixer, spiral_mixer and tank_mixer read their sizes from the parameter file. The tank of the sizing takes 0.166 mm2, against 0.238 mm2 for the first sizing's tank. The cases spiral_tank and tank keep the first sizing.
+
+DC currents
+-----------
+
+The layout cases size every bus and via stack from the DC current it carries, and they read these currents from ``sizing/mixer.param``, in amperes to four significant digits. Each current is the largest over the five corners and two states: the LO held at its crossing (the operating point), where a block with its LO off sits, and the mean over the LO cycle (the cycle run), which electromigration follows. The node current is read from the 0 V source between node A and the sources of M3 and M4. The IF current is the drain current of M3 and M5, which equals the current of the IFP load at DC because CL carries none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - current
+     - value (mA)
+     - set at
+   * - tc_current
+     - one transconductor (M1), drain and source
+     - 1.635
+     - ss_bcs, mean over the cycle
+   * - node_current
+     - into node A (B) from the switches, M1's current less the pMOS device's
+     - 1.238
+     - ss_bcs, mean over the cycle
+   * - p_current
+     - one pMOS injection device (MP1)
+     - 0.7032
+     - ff, LO at the crossing
+   * - if_current
+     - each IF output (IFP), the load current of one side
+     - 1.238
+     - ss_bcs, mean over the cycle
+
+These values are from ``make sizing`` at the working tree of this change, on the kit's models with ngspice 45, a run that changed no other line of the parameter file or the figure table. The pMOS device carries most at the crossing, where A equals B, and about half of that on the mean, while M1 carries more on the mean. The node and IF currents therefore peak on the mean. The figure table gives each current per corner in milliamperes, with ``_crossing_ma`` from the operating point and ``_mean_ma`` from the cycle (M1's as ``tc_current_crossing_ma`` and ``tc_current_ma``), and the largest of each in the ``all`` column as ``_max_ma``. The unit tests hold node_current plus p_current to M1's current within 1 percent at tt in both states, and if_current to node_current within 0.1 percent at the crossing and 2 percent on the mean.
 
 Figures
 -------

@@ -99,7 +99,7 @@ proc ermine::cap_array {params} {
 
     units {*}$saved_units
     return [dict create bbox [list 0 0 [ermine::um $width] [ermine::um $height]] \
-        terminals [ermine::to_um $terminals] device $device ports {TOP BOT} bulk "" \
+        terminals [ermine::to_um $terminals] device $device ports {TOP BOT} bulk "" carriers {} \
         value [ermine::cap_array_value $p]]
 }
 

@@ -72,6 +72,13 @@ proc ermine::to_um {terminals} {
     return $result
 }
 
+# pins as {net layer x0 y0 x1 y1}, from internal units to um
+proc ermine::pins_um {pins} {
+    return [lmap pin $pins {
+        list {*}[lrange $pin 0 1] {*}[lmap value [lrange $pin 2 5] {ermine::um $value}]
+    }]
+}
+
 # one generator per file; the procs only refer to each other when called
 foreach file [lsort [glob -directory $ermine::libdir *.tcl]] {
     if {[file tail $file] ne "ermine.tcl"} {

@@ -9,7 +9,7 @@ namespace eval ermine {
 
 proc ermine::res_array_check {params} {
     variable res_types
-    set p [ermine::parse res_array $params {type rppd wiring series dummies 1 tap 0} \
+    set p [ermine::parse res_array $params {type rppd wiring series dummies 1 tap 0 currents {}} \
         {w l units} {w l} {units dummies tap} $res_types resistor]
 
     # the kit's generator quietly draws 0.5 um for anything smaller
@@ -42,6 +42,7 @@ proc ermine::res_array_check {params} {
             error "res_array: tap $tap must lie between 1 and [expr {$units - 1}], the units between A and TAP"
         }
     }
+    ermine::currents_check res_array [dict get $p currents] [expr {$tap ? {A B TAP VSS} : {A B VSS}}]
     return $p
 }
 
@@ -199,7 +200,8 @@ proc ermine::res_array {params} {
     set ports [expr {$tap ? {A B TAP VSS} : {A B VSS}}]
     return [dict create bbox [list 0 0 [ermine::um $width] [ermine::um $height]] \
         order $order nets $nets terminals [ermine::to_um $terminals] \
-        device $device ports $ports bulk VSS value [ermine::res_array_value $p]]
+        device $device ports $ports bulk VSS value [ermine::res_array_value $p] \
+        carriers [expr {$tap ? {A B TAP} : {A B}}]]
 }
 
 # ports A B VSS, or A B TAP VSS with a tap; the dummies are left out, as

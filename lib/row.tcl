@@ -28,11 +28,42 @@ proc ermine::row_offsets {geometry bus_i} {
         step $step]
 }
 
+# y of each Metal2 row in row coordinates from its width: sd rows count
+# down from the diffusion, gate rows count up from the gate pads, 50 apart
+proc ermine::row_levels {geometry below above widths} {
+    dict with geometry {}
+    set rows {}
+    set edge [expr {$diff_bot + 14 - 60}]
+    foreach net $below {
+        set width [dict get $widths $net]
+        dict set rows $net [expr {$edge - $width / 2}]
+        set edge [expr {$edge - $width - 50}]
+    }
+    set edge [expr {$diff_top + 120}]
+    foreach net $above {
+        set width [dict get $widths $net]
+        dict set rows $net [expr {$edge + $width / 2}]
+        set edge [expr {$edge + $width + 50}]
+    }
+    return $rows
+}
+
+# Via1 cuts of one stub, stacked along it at the row's y. The stub's Metal1
+# reaches 0.05 um past the outer cuts.
+proc ermine::stub_cuts {cx cy flip x y count} {
+    for {set index 0} {$index < $count} {incr index} {
+        set yc [expr {$y + int(round(($index - ($count - 1) / 2.0) * 82))}]
+        ermine::row_rect via1 $cx $cy $flip [expr {$x - 20}] [expr {$yc - 20}] [expr {$x + 20}] [expr {$yc + 20}]
+    }
+    return [expr {($count - 1) * 41 + 30}]
+}
+
 # columns: net of each diffusion column, left to right, one more than the
 # fingers. gates: net of each finger, or - for a dummy, which is strapped to
 # the column at its end of the row. rows: net -> y of its Metal2 row in row
-# coordinates. Returns net -> x of every Via1 placed, in parent coordinates.
-proc ermine::row {device w l columns gates rows cx cy flip} {
+# coordinates. cuts: net -> Via1 cuts of each of its stubs, 1 where unset.
+# Returns net -> x of every stub placed, in parent coordinates.
+proc ermine::row {device w l columns gates rows cx cy flip {cuts {}}} {
     set geometry [ermine::row_geometry $w $l]
     dict with geometry {}
     set count [llength $gates]
@@ -52,8 +83,9 @@ proc ermine::row {device w l columns gates rows cx cy flip} {
             continue
         }
         set y [dict get $rows $net]
-        ermine::row_rect m1 $cx $cy $flip [expr {$x - 26}] [expr {$y - 30}] [expr {$x + 26}] [expr {$diff_bot + 20}]
-        ermine::row_rect via1 $cx $cy $flip [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+        set n [expr {[dict exists $cuts $net] ? [dict get $cuts $net] : 1}]
+        set reach [ermine::stub_cuts $cx $cy $flip $x $y $n]
+        ermine::row_rect m1 $cx $cy $flip [expr {$x - 26}] [expr {$y - $reach}] [expr {$x + 26}] [expr {$diff_bot + 20}]
         dict lappend spans $net [expr {$cx + $x}]
     }
 
@@ -65,8 +97,9 @@ proc ermine::row {device w l columns gates rows cx cy flip} {
         }
         set x [expr {int(round(($finger - ($count - 1) / 2.0) * $pitch))}]
         set y [dict get $rows $net]
-        ermine::row_rect m1 $cx $cy $flip [expr {$x - 26}] [expr {$diff_top + 28}] [expr {$x + 26}] [expr {$y + 30}]
-        ermine::row_rect via1 $cx $cy $flip [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+        set n [expr {[dict exists $cuts $net] ? [dict get $cuts $net] : 1}]
+        set reach [ermine::stub_cuts $cx $cy $flip $x $y $n]
+        ermine::row_rect m1 $cx $cy $flip [expr {$x - 26}] [expr {$diff_top + 28}] [expr {$x + 26}] [expr {$y + $reach}]
         dict lappend spans $net [expr {$cx + $x}]
     }
 
@@ -147,42 +180,111 @@ proc ermine::kit_device {type w l count side} {
         viasrc 0 viadrn 0 viagate 0 full_metal 1 doports 0]
 }
 
-# A cell of one row of fingers over a bulk tap row. below: source and
-# drain rows, nearest the devices first. above: gate rows, nearest first.
-# straps: pairs of rows joined by Metal3 straps at both ends of the row, the
-# first pair outermost, so the cell stays a mirror image of itself. Returns
-# the cell's size, the centre of the row and a terminal on every row.
-proc ermine::row_cell {type w l bus columns gates below above straps} {
-    set count [llength $gates]
+# Stubs of each net in each row: source and drain columns for the nets
+# below, fingers for the nets above
+proc ermine::row_stubs {columns gates below above} {
+    set stubs {}
+    foreach net $below {
+        dict set stubs $net [llength [lsearch -all -exact $columns $net]]
+    }
+    foreach net $above {
+        dict set stubs $net [llength [lsearch -all -exact $gates $net]]
+    }
+    return $stubs
+}
+
+# A cell of rows of fingers, each over its own bulk tap row, bottom row
+# first in columns_rows and gates_rows. below: source and drain rows,
+# nearest the devices first. above: gate rows, nearest first. joins: groups
+# of nets strapped together on Metal3 at both ends. currents: net -> amperes,
+# which size every bus, strap and via stack, each row's bus for its own share
+# flowing out at one end and each strap for its whole net.
+#
+# One row keeps its buses' pins at both ends of a current-carrying bus and
+# straps only the joined nets. More rows strap every net at both ends, each
+# strap with a pin at its top end. The cell stays a mirror image of itself.
+# Returns the cell's size, the centre of the rows, the y of each row's
+# devices, and the pins of every port.
+proc ermine::row_cell {type w l bus columns_rows gates_rows below above joins currents ports} {
+    set row_count [llength $gates_rows]
+    set count [llength [lindex $gates_rows 0]]
     set pmos [expr {$type eq "sg13_lv_pmos"}]
     set device [ermine::kit_device $type $w $l $count top]
     set geometry [ermine::row_geometry $w $l]
     set bus_i [ermine::iu $bus]
-    set offsets [ermine::row_offsets $geometry $bus_i]
-    set step [dict get $offsets step]
-    set rows {}
-    foreach net $below index [lsearch -all $below *] {
-        dict set rows $net [expr {[dict get $offsets sd] - $index * $step}]
+    set nets [concat $below $above]
+
+    # each row's share of every net, and the widest share
+    set stubs_rows [lmap columns $columns_rows gates $gates_rows {ermine::row_stubs $columns $gates $below $above}]
+    set widths {}
+    set cuts {}
+    foreach net $nets {
+        set total 0
+        foreach stubs $stubs_rows {
+            incr total [dict get $stubs $net]
+        }
+        set amperes [ermine::current_of $currents $net]
+        set widest 0.0
+        foreach stubs $stubs_rows {
+            set share [expr {$total > 0 ? $amperes * [dict get $stubs $net] / $total : 0.0}]
+            set widest [expr {max($widest, $share)}]
+        }
+        dict set share_of $net $total
+        if {$amperes > 0} {
+            # two Via1 cuts stacked across the bus on every stub
+            dict set cuts $net 2
+            dict set widths $net [ermine::line_width Metal2 $widest [expr {max($bus_i, [ermine::cuts_span 2 1])}]]
+        } else {
+            dict set cuts $net 1
+            dict set widths $net $bus_i
+        }
     }
-    foreach net $above index [lsearch -all $above *] {
-        dict set rows $net [expr {[dict get $offsets gate] + $index * $step}]
-    }
+    set rows [ermine::row_levels $geometry $below $above $widths]
     set half_row [expr {$count * [dict get $geometry pitch] / 2}]
 
-    # n-well margin of a pMOS row, room for the straps
+    # Metal3 straps: the joined groups on one row, every net on more
+    set groups $joins
+    if {$row_count > 1} {
+        foreach net $nets {
+            if {[lsearch -exact [join $joins] $net] < 0} {
+                lappend groups [list $net]
+            }
+        }
+    }
     set well [expr {$pmos ? 62 : 0}]
-    set strap_count [expr {[llength $straps] / 2}]
-    set margin [expr {$strap_count > 0 ? 120 * $strap_count - 30 : 0}]
+    set strap_x $well
+    set straps {}
+    foreach group $groups {
+        set amperes 0.0
+        set columns_needed 1
+        foreach net $group {
+            set amperes [expr {$amperes + [ermine::current_of $currents $net]}]
+            set per_column [ermine::cuts_along [dict get $widths $net] 1]
+            foreach stubs $stubs_rows {
+                set total [dict get $share_of $net]
+                set share [expr {$total > 0 ? [ermine::current_of $currents $net] * [dict get $stubs $net] / $total : 0.0}]
+                set needed [ermine::cut_count Via2 $share]
+                set columns_needed [expr {max($columns_needed, ($needed + $per_column - 1) / $per_column)}]
+            }
+        }
+        if {$row_count == 1} {
+            set strap_width 60
+        } else {
+            set strap_width [ermine::line_width Metal3 $amperes [expr {max(60, [ermine::cuts_span $columns_needed 10])}]]
+        }
+        lappend straps [list $group $strap_x $strap_width]
+        set strap_x [expr {$strap_x + $strap_width + 60}]
+    }
+
     set tap_height 100
     set tap_space 60
-    set ox [expr {$well + $margin + $half_row + 30}]
-    set oy [expr {-([dict get $rows [lindex $below end]] - $bus_i / 2) + $tap_height + $tap_space + $well}]
+    set ox [expr {$strap_x + $half_row + 30}]
     set width [expr {2 * $ox}]
-    set height [expr {$oy + [dict get $rows [lindex $above end]] + $bus_i / 2}]
+    set low [expr {[dict get $rows [lindex $below end]] - [dict get $widths [lindex $below end]] / 2}]
+    set high [expr {[dict get $rows [lindex $above end]] + [dict get $widths [lindex $above end]] / 2}]
+    set band [expr {$tap_height + $tap_space + $well - $low + $high}]
 
-    # bulk tap row under the buses
     if {$pmos} {
-        ermine::rect nwell 0 0 $width [expr {$oy + [dict get $geometry diff_top] + 62}]
         set tap nsd
         set tap_contact nsc
     } else {
@@ -190,44 +292,116 @@ proc ermine::row_cell {type w l bus columns gates below above straps} {
         set tap_contact psc
     }
     set tap_x1 [expr {$width - $well}]
-    ermine::rect $tap $well $well $tap_x1 [expr {$well + $tap_height}]
-    ermine::rect m1 $well $well $tap_x1 [expr {$well + $tap_height}]
-    ermine::rect $tap_contact [expr {$well + 24}] [expr {$well + 34}] [expr {$tap_x1 - 24}] [expr {$well + 66}]
+    set centres {}
+    set pins {}
+    set bus_boxes {}
+    set bus_shares {}
+    for {set row 0} {$row < $row_count} {incr row} {
+        set base [expr {$row * ($band + 60)}]
+        set oy [expr {$base + $tap_height + $tap_space + $well - $low}]
+        lappend centres $oy
 
-    set spans [ermine::row $device $w $l $columns $gates $rows $ox $oy 1]
+        # bulk tap row under the buses
+        ermine::rect $tap $well [expr {$base + $well}] $tap_x1 [expr {$base + $well + $tap_height}]
+        ermine::rect m1 $well [expr {$base + $well}] $tap_x1 [expr {$base + $well + $tap_height}]
+        ermine::rect $tap_contact [expr {$well + 24}] [expr {$base + $well + 34}] [expr {$tap_x1 - 24}] [expr {$base + $well + 66}]
 
-    # buses on Metal2, the strapped ones out to their straps
-    set reach {}
-    set x [expr {$well + 30}]
-    foreach {first second} $straps {
-        dict set reach $first $x
-        dict set reach $second $x
-        incr x 120
+        set spans [ermine::row $device $w $l [lindex $columns_rows $row] [lindex $gates_rows $row] $rows $ox $oy 1 $cuts]
+
+        # buses on Metal2, the strapped ones out to their straps
+        dict for {net y} $rows {
+            if {![dict exists $spans $net]} {
+                continue
+            }
+            set y [expr {$oy + $y}]
+            set bus_width [dict get $widths $net]
+            set strap ""
+            foreach item $straps {
+                if {$net in [lindex $item 0]} {
+                    set strap $item
+                }
+            }
+            if {$strap ne ""} {
+                set from [lindex $strap 1]
+                set box [ermine::bus [dict get $spans $net] $y $bus_width $from [expr {$width - $from}]]
+            } else {
+                set box [ermine::bus [dict get $spans $net] $y $bus_width]
+            }
+            dict lappend bus_boxes $net $box
+            dict lappend bus_shares $net [llength [dict get $spans $net]]
+        }
     }
+    set height [expr {$row_count * $band + ($row_count - 1) * 60}]
+    if {$pmos} {
+        ermine::rect nwell 0 0 $width [expr {[lindex $centres end] + [dict get $geometry diff_top] + 62}]
+    }
+
+    # tap rows joined at both ends of the cell
+    if {$row_count > 1} {
+        set top_tap [expr {($row_count - 1) * ($band + 60) + $well + $tap_height}]
+        ermine::rect m1 $well $well [expr {$well + $tap_height}] $top_tap
+        ermine::rect m1 [expr {$tap_x1 - $tap_height}] $well $tap_x1 $top_tap
+    }
+
+    # straps on Metal3 with their Via2 stacks, mirror images
+    foreach item $straps {
+        lassign $item group x0 strap_width
+        set boxes {}
+        foreach net $group {
+            if {[dict exists $bus_boxes $net]} {
+                lappend boxes {*}[dict get $bus_boxes $net]
+            }
+        }
+        set y0 [tcl::mathfunc::min {*}[lmap box $boxes {lindex $box 1}]]
+        set y1 [tcl::mathfunc::max {*}[lmap box $boxes {lindex $box 3}]]
+        foreach left [list $x0 [expr {$width - $x0 - $strap_width}]] {
+            set right [expr {$left + $strap_width}]
+            ermine::rect m3 $left [expr {$y0 - 30}] $right [expr {$y1 + 30}]
+            foreach net $group {
+                if {![dict exists $bus_boxes $net]} {
+                    continue
+                }
+                set total [dict get $share_of $net]
+                foreach box [dict get $bus_boxes $net] stubs [dict get $bus_shares $net] {
+                    set share [expr {$total > 0 ? [ermine::current_of $currents $net] * $stubs / $total : 0.0}]
+                    set n [expr {$row_count == 1 ? 1 : [ermine::cut_count Via2 $share]}]
+                    ermine::cut_array via2 $left [lindex $box 1] $right [lindex $box 3] $n 10 1
+                }
+            }
+            if {$row_count > 1} {
+                foreach net $group {
+                    if {$net in $ports} {
+                        lappend pins [list $net metal3 $left [expr {$y1 + 30 - $strap_width}] $right [expr {$y1 + 30}]]
+                    }
+                }
+            }
+        }
+    }
+
+    # one row: the pins on the buses, at both ends of one that carries current
+    if {$row_count == 1} {
+        dict for {net boxes} $bus_boxes {
+            if {$net ni $ports} {
+                continue
+            }
+            lassign [lindex $boxes 0] x0 y0 x1 y1
+            set side [expr {$y1 - $y0}]
+            lappend pins [list $net metal2 $x0 $y0 [expr {$x0 + $side}] $y1]
+            if {[ermine::current_of $currents $net] > 0} {
+                lappend pins [list $net metal2 [expr {$x1 - $side}] $y0 $x1 $y1]
+            }
+        }
+    }
+    lappend pins [list B metal1 $well $well [expr {$well + $tap_height}] [expr {$well + $tap_height}]]
+
     set terminals {}
-    dict for {net y} $rows {
-        set y [expr {$oy + $y}]
-        if {[dict exists $reach $net]} {
-            set strap [dict get $reach $net]
-            set box [ermine::bus [dict get $spans $net] $y $bus_i [expr {$strap - 30}] [expr {$width - $strap + 30}]]
-        } else {
-            set box [ermine::bus [dict get $spans $net] $y $bus_i]
-        }
-        lassign $box x0 y0
-        dict set terminals $net [list metal2 $x0 $y0 [expr {$x0 + $bus_i}] [expr {$y0 + $bus_i}]]
-    }
-    foreach {first second} $straps {
-        set strap [dict get $reach $first]
-        set ya [expr {$oy + [dict get $rows $first]}]
-        set yb [expr {$oy + [dict get $rows $second]}]
-        foreach x [list $strap [expr {$width - $strap}]] {
-            ermine::rect m3 [expr {$x - 30}] [expr {min($ya, $yb) - 30}] [expr {$x + 30}] [expr {max($ya, $yb) + 30}]
-            ermine::via2 $x $ya
-            ermine::via2 $x $yb
+    foreach pin $pins {
+        if {![dict exists $terminals [lindex $pin 0]]} {
+            dict set terminals [lindex $pin 0] [lrange $pin 1 end]
         }
     }
-    dict set terminals B [list metal1 $well $well [expr {$well + $tap_height}] [expr {$well + $tap_height}]]
-    return [dict create width $width height $height ox $ox terminals $terminals device $device]
+    return [dict create width $width height $height ox $ox centres $centres terminals $terminals \
+        pins $pins device $device]
 }
 
 # diffusion columns of two-finger units: the middle of a unit is its drain,

@@ -342,7 +342,7 @@ proc ermine::spiral {params} {
     set ind [list 0 [ermine::um $ind_bottom] [ermine::um $width] [ermine::um $height]]
     set spiral [dict create params $p ind $ind nets {LA LB VSS}]
     return [dict create bbox [list 0 0 [ermine::um $width] [ermine::um $height]] \
-        axis [ermine::um $cx] terminals [ermine::to_um $terminals] ports {LA LB VSS} bulk VSS \
+        axis [ermine::um $cx] terminals [ermine::to_um $terminals] ports {LA LB VSS} bulk VSS carriers {LA LB} \
         value [ermine::spiral_value $p] segments $segments ind $ind spirals [list $spiral]]
 }
 

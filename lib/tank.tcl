@@ -165,7 +165,7 @@ proc ermine::tank {params} {
 
     units {*}$saved_units
     return [dict create bbox [list 0 0 [ermine::um $width] [ermine::um $height]] axis [ermine::um $axis] \
-        terminals [ermine::to_um $terminals] ports {A B VSS} bulk VSS spirals $spirals \
+        terminals [ermine::to_um $terminals] ports {A B VSS} bulk VSS carriers {A B X} spirals $spirals \
         value [dict create spiral [dict get $spiral value] dc_block [dict get $parts dc_block value] \
                    c_ab [dict get $parts c_ab value]]]
 }

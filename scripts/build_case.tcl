@@ -17,6 +17,9 @@ set failed [catch {
     set channel [open [file join $build cases $cell.dict] w]
     puts $channel $result
     close $channel
+    set channel [open [file join $build cases $cell.currents] w]
+    puts -nonewline $channel [currents_text $result [file join tests cases [file tail $path]]]
+    close $channel
 
     # centreline pieces and via groups of a spiral, for the model's checks
     if {[dict exists $result segments]} {

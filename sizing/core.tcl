@@ -163,6 +163,15 @@ proc sizing::op_control {} {
     foreach {name vector} $prints {
         lappend lines "echo \"$name = \$&$vector\""
     }
+
+    # the switches' current into A, and the IF load's current taken as the
+    # drain current of M3 and M5, which equals it at DC because CL carries none
+    lappend lines \
+        "let i_node = -vsa#branch" \
+        "let i_if = [sizing::device_vector m3 nmos ids] + [sizing::device_vector m5 nmos ids]" \
+        "echo \"i_node = \$&i_node\"" \
+        "echo \"i_if = \$&i_if\""
+
     foreach {name type} [concat $bias_devices $core_devices] {
         lappend lines \
             "let vds_$name = abs([sizing::device_vector $name $type vds])" \
@@ -183,10 +192,13 @@ proc sizing::cycle_control {settle periods frequency} {
     set stop [expr {$settle + $periods / double($frequency)}]
     set window "from=$start to=$stop"
     set lines [list ".control" "set num_threads=1" \
-        "save all [sizing::device_vector m1 nmos vdss]" \
+        "save all [sizing::device_vector m1 nmos vdss] [sizing::device_vector m3 nmos ids] [sizing::device_vector m5 nmos ids]" \
         "tran $step $stop 0" \
         "meas tran meas_m1 avg i(vm1) $window" \
         "meas tran meas_p1 avg i(vp1) $window" \
+        "meas tran meas_node avg i(vsa) $window" \
+        "let if_load = [sizing::device_vector m3 nmos ids] + [sizing::device_vector m5 nmos ids]" \
+        "meas tran meas_if_load avg if_load $window" \
         "meas tran meas_vdd avg i(vdd) $window" \
         "let if_common = (v(ifp) + v(ifn)) / 2" \
         "meas tran meas_if avg if_common $window" \
@@ -201,11 +213,15 @@ proc sizing::cycle_control {settle periods frequency} {
         "let t_end = time\[length(time) - 1\]" \
         "let i_m1 = meas_m1" \
         "let i_p1 = -meas_p1" \
+        "let i_node = -meas_node" \
+        "let i_if = meas_if_load" \
         "let i_vdd = -meas_vdd" \
         "let gate_amplitude = meas_gate_max - meas_gate" \
         "echo \"t_end = \$&t_end\"" \
         "echo \"i_m1 = \$&i_m1\"" \
         "echo \"i_p1 = \$&i_p1\"" \
+        "echo \"i_node = \$&i_node\"" \
+        "echo \"i_if = \$&i_if\"" \
         "echo \"i_vdd = \$&i_vdd\"" \
         "echo \"v_if = \$&meas_if\"" \
         "echo \"v_a = \$&meas_a\"" \

@@ -3,7 +3,7 @@ namespace eval sizing {
     variable settle 60e-9
     variable periods 24
     variable cycle_figures {
-        t_end i_m1 i_p1 i_vdd v_if v_a v_a_min vds_on_min m1_margin_min gate_amplitude
+        t_end i_m1 i_p1 i_node i_if i_vdd v_if v_a v_a_min vds_on_min m1_margin_min gate_amplitude
     }
 }
 

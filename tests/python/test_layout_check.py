@@ -586,17 +586,21 @@ def test_built_quad_moved_shape_is_named(tmp_path, built, layer, name):
     assert min(abs(x - centre.x), abs(x - (2 * axis - centre.x))) < 0.2 and abs(y - centre.y) < 0.2, (x, y, centre)
 
 
-# one Via3 cut of the IF crossover taken out, which parts IFN from one of
-# its drain buses
+# the Via3 stack of one IF crossover joint taken out, which parts IFN from
+# one of its drain buses
 def test_built_quad_if_nets_differ(tmp_path, built):
     layout, top = built_copy("quad_min")
     shapes = top.shapes(layout.find_layer(49, 0))
-    lowest = min(shapes.each(), key=lambda shape: (shape.bbox().bottom, shape.bbox().left))
-    shapes.erase(lowest)
+    lowest = min(shapes.each(), key=lambda shape: (shape.bbox().bottom, shape.bbox().left)).bbox()
+    joint = [shape for shape in shapes.each() if abs(shape.bbox().center().x - lowest.center().x) < 100]
+    assert len(joint) == 2
+    for shape in joint:
+        shapes.erase(shape)
     result, output = check_copy(tmp_path, layout, "quad_min")
     assert result == 1, output
-    assert "FAIL nets IFP and IFN differ: Metal1 0.681200 against 0.340600 um2" in output
-    assert "Via3 2 against 1 cuts" in output
+    # IFN keeps one of its two drain columns, each with a stub of two cuts
+    assert "FAIL nets IFP and IFN differ: Metal1 1.029600 against 0.514800 um2; Via1 4 against 2 cuts" in output
+    assert "Via3 4 against 2 cuts" in output
 
 
 # The outer row taken out on all four sides leaves a closed one-row ring,

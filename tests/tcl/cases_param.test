@@ -21,9 +21,11 @@ foreach {name message} {
 set sized_values [read_param $sized_path]
 test cases-param-case {a case takes its sizes from the sizing's parameter file} -body {
     set case [read_case [file join $root tests cases quad_mixer.tcl]]
-    list [lsort [dict keys $case]] [dict get $case params]
-} -result [list {cell generator params} \
-    [list w [dict get $sized_values sw_w] l [dict get $sized_values sw_l] fingers [dict get $sized_values sw_fingers] dummies 2]]
+    list [lsort [dict keys $case]] [dict get $case params] [dict get $case currents]
+} -result [list {cell currents generator params} \
+    [list w [dict get $sized_values sw_w] l [dict get $sized_values sw_l] fingers [dict get $sized_values sw_fingers] dummies 2] \
+    [list A [dict get $sized_values node_current] B [dict get $sized_values node_current] \
+        IFP [dict get $sized_values if_current] IFN [dict get $sized_values if_current]]]
 
 test cases-param-case-garbled {a case stops on a garbled parameter file} -setup {
     set saved $sized_path

@@ -94,3 +94,51 @@ test quad-netlist {four switches with their nets, dummies left out} -body {
     set lines [split [string trim [ermine::quad_netlist quad_x $good]] \n]
     list [lindex $lines 0] [llength $lines] [lindex $lines 1] [lindex $lines 3] [lindex $lines 5] [lindex $lines 7]
 } -result {{.subckt quad_x IFP IFN LOP LON A B VSS} 10 {XM30 IFP LOP A VSS sg13_lv_nmos w=0.300u l=0.130u ng=1} {XM40 IFN LON A VSS sg13_lv_nmos w=0.300u l=0.130u ng=1} {XM50 IFP LON B VSS sg13_lv_nmos w=0.300u l=0.130u ng=1} {XM60 IFN LOP B VSS sg13_lv_nmos w=0.300u l=0.130u ng=1}}
+
+foreach {name change message} {
+    current-net {currents {LO 1e-3}} {*currents names LO, which is not a port*}
+    current-negative {currents {A -1e-3}} {*current of A "-1e-3" is not a number of amperes*}
+    current-word {currents {A much}} {*current of A "much" is not a number of amperes*}
+    current-odd {currents {A}} {*currents "A" is not a list of nets and amperes*}
+} {
+    test quad-bad-$name "quad refuses $change" -body {
+        ermine::quad_check [dict merge $good $change]
+    } -returnCodes error -match glob -result $message
+}
+
+# the source buses come out at both ends of the cell
+foreach cell {quad_min quad_n20_l013 quad_n36_l013 quad_mixer ring_quad_mixer} {
+    test quad-source-pins-$cell "A and B of $cell pinned at both ends of their buses" -body {
+        set result [read_result $cell]
+        lassign [dict get $result bbox] x0 y0 x1 y1
+        lmap net {A B} {
+            set pins [lsearch -all -inline -index 0 [dict get $result pins] $net]
+            set xs [lsort -real [lmap pin $pins {lindex $pin 2}]]
+            list [llength $pins] [lsort -unique [lmap pin $pins {lindex $pin 1}]] \
+                [expr {[lindex $xs end] - [lindex $xs 0] > ($x1 - $x0) / 2}]
+        }
+    } -result {{2 metal2 1} {2 metal2 1}}
+}
+
+# Magic reads a stack of cuts 0.22 um apart back as one contact tile, whose
+# long side tells the cuts at their pitch of 82 internal units
+proc quad_cuts {tile} {
+    lassign $tile x0 y0 x1 y1
+    return [expr {(max($x1 - $x0, $y1 - $y0) - 40) / 82 + 1}]
+}
+
+# 1.238 mA of node current on Metal2 at 2 mA/um is 0.619 um, 0.62 um on
+# the 10 nm grid; half the IF current, 0.619 mA, takes 2 cuts of 0.4 mA on
+# each Via2 and Via3 joint, beside one Via2 cut at each end of the two LO
+# straps
+test quad-sized-mixer {quad_mixer's source bus width and IF cut counts} -body {
+    set sized [read_param $sized_path]
+    set result [read_result quad_mixer]
+    set pin [lsearch -inline -index 0 [dict get $result pins] A]
+    readback_load [file join $build gds quad_mixer.gds] quad_mixer
+    set tiles [readback_tiles quad_mixer]
+    list [format %.3f [expr {[lindex $pin 5] - [lindex $pin 3]}]] \
+        [format %.3f [expr {ceil([dict get $sized node_current] * 1e3 / 2.0 * 100 - 1e-9) / 100}]] \
+        [lsort -integer [lmap tile [dict get $tiles via3] {quad_cuts $tile}]] \
+        [lsort -integer [lmap tile [dict get $tiles via2] {quad_cuts $tile}]]
+} -result {0.620 0.620 {2 2 2 2} {1 1 1 1 2 2 2 2}}

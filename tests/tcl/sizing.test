@@ -172,7 +172,7 @@ test sizing-bias-names-device {a bias device out of saturation is named} -body {
 } -returnCodes error -match glob -result {*bias device fc*}
 
 # a cycle run must reach its last point and print every figure
-set cycle_good {t_end 1e-7 i_m1 1.6e-3 i_p1 4e-4 i_vdd 3.4e-3 v_if 0.7 v_a 0.5 v_a_min 0.4
+set cycle_good {t_end 1e-7 i_m1 1.6e-3 i_p1 4e-4 i_node 1.2e-3 i_if 1.2e-3 i_vdd 3.4e-3 v_if 0.7 v_a 0.5 v_a_min 0.4
     vds_on_min 0.09 m1_margin_min 0.3 gate_amplitude 0.37}
 test sizing-cycle-check-good {a whole run passes} -body {
     dict get [sizing::cycle_check tt $cycle_good 1e-7] i_m1
@@ -186,6 +186,10 @@ test sizing-cycle-check-missing {a run that printed no M1 current} -body {
     sizing::cycle_check tt [dict remove $cycle_good i_m1] 1e-7
 } -returnCodes error -result {sizing: the cycle run tt printed no i_m1, so it did not finish}
 
+test sizing-cycle-check-missing-if {a run that printed no IF load current} -body {
+    sizing::cycle_check tt [dict remove $cycle_good i_if] 1e-7
+} -returnCodes error -result {sizing: the cycle run tt printed no i_if, so it did not finish}
+
 test sizing-cycle-check-empty {a run that printed nothing} -body {
     sizing::cycle_check tt [sizing::figures tt ""] 1e-7
 } -returnCodes error -result {sizing: the cycle run tt printed no t_end, so it did not finish}
@@ -193,6 +197,79 @@ test sizing-cycle-check-empty {a run that printed nothing} -body {
 test sizing-cycle-garbled {a mean that is no number} -body {
     sizing::figures tt "t_end = 1e-7\ni_m1 = \$&meas_m1"
 } -returnCodes error -result {sizing: tt printed i_m1 = $&meas_m1, which is not a number}
+
+# the largest DC current of each terminal over corners and states, the
+# largest of each figure at another place in the two orders
+set dc_crossing {
+    tt {i_m1 1.45e-3 i_node 0.76e-3 i_p1 0.69e-3 i_if 0.76e-3}
+    ss {i_m1 1.44e-3 i_node 0.78e-3 i_p1 0.70e-3 i_if 0.78e-3}
+}
+set dc_mean {
+    tt {i_m1 1.60e-3 i_node 1.24e-3 i_p1 0.37e-3 i_if 1.22e-3}
+    ss {i_m1 1.63e-3 i_node 1.21e-3 i_p1 0.42e-3 i_if 1.23e-3}
+}
+set dc_expected [list tc_current {1.63e-3 ss mean} node_current {1.24e-3 tt mean} \
+    p_current {0.70e-3 ss crossing} if_current {1.23e-3 ss mean}]
+
+foreach {name states corners} [list \
+    crossing-first [dict create crossing $dc_crossing mean $dc_mean] {tt ss} \
+    mean-first [dict create mean $dc_mean crossing $dc_crossing] {ss tt}] {
+    test sizing-dc-currents-$name "largest DC currents, corners $corners, states [dict keys $states]" -body {
+        sizing::dc_currents $states $corners
+    } -result $dc_expected
+}
+
+foreach {name state corner figure value} {
+    garbled crossing tt i_p1 abc
+    nan mean ss i_m1 nan
+    zero mean ss i_node 0
+    negative crossing tt i_if -0.78e-3
+} {
+    test sizing-dc-currents-$name "$figure $value at $corner ($state) stops the sizing" -body {
+        set states [dict create crossing $dc_crossing mean $dc_mean]
+        dict set states $state $corner $figure $value
+        sizing::dc_currents $states {tt ss}
+    } -returnCodes error -result "sizing: $figure at $corner ($state) is $value, not a positive current"
+}
+
+test sizing-dc-currents-small {a current just above zero is taken} -body {
+    set states [dict create crossing $dc_crossing mean $dc_mean]
+    dict set states crossing tt i_if 1e-12
+    dict get [sizing::dc_currents $states {tt ss}] if_current
+} -result {1.23e-3 ss mean}
+
+test sizing-dc-currents-missing {a run that printed no IF load current} -body {
+    set states [dict create crossing $dc_crossing mean $dc_mean]
+    dict unset states mean ss i_if
+    sizing::dc_currents $states {tt ss}
+} -returnCodes error -result {sizing: run ss printed no i_if}
+
+test sizing-dc-currents-corner-missing {a corner with no run} -body {
+    sizing::dc_currents [dict create crossing $dc_crossing mean $dc_mean] {tt ss ff}
+} -returnCodes error -result {sizing: run ff printed no i_m1}
+
+# the currents follow the tank in the order of the table, whatever their
+# order in the dict, each to 0.1 percent
+test sizing-param-currents {DC currents written after ab_units} -body {
+    set path [file join [pwd] sizing_param_currents.param]
+    set currents {if_current {1.23819e-3 ss_bcs mean} p_current {0.703184e-3 ff crossing}
+        tc_current {1.63498e-3 ss_bcs mean} node_current {1.23807e-3 ss_bcs mean}}
+    sizing::write_param $path {tc_w 2.4} {w 8.0 ab_w 15.41 ab_units 1} $currents
+    set written [read_param $path]
+    set result [list [lrange [dict keys $written] end-4 end]]
+    dict for {name largest} $currents {
+        set value [lindex $largest 0]
+        if {abs([dict get $written $name] / $value - 1) > 1e-3} {
+            lappend result "$name [dict get $written $name] against $value"
+        }
+    }
+    set result
+} -result {{ab_units tc_current node_current p_current if_current}}
+
+test sizing-param-currents-missing {a DC current the sizing did not find} -body {
+    sizing::write_param [file join [pwd] sizing_param_missing.param] {tc_w 2.4} {ab_units 1} \
+        {tc_current {1.6e-3 ss mean} node_current {1.2e-3 ss mean} p_current {0.7e-3 ff crossing}}
+} -returnCodes error -result {sizing: no DC current if_current to write}
 
 # means and the latch bound
 test sizing-trapezoid {a ramp averages to its middle} -body {
@@ -307,6 +384,40 @@ test sizing-cycle-second-deck {M1 and core current at tt within 2 percent of a s
         if {abs($sizing_value / $hand_value - 1) > 0.02} {
             lappend result "$name $sizing_value against $hand_value"
         }
+    }
+    expr {$result eq "" ? "ok" : $result}
+} -result ok
+
+test sizing-param-committed {the committed parameter file ends with the four DC currents} -body {
+    lrange [dict keys $sized] end-4 end
+} -result {ab_units tc_current node_current p_current if_current}
+
+# Kirchhoff at node A and the IF load against the switches' current at tt,
+# at the LO crossing and on the mean over the cycle
+test sizing-dc-crossing-tt {node and pMOS current make M1's within 1 percent, IF and node current equal at the crossing} -body {
+    set op [dict get [sizing::operating $sized_design tt [file join [pwd] sizing_dc_crossing]] tt]
+    lassign [lmap figure {i_m1 i_node i_p1 i_if} {dict get $op $figure}] i_m1 i_node i_p1 i_if
+    puts "DC currents at tt, LO at the crossing: M1 $i_m1, node $i_node, pMOS $i_p1, IF $i_if A"
+    set result {}
+    if {abs(($i_node + $i_p1) / $i_m1 - 1) > 0.01} {
+        lappend result "node $i_node and pMOS $i_p1 against M1 $i_m1"
+    }
+    if {abs($i_if / $i_node - 1) > 0.001} {
+        lappend result "IF $i_if against node $i_node"
+    }
+    expr {$result eq "" ? "ok" : $result}
+} -result ok
+
+test sizing-dc-mean-tt {node and pMOS current make M1's within 1 percent, IF and node current within 2 percent on the mean} -body {
+    set cycle [dict get [sizing::cycle $sized_design tt [file join [pwd] sizing_dc_mean]] tt]
+    lassign [lmap figure {i_m1 i_node i_p1 i_if} {dict get $cycle $figure}] i_m1 i_node i_p1 i_if
+    puts "DC currents at tt, mean over the LO cycle: M1 $i_m1, node $i_node, pMOS $i_p1, IF $i_if A"
+    set result {}
+    if {abs(($i_node + $i_p1) / $i_m1 - 1) > 0.01} {
+        lappend result "node $i_node and pMOS $i_p1 against M1 $i_m1"
+    }
+    if {abs($i_if / $i_node - 1) > 0.02} {
+        lappend result "IF $i_if against node $i_node"
     }
     expr {$result eq "" ? "ok" : $result}
 } -result ok
