@@ -48,27 +48,27 @@ CUTS = ["Cont", *VIAS]
 LABEL_DATATYPE = 25
 GDS_HEADER = bytes([0, 6, 0, 2])
 
-# Target sheet resistances in ohm per square, SG13G2 Process Specification
-# section 2.13 (RSMET1 to RSTM2), and target resistances of one cut in ohms,
-# section 2.14 (RVIA1 to RTV2). They only set how the current divides between
-# parallel paths. Cont carries no resistance here because the current is
-# forced into Met1 at the contacts.
+# Sheet resistances in ohm per square and resistances of one cut in ohms,
+# from RESISTANCE of each layer in the kit's technology LEF
+# (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef). They only set how the current
+# divides between parallel paths. Cont carries no resistance here because
+# the current is forced into Metal1 at the contacts.
 SHEET_OHMS = {
-    "Metal1": 0.110,
-    "Metal2": 0.088,
-    "Metal3": 0.088,
-    "Metal4": 0.088,
-    "Metal5": 0.088,
-    "TopMetal1": 0.018,
-    "TopMetal2": 0.011,
+    "Metal1": 0.135,
+    "Metal2": 0.103,
+    "Metal3": 0.103,
+    "Metal4": 0.103,
+    "Metal5": 0.103,
+    "TopMetal1": 0.021,
+    "TopMetal2": 0.0145,
 }
 CUT_OHMS = {
-    "Via1": 9.0,
-    "Via2": 9.0,
-    "Via3": 9.0,
-    "Via4": 9.0,
-    "TopVia1": 2.2,
-    "TopVia2": 1.1,
+    "Via1": 20.0,
+    "Via2": 20.0,
+    "Via3": 20.0,
+    "Via4": 20.0,
+    "TopVia1": 4.0,
+    "TopVia2": 2.2,
 }
 
 # contact cuts whose boxes, grown by this much, touch form one column

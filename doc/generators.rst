@@ -3,12 +3,41 @@ Generators
 
 Every generator is one Tcl proc in its own file under ``lib/``, loaded into the namespace ``ermine`` by ``lib/ermine.tcl``. A generator draws into Magic's edit cell on the 5 nm grid with the lower left corner of its bounding box at the origin, and returns a dict with the bounding box (``bbox``, in um), the mirror axis where the cell has one (``axis``), the port order of its netlist (``ports``), the name of its bulk port (``bulk``) and each terminal as ``layer x0 y0 x1 y1`` in um. Port labels are placed on metal drawn in the cell itself. A second proc of the same file, ``ermine::NAME_netlist CELL PARAMS``, writes the matching ``.subckt`` with one kit device per finger. Dummies are left out of the netlist, because LVS drops shorted devices.
 
-Transistors come from the kit's Magic generator (``magic::gencell_makecell sg13g2::TYPE``) as one row of fingers with poly contacts on one side. ``lib/row.tcl`` places such a row, drops a Metal1 stub and a Via1 cut from every diffusion column and every gate to its Metal2 row, and straps dummy gates to the column at their end of the row. The pair, the mirror and the quad are drawn with it, and the pair and the mirror share its cell of one row over a bulk tap row.
+Transistors come from the kit's Magic generator (``magic::gencell_makecell sg13g2::TYPE``) as one row of fingers with poly contacts on one side. ``lib/row.tcl`` places such a row, drops a Metal1 stub with its Via1 cuts from every diffusion column and every gate to its Metal2 row, and straps dummy gates to the column at their end of the row. The pair, the mirror and the quad are drawn with it, and the pair and the mirror share its cell of one or more rows, each over its own bulk tap row.
+
+Current density
+---------------
+
+Each case states the DC current of every port that carries one (``currents`` in its case file, net and amperes), and the pair, the mirror, the quad and the resistor array size their wiring from it by the kit's limits in ``lib/current_limits.txt``. The limits are those of the SG13G2 Process Specification, section 2.15 (Maximum Current Densities), which states them for a lifetime of 11 years at 105 C and gives no figure or derating for 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - limit
+   * - Metal1
+     - 0.36 mA at 0.16 to 0.36 um, 1 mA/um above
+   * - Metal2 to Metal5
+     - 0.6 mA at 0.2 to 0.3 um, 2 mA/um above
+   * - TopMetal1, TopMetal2
+     - 15 and 16 mA/um
+   * - Cont
+     - 0.3 mA per cut
+   * - Via1 to Via4
+     - 0.4 mA per cut
+   * - TopVia1, TopVia2
+     - 1.4 and 10 mA per cut
+
+A bus is sized for the whole current of its net leaving at either end, since the cell does not know which end the block's wiring takes, and a bus that carries current has a pin at both ends. Every stub of a carrying net lands on its bus with two Via1 cuts stacked across it, so its bus is at least 0.61 um wide, and every via stack of a carrying branch has at least two cuts. Nets that carry no DC current (gates, LO lines) keep single cuts and the width of ``bus``. The cut arrays fill whole columns, so a stack stays its own mirror image. ``make check`` holds every built case to the same limits (README, own checks).
+
+Cut counts are rounded up from the current, and widths are rounded up to the 10 nm grid. For example, the quad_mixer source bus carries the sizing's node current of 1.238 mA, which needs 0.619 um of Metal2 and is drawn 0.62 um wide.
 
 ermine::pair
 ------------
 
-Two matched devices in common-centroid order. Two-finger units (source, drain, source) are placed A B B A along the row, so both centroids lie on the vertical axis and both row ends are source. Dummy fingers at both ends have gate, source and drain on S. A bulk tap row under the buses ties the substrate (nMOS) or the n-well (pMOS), so the cell meets LU.b and LU.a on its own. Drains and the source run on Metal2 rows below the devices and the gates on Metal2 rows above them.
+Two matched devices in common-centroid order. Two-finger units (source, drain, source) are placed A B B A along the row, so both centroids lie on the vertical axis and both row ends are source. Dummy fingers at both ends of every row have gate, source and drain on S. A bulk tap row under the buses ties the substrate (nMOS) or the n-well (pMOS), so the cell meets LU.b and LU.a on its own. Drains and the source run on Metal2 rows below the devices and the gates on Metal2 rows above them.
+
+With ``rows`` above 1 the fingers are folded into rows of equal length stacked upwards, A B B A in the first row, B A A B in the second and so on. Every row holds as many fingers of A as of B, so both centroids lie on the centre of the cell in both axes, and the alternation puts A and B next to each other across the rows as well. Each row keeps its own dummies and its own tap row, and the tap rows are joined by Metal1 at both ends of the cell. Every net then runs on a Metal3 strap at each end of the cell, which joins its buses in all rows through Via2 stacks sized from each row's share of the current, and each strap carries a pin at its top end. The design-size transconductor cases are folded (pair_n77_l013 in 4 rows, pair_mixer in 3), so that the cell's sides stay within 4 to 1.
 
 With ``wiring cross`` each gate row is joined to the other device's drain row by Metal3 straps at both ends of the row (G1 to D2 on the outer strap, G2 to D1 on the inner one). The straps are repeated at both ends, so the cell stays a mirror image of itself. This is the cross-coupled pMOS injection pair MP1, MP2 of the mixer, with S and B both on VDD in use.
 
@@ -40,7 +69,13 @@ A pMOS pair sits in one n-well rectangle that covers the row and the tap row, 0.
      - ``straight``, or ``cross`` for gate of A on D2 and gate of B on D1
    * - bus
      - 0.3
-     - width of the Metal2 rows in um, at least 0.3
+     - width of the Metal2 rows in um, at least 0.3, for nets that carry no current
+   * - rows
+     - 1
+     - rows of fingers; fingers must be a multiple of 4 times rows
+   * - currents
+     - none
+     - DC current of each port in A, which sizes the buses, straps and stacks
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +122,9 @@ The cross-coupled switching quad of a Gilbert cell, four sg13_lv_nmos switches o
 
 The quad is two rows of fingers mirrored in y about a routing channel. The upper row holds M3 on the left and M4 on the right, both on source A. The lower row holds M6 on the left and M5 on the right, both on source B, with its poly contacts at the bottom. Each row has its dummies at both ends, strapped to its own source. The Metal2 source buses (A, B) and the drain buses run in the channel, and the LO buses run along the top and bottom edges.
 
-Mirrored about the vertical axis, the layout maps M3 onto M4 and M6 onto M5. LOP then lies wholly on the left and LON wholly on the right, joined top to bottom by a Metal3 strap each, so the two LO nets are mirror images with the same length, layers, vias and coupling to A, B and their own IF side. A net that crosses the axis is mapped onto itself, so a layout in which the mirror exchanges two nets can't have either of them cross the axis. In a Gilbert quad one pair of exchanged nets must cross, and this generator lets IFP and IFN do so because they carry only the IF. They cross in the channel, each on a Metal4 bar of its own that two Via3 cuts join to its two Metal3 straps, IFP to the inner pair and IFN to the outer. Both bars span the outer straps, and the IFP bar passes over the IFN straps without a cut, so each net has two Via2 cuts, two Via3 cuts, two straps of the same length and one bar of the same length, with every metal shape mirrored. Only the four Via2 cuts that land the straps on the drain buses have no mirror image. The symmetry check leaves out exactly those, listed by their boxes in ``checks/layout.toml``, and holds IFP and IFN to the same metal area on every layer and the same cuts. The two bars sit at different heights in the channel, so their coupling is not the same: in signoff's pex netlist of quad_mixer (clean-clone ``bash .ci/run`` at commit b5ab716) IFN has 1.844 fF to VSS and IFP 1.754 fF, while their coupling to A and B agrees within 0.1 percent.
+Mirrored about the vertical axis, the layout maps M3 onto M4 and M6 onto M5. LOP then lies wholly on the left and LON wholly on the right, joined top to bottom by a Metal3 strap each, so the two LO nets are mirror images with the same length, layers, vias and coupling to A, B and their own IF side. A net that crosses the axis is mapped onto itself, so a layout in which the mirror exchanges two nets can't have either of them cross the axis. In a Gilbert quad one pair of exchanged nets must cross, and this generator lets IFP and IFN do so because they carry only the IF. They cross in the channel, each on a Metal4 bar of its own that two Via3 stacks join to its two Metal3 straps, IFP to the inner pair and IFN to the outer. Both bars span the outer straps, and the IFP bar passes over the IFN straps without a cut, so each net has two Via2 stacks, two Via3 stacks, two straps of the same length and one bar of the same length, with every metal shape mirrored. Only the four Via2 stacks that land the straps on the drain buses have no mirror image.
+
+Each source bus carries its whole node current and is pinned at both ends. Each drain bus, strap, stack and bar carries half of its IF current, the share of one row. With the sizing's currents (quad_mixer: 1.238 mA per source node and per IF output) the source buses are 0.62 um wide, the drain buses 0.61 um (two stacked Via1 cuts), the straps and bars 0.31 um, and each Via2 and Via3 stack has two cuts. The symmetry check leaves out exactly those, listed by their boxes in ``checks/layout.toml``, and holds IFP and IFN to the same metal area on every layer and the same cuts. The two bars sit at different heights in the channel, so their coupling is not the same: in signoff's pex netlist of quad_mixer (clean-clone ``bash .ci/run`` at commit b5ab716) IFN has 1.844 fF to VSS and IFP 1.754 fF, while their coupling to A and B agrees within 0.1 percent.
 
 A p+ tap row along the bottom edge ties the substrate.
 
@@ -111,7 +148,10 @@ A p+ tap row along the bottom edge ties the substrate.
      - dummy fingers at each end of each row
    * - bus
      - 0.3
-     - width of the Metal2 buses in um, at least 0.3
+     - width of the Metal2 buses in um, at least 0.3, for nets that carry no current
+   * - currents
+     - none
+     - DC current of each port in A, which sizes the buses, straps, bars and stacks
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +167,7 @@ A p+ tap row along the bottom edge ties the substrate.
      - LO inputs, on the left and right straps
    * - A, B
      - Metal2
-     - source nodes, to the transconductors and the tank
+     - source nodes, to the transconductors and the tank, pinned at both ends
    * - VSS
      - Metal1
      - substrate, the tap row
@@ -140,6 +180,8 @@ An interdigitated current mirror of ratio 1:N, drawn in the same two-finger unit
 The mirror and the transconductor pair take the same finger width and length, so the transconductors run at the mirror's current density. The design-size cases use 1.2 um fingers. With 50 uA into one reference unit of two fingers, 64 output fingers (76.8 um) carry 1.6 mA, and the pair case pair_n77_l013 draws each transconductor in the same 64 fingers.
 
 With ``wiring diode`` the gate row is strapped to the reference drain row by Metal3 straps at both ends of the row, as in the cross-coupled pair. With ``wiring gate`` the gate is a port of its own, for a reference whose drain is held at the level of the quad's source node by a replica.
+
+With ``rows`` above 1 the units are folded as the pair's fingers are, each row a palindrome with its own dummies and tap row. The reference units sit in the middle row of an odd row count, or shared by the two middle rows of an even one, and the output units are spread over the rest, so both centroids lie on the centre of the cell. The straps, pins and stacks are drawn as for the folded pair. mirror_1to32 is drawn in 3 rows.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +212,13 @@ With ``wiring diode`` the gate row is strapped to the reference drain row by Met
      - ``diode``, or ``gate`` for a separate gate port
    * - bus
      - 0.3
-     - width of the Metal2 rows in um, at least 0.3
+     - width of the Metal2 rows in um, at least 0.3, for nets that carry no current
+   * - rows
+     - 1
+     - rows of units; the units must fill the rows evenly, with the reference units in the middle
+   * - currents
+     - none
+     - DC current of each port in A, which sizes the buses, straps and stacks
 
 .. list-table::
    :header-rows: 1

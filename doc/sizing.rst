@@ -277,7 +277,7 @@ The layout cases size every bus and via stack from the DC current it carries, an
      - 1.238
      - ss_bcs, mean over the cycle
 
-These values are from ``make sizing`` at the working tree of this change, on the kit's models with ngspice 45, a run that changed no other line of the parameter file or the figure table. The pMOS device carries most at the crossing, where A equals B, and about half of that on the mean, while M1 carries more on the mean. The node and IF currents therefore peak on the mean. The figure table gives each current per corner in milliamperes, with ``_crossing_ma`` from the operating point and ``_mean_ma`` from the cycle (M1's as ``tc_current_crossing_ma`` and ``tc_current_ma``), and the largest of each in the ``all`` column as ``_max_ma``. The unit tests hold node_current plus p_current to M1's current within 1 percent at tt in both states, and if_current to node_current within 0.1 percent at the crossing and 2 percent on the mean.
+These values are from ``make sizing`` on the tree committed as 88306a6, on the kit's models with ngspice 45, a run that changed no other line of the parameter file or the figure table. The pMOS device carries most at the crossing, where A equals B, and about half of that on the mean, while M1 carries more on the mean. The node and IF currents therefore peak on the mean. The figure table gives each current per corner in milliamperes, with ``_crossing_ma`` from the operating point and ``_mean_ma`` from the cycle (M1's as ``tc_current_crossing_ma`` and ``tc_current_ma``), and the largest of each in the ``all`` column as ``_max_ma``. The unit tests hold node_current plus p_current to M1's current within 1 percent at tt in both states, and if_current to node_current within 0.1 percent at the crossing and 2 percent on the mean.
 
 Figures
 -------

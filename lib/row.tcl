@@ -193,8 +193,8 @@ proc ermine::row_stubs {columns gates below above} {
     return $stubs
 }
 
-# A cell of rows of fingers, each over its own bulk tap row, bottom row
-# first in columns_rows and gates_rows. below: source and drain rows,
+# A cell of rows of fingers, each with its own bulk tap row, every other
+# row upside down, bottom row first in columns_rows and gates_rows. below: source and drain rows,
 # nearest the devices first. above: gate rows, nearest first. joins: groups
 # of nets strapped together on Metal3 at both ends. currents: net -> amperes,
 # which size every bus, strap and via stack, each row's bus for its own share
@@ -210,6 +210,9 @@ proc ermine::row_cell {type w l bus columns_rows gates_rows below above joins cu
     set count [llength [lindex $gates_rows 0]]
     set pmos [expr {$type eq "sg13_lv_pmos"}]
     set device [ermine::kit_device $type $w $l $count top]
+    if {$row_count > 1} {
+        set flipped_device [ermine::kit_device $type $w $l $count bottom]
+    }
     set geometry [ermine::row_geometry $w $l]
     set bus_i [ermine::iu $bus]
     set nets [concat $below $above]
@@ -296,24 +299,50 @@ proc ermine::row_cell {type w l bus columns_rows gates_rows below above joins cu
     set pins {}
     set bus_boxes {}
     set bus_shares {}
+    # The rows above the middle are mirror images of those below it, so every
+    # other row is drawn upside down with its tap row on top. The middle row
+    # of an odd count gets an empty strip over its gate buses, which centres
+    # its devices in the cell.
+    set flips [lrepeat $row_count 1]
+    for {set row 0} {$row < $row_count / 2} {incr row} {
+        lset flips $row [expr {$row % 2 == 0 ? 1 : -1}]
+        lset flips end-$row [expr {$row % 2 == 0 ? -1 : 1}]
+    }
+    set below_part [expr {$tap_height + $tap_space + $well - $low}]
+    set middle [expr {$row_count > 1 && $row_count % 2 == 1 ? $row_count / 2 : -1}]
+
+    set base 0
+    set tap_top 0
     for {set row 0} {$row < $row_count} {incr row} {
-        set base [expr {$row * ($band + 60)}]
-        set oy [expr {$base + $tap_height + $tap_space + $well - $low}]
+        set flip [lindex $flips $row]
+        set row_band [expr {$row == $middle ? 2 * $below_part : $band}]
+        if {$flip == 1} {
+            set oy [expr {$base + $below_part}]
+            set tap_y0 [expr {$base + $well}]
+            set row_device $device
+        } else {
+            set oy [expr {$base + $high}]
+            set tap_y0 [expr {$base + $band - $well - $tap_height}]
+            set row_device $flipped_device
+        }
         lappend centres $oy
+        set tap_y1 [expr {$tap_y0 + $tap_height}]
+        set tap_top [expr {max($tap_top, $tap_y1)}]
+        set base [expr {$base + $row_band + 60}]
 
-        # bulk tap row under the buses
-        ermine::rect $tap $well [expr {$base + $well}] $tap_x1 [expr {$base + $well + $tap_height}]
-        ermine::rect m1 $well [expr {$base + $well}] $tap_x1 [expr {$base + $well + $tap_height}]
-        ermine::rect $tap_contact [expr {$well + 24}] [expr {$base + $well + 34}] [expr {$tap_x1 - 24}] [expr {$base + $well + 66}]
+        # bulk tap row beside the buses
+        ermine::rect $tap $well $tap_y0 $tap_x1 $tap_y1
+        ermine::rect m1 $well $tap_y0 $tap_x1 $tap_y1
+        ermine::rect $tap_contact [expr {$well + 24}] [expr {$tap_y0 + 34}] [expr {$tap_x1 - 24}] [expr {$tap_y0 + 66}]
 
-        set spans [ermine::row $device $w $l [lindex $columns_rows $row] [lindex $gates_rows $row] $rows $ox $oy 1 $cuts]
+        set spans [ermine::row $row_device $w $l [lindex $columns_rows $row] [lindex $gates_rows $row] $rows $ox $oy $flip $cuts]
 
         # buses on Metal2, the strapped ones out to their straps
         dict for {net y} $rows {
             if {![dict exists $spans $net]} {
                 continue
             }
-            set y [expr {$oy + $y}]
+            set y [expr {$oy + $flip * $y}]
             set bus_width [dict get $widths $net]
             set strap ""
             foreach item $straps {
@@ -331,16 +360,20 @@ proc ermine::row_cell {type w l bus columns_rows gates_rows below above joins cu
             dict lappend bus_shares $net [llength [dict get $spans $net]]
         }
     }
-    set height [expr {$row_count * $band + ($row_count - 1) * 60}]
+    set height [expr {$base - 60}]
     if {$pmos} {
-        ermine::rect nwell 0 0 $width [expr {[lindex $centres end] + [dict get $geometry diff_top] + 62}]
+        if {[lindex $flips end] == 1} {
+            set well_top [expr {[lindex $centres end] + [dict get $geometry diff_top] + 62}]
+        } else {
+            set well_top $height
+        }
+        ermine::rect nwell 0 0 $width $well_top
     }
 
     # tap rows joined at both ends of the cell
     if {$row_count > 1} {
-        set top_tap [expr {($row_count - 1) * ($band + 60) + $well + $tap_height}]
-        ermine::rect m1 $well $well [expr {$well + $tap_height}] $top_tap
-        ermine::rect m1 [expr {$tap_x1 - $tap_height}] $well $tap_x1 $top_tap
+        ermine::rect m1 $well $well [expr {$well + $tap_height}] $tap_top
+        ermine::rect m1 [expr {$tap_x1 - $tap_height}] $well $tap_x1 $tap_top
     }
 
     # straps on Metal3 with their Via2 stacks, mirror images

@@ -535,7 +535,7 @@ def test_built_ring_cut_at_corners(tmp_path, built, name, corners):
 
 
 # the outer bottom row of a two-row ring, corner cuts included
-@pytest.mark.parametrize("name, cuts", [("ring_pair_n77_l013", 206), ("ring_pmos_pair_n22_l020", 119)])
+@pytest.mark.parametrize("name, cuts", [("ring_pair_n77_l013", 94), ("ring_pmos_pair_n22_l020", 120)])
 def test_built_ring_outer_row_removed(tmp_path, built, name, cuts):
     layout, top = built_copy(name)
     row = bottom_row(layout, top)

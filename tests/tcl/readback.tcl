@@ -44,6 +44,48 @@ proc readback_fingers {gds cell} {
     return [readback_ext [file join $folder $flat.ext]]
 }
 
+# fingers grouped by their y into rows, bottom row first, each left to right
+proc readback_rows {fingers} {
+    set rows {}
+    foreach finger $fingers {
+        dict lappend rows [lindex $finger 4] $finger
+    }
+    return [lmap y [lsort -integer [dict keys $rows]] {dict get $rows $y}]
+}
+
+# drawn bounding box of the cell as x0 y0 x1 y1, internal units
+proc readback_bbox {gds cell} {
+    readback_load $gds $cell
+    set saved_units [units]
+    units internal
+    set bbox [select bbox]
+    units {*}$saved_units
+    return $bbox
+}
+
+# Devices whose centroid lies more than pitch from cx cy in x or y, as
+# {device dx dy} in internal units. devices names the device of each finger,
+# "" for a finger of none. A finger stands at the lower left corner of its
+# gate, so cx cy must be given in the same terms.
+proc readback_off_centre {fingers devices cx cy pitch} {
+    foreach finger $fingers device $devices {
+        if {$device ne ""} {
+            lappend xs($device) [lindex $finger 0]
+            lappend ys($device) [lindex $finger 4]
+        }
+    }
+    set off {}
+    foreach device [lsort [array names xs]] {
+        set count [llength $xs($device)]
+        set dx [expr {[tcl::mathop::+ {*}$xs($device)] / double($count) - $cx}]
+        set dy [expr {[tcl::mathop::+ {*}$ys($device)] / double($count) - $cy}]
+        if {abs($dx) > $pitch || abs($dy) > $pitch} {
+            lappend off [list $device $dx $dy]
+        }
+    }
+    return $off
+}
+
 proc readback_ext {path} {
     set channel [open $path]
     set fingers {}

@@ -134,6 +134,16 @@ The IF load of each side is res_if_load with cap_if_load across it, which puts t
 
 It prints what it read and the worst mismatch of each cell with its place, from the layers that fail, and every layer whose worst mismatch has the same area. It exits 1 on a finding and 2 when a check can't run (a missing or unreadable GDS, a missing cell, layer or net label, a configuration that is not UTF-8 or not valid, a listed box that is not finite or off the database grid). A 5 nm slot across a ring's diffusion or Metal1, a ring cut open at a corner, one missing contact, a missing contact row on one side, a finger moved by 5 nm and a mismatch of one database unit squared are found. The quads list the four Via2 cuts of their IF crossover, which land the straps on the drain buses and have no mirror image (doc/generators.rst), and hold IFP and IFN to each other. The fault `ring_gap` in `signoff/mixer.toml` removes one side of every ring from the ring generator, and `signoff run` shows the check finding it. The tests also modify copies of the built GDS files: rings cut at one or both lower corners, a whole outer contact row or the corner cuts removed, an LO Via2, an LO Via1 or a gate of a quad moved by 5 nm, and one Via3 cut of the IF crossover removed. One case is a listed miss (`miss:layout_check:ring_row_count` in `signoff/pending`), kept as a strict expected failure: a two-row ring stripped of its outer row on all four sides passes as a closed one-row ring.
 
+`checks/current_density.py` (KLayout Python, `make check`) holds every built case to the kit's current-density limits, given once in `lib/current_limits.txt` with their source (doc/generators.rst). It reads the cell's GDS and `build/cases/CELL.currents`, which the build writes from the case's stated currents with every other port at 0 A. For each net that carries current it builds a resistor grid of the net's metals and cuts, traced from its labels (sheet and cut resistances from the kit's technology LEF, which only divide the current between parallel paths), feeds the net's current into Metal1 under its source and drain contacts, in equal parts per contact column (under its contacts on poly for a resistor head), holds every label of the net at 0 V and solves. Every cross-section of every line is then held to the limit for its width, every via stack (the cuts that join one overlap of two metals) to the limit per cut times its cuts, and every contact column to 0.3 mA per cut. A branch that carries current on a single cut fails at any current. Findings are printed worst first over the whole cell, with the place, the current and the limit.
+
+| exit | when |
+|---|---|
+| 0 | every cell passes |
+| 1 | a line, stack or column is over its limit, or a branch hangs on one cut |
+| 2 | a check can't run: a missing or garbled GDS, currents file or limit table, a labelled port without a stated current, a current that does not parse, a net with current and no contact, a contact not under Metal1, metal joined to no label, or a current that does not leave at the labels |
+
+The labels are the exits of the current. A case thus holds the wiring of the cell up to its pins, and the block's own wiring is held when the block is assembled. The tests draw small fixtures: a bus one database unit under its width limit fails and one at it passes, a Via2 stack one cut short fails, two buses over their limits by unequal amounts are reported worse first in both drawing orders, and the current of two parallel strips of 1 and 2 um splits within 1 percent of the hand values of 1 and 2 mA.
+
 ## Unit tests
 
 `make unit` runs `tests/tcl/*.test` with tcltest inside Magic, and `make pytest` runs `tests/python` on the own checks, drawing its own small GDS fixtures. The tests read the built GDS back: the finger order, the dummies and the bulk from a flat extraction of each pair, mirror and quad, the unit order, dummies, sizes and string of each resistor array and the units of each MIM array from the same extraction, the centroids of both pair devices, the cross-coupled gates, the mirror image of every quad finger on the other LO net, every port label on metal drawn in the top cell, and the coverage of each side of each ring by diffusion, contacts and Metal1 (and of a well ring by n-well) from the flattened tiles. The ratio of mirror_1to8 and mirror_1to32 is simulated in ngspice at tt from their netlists, 50 uA into REF with OUT held at the voltage of REF, and must lie within 2 percent of 8 and 32. The sizing's expressions are held to hand values and its phase zero to an ngspice AC run of the same network, and every design limit is tried just past its bound. Its cycle means at tt are held within 2 percent to a hand-written deck of the same core (`tests/cases/core_cycle.spice`) that ngspice runs directly, its terminated node capacitance within 10 percent to a hand estimate from the devices' capacitances, and its latch bound to a forced A - B DC sweep at ff (one solution at the bound, three where the conductance turns negative). They also check the generators' refusal of every bad parameter and the build's refusal of bad case files. Each array case's netlist is run in ngspice at the typical corner, one thread, in its own folder under `build/run/ngspice/`, and its resistance (operating point) or capacitance (AC at 1 MHz) must lie within 2 percent of the nominal value. A missing model, an ngspice error or a figure that the run does not print fails such a test, and four tests hold the check to that. The bounding box and terminal grid test reads the dict that the generator returned, not the layout.
