@@ -37,7 +37,7 @@ ermine::pair
 
 Two matched devices in common-centroid order. Two-finger units (source, drain, source) are placed A B B A along the row, so both centroids lie on the vertical axis and both row ends are source. Dummy fingers at both ends of every row have gate, source and drain on S. A bulk tap row under the buses ties the substrate (nMOS) or the n-well (pMOS), so the cell meets LU.b and LU.a on its own. Drains and the source run on Metal2 rows below the devices and the gates on Metal2 rows above them.
 
-With ``rows`` above 1 the fingers are folded into rows of equal length stacked upwards, A B B A in the first row, B A A B in the second and so on. Every row holds as many fingers of A as of B, so both centroids lie on the centre of the cell in both axes, and the alternation puts A and B next to each other across the rows as well. Each row keeps its own dummies and its own tap row, and the tap rows are joined by Metal1 at both ends of the cell. Every net then runs on a Metal3 strap at each end of the cell, which joins its buses in all rows through Via2 stacks sized from each row's share of the current, and each strap carries a pin at its top end. The design-size transconductor cases are folded (pair_n77_l013 in 4 rows, pair_mixer in 3), so that the cell's sides stay within 4 to 1.
+With ``rows`` above 1 the fingers are folded into rows of equal length stacked upwards, A B B A in the first row, B A A B in the second and so on, so A and B also alternate across the rows. Each row keeps its own dummies and its own tap row, and the tap rows are joined by Metal1 at both ends of the cell. The rows above the middle of the cell are mirror images in y of those below it, so every other row is drawn upside down with its tap row on top, and the middle row of an odd count gets an empty strip over its gate buses as tall as the difference between its two sides. Every row holds as many fingers of A as of B, so both centroids lie on the centre of the cell's bounding box in both axes. Every net then runs on a Metal3 strap at each end of the cell, which joins its buses in all rows through Via2 stacks sized from each row's share of the current, and each strap carries a pin at its top end. The design-size transconductor cases are folded (pair_n77_l013 in 4 rows, pair_mixer in 3), so that the cell's sides stay within 4 to 1.
 
 With ``wiring cross`` each gate row is joined to the other device's drain row by Metal3 straps at both ends of the row (G1 to D2 on the outer strap, G2 to D1 on the inner one). The straps are repeated at both ends, so the cell stays a mirror image of itself. This is the cross-coupled pMOS injection pair MP1, MP2 of the mixer, with S and B both on VDD in use.
 
@@ -276,6 +276,10 @@ A p+ tap row along the bottom edge is the substrate terminal of every unit. Each
 
 Magic writes rppd without EXTBlock (111/0), and without that layer neither the kit's LVS nor Magic's own GDS reader finds a resistor. The generator therefore sets the cell property ``MASKHINTS_EXTBLOCK``, which Magic's GDS output writes as EXTBlock, to one box that encloses the poly of every unit by 0.18 um. A box per unit would leave gaps of 0.12 um, under the EXTBlock space of 0.31 um.
 
+The stated DC currents (``currents``, net and amperes) size the Metal2 straps by the limits of lib/current_limits.txt: each strap is as tall as ``ermine::line_width Metal2`` makes it for its current, never under 0.3 um. In series the units from A to the tap carry the current of A and the rest that of B, the larger of both without a tap. In parallel each unit carries its share, and each band the whole current of its port, with a pin at each end of a band that carries current. With no current stated the drawing is the one above.
+
+The kit draws one row of Cont and one row of Via1 cuts on each head: floor((w + 0.04) / 0.34) contacts and floor((w + 0.07) / 0.41) vias across a head w um wide. The generator refuses a current that needs more cuts per head than that, at 0.3 mA per contact and 0.4 mA per via, and at least two of each. Where the kit draws a single Via1 cut (w under 0.75 um) and current flows, a second cut stands 0.41 um further out on Metal1 drawn past the head, on every unit, and the straps over the heads grow to 0.6 um to cover it. No contact can be added: Rppd.c holds every contact of a head at 0.20 um from SalBlock, so a head under 0.64 um wide keeps the kit's single contact and is held to its 0.3 mA.
+
 The nominal value comes from the kit's ngspice models at the typical corner (``res_typ`` in cornerRES.lib, the rppd subcircuit and its r3_cmc model in resistors_mod.lib). A unit of w by l um has
 
     R = 260 l / (w + 0.012) + 70 / w ohm,
@@ -309,6 +313,9 @@ with a sheet resistance of 260 ohm, a width 6 nm wider in the subcircuit and ano
    * - tap
      - 0
      - units between A and TAP in series wiring, from 1 to units - 1, or 0 for no tap
+   * - currents
+     - none stated
+     - DC current of each port in amperes, as net and value, from 0 to 1
 
 .. list-table::
    :header-rows: 1
@@ -318,10 +325,10 @@ with a sheet resistance of 260 ohm, a width 6 nm wider in the subcircuit and ano
      - description
    * - A
      - Metal2
-     - first end, the top head of the first unit (series) or the top bus (parallel)
+     - first end, the top head of the first unit (series) or the top bus (parallel), pinned at both ends of a bus that carries current
    * - B
      - Metal2
-     - second end, the free head of the last unit (series) or the bottom bus (parallel)
+     - second end, the free head of the last unit (series) or the bottom bus (parallel), pinned as A
    * - TAP
      - Metal2
      - the strap after ``tap`` units from A, only with a tap

@@ -43,7 +43,65 @@ proc ermine::res_array_check {params} {
         }
     }
     ermine::currents_check res_array [dict get $p currents] [expr {$tap ? {A B TAP VSS} : {A B VSS}}]
+
+    # cuts per head
+    set flowing [tcl::mathfunc::max {*}[ermine::res_array_unit_currents $p]]
+    set w [dict get $p w]
+    dict for {layer cuts} [ermine::res_array_head_cuts $p] {
+        lassign $cuts kit own
+        set needed [ermine::cut_count $layer $flowing]
+        # Rppd.c holds every Cont of a head at 0.20 um from SalBlock, so a
+        # head under 0.64 um wide keeps the kit's single cut. It is held to
+        # that cut's limit, not to two cuts.
+        if {$layer eq "Cont" && $kit == 1} {
+            set limit [lindex [dict get [ermine::current_limits] Cont] 1]
+            set needed [expr {$flowing * 1e3 > $limit * (1 + 1e-9) ? 2 : 1}]
+        }
+        if {$needed > $kit + $own} {
+            error "res_array: a unit carries [format %.4g [expr {$flowing * 1e3}]] mA, which needs $needed $layer cuts on each head, more than the [expr {$kit + $own}] that a head $w um wide holds"
+        }
+    }
     return $p
+}
+
+# DC current through each active unit in amperes: A's current on the units
+# from A to the tap and B's beyond it, the larger of both without a tap, and
+# a share of the larger in parallel
+proc ermine::res_array_unit_currents {p} {
+    dict with p {}
+    set a [ermine::current_of $currents A]
+    set b [ermine::current_of $currents B]
+    if {$wiring eq "parallel"} {
+        return [lrepeat $units [expr {max($a, $b) / $units}]]
+    }
+    set flows {}
+    for {set unit 0} {$unit < $units} {incr unit} {
+        if {$tap == 0} {
+            lappend flows [expr {max($a, $b)}]
+        } else {
+            lappend flows [expr {$unit < $tap ? $a : $b}]
+        }
+    }
+    return $flows
+}
+
+# Cont and Via1 cuts across each head of a kit's rppd w um wide, in one row
+# each: the kit's contact is w - 0.14 um wide with cuts of 0.16 um at 0.18 um
+# space, and its Via1 area as wide with cuts of 0.19 um at 0.22 um space and
+# 5 nm in from its sides
+proc ermine::rppd_head_cuts {w} {
+    set span [expr {[ermine::iu $w] * 5 - 140}]
+    return [dict create Cont [expr {($span + 180) / 340}] Via1 [expr {($span - 10 + 220) / 410}]]
+}
+
+# layer -> {the kit's cuts on each head, the array's own}: a head on which
+# the kit draws one Via1 cut gets a second of the array's own once current
+# flows
+proc ermine::res_array_head_cuts {p} {
+    set flowing [tcl::mathfunc::max {*}[ermine::res_array_unit_currents $p]]
+    set kit [ermine::rppd_head_cuts [dict get $p w]]
+    set via [dict get $kit Via1]
+    return [dict create Cont [list [dict get $kit Cont] 0] Via1 [list $via [expr {$via == 1 && $flowing > 0}]]]
 }
 
 # one unit at the typical corner, in ohms
@@ -103,15 +161,37 @@ proc ermine::res_array_nets {p} {
     return $nets
 }
 
+# y extent of a Metal2 strap over the top or bottom heads, its inner edge
+# 0.205 um beyond the body
+proc ermine::res_array_band {side cy half_l height} {
+    if {$side eq "top"} {
+        set inner [expr {$cy + $half_l + 41}]
+        return [list $inner [expr {$inner + $height}]]
+    }
+    set inner [expr {$cy - $half_l - 41}]
+    return [list [expr {$inner - $height}] $inner]
+}
+
+# a box on a head, from near to far beyond the body's end at edge, outwards
+# by sign
+proc ermine::res_array_head_rect {layer cx edge sign half_width near far} {
+    set ya [expr {$edge + $sign * $near}]
+    set yb [expr {$edge + $sign * $far}]
+    ermine::rect $layer [expr {$cx - $half_width}] [expr {min($ya, $yb)}] [expr {$cx + $half_width}] [expr {max($ya, $yb)}]
+}
+
 # Kit rppd units side by side at the kit's own spacing, joined by Metal2
-# straps over the Via1 pads that the kit draws on each head. Dummies are
-# tied to the substrate tap row by a Metal1 strap down their length.
+# straps over the Via1 pads that the kit draws on each head, each strap as
+# tall as its current needs. Dummies are tied to the substrate tap row by a
+# Metal1 strap down their length.
 proc ermine::res_array {params} {
     set p [ermine::res_array_check $params]
     dict with p {}
     set order [ermine::res_array_order $units $dummies]
     set count [llength $order]
     set nets [ermine::res_array_nets $p]
+    set flows [ermine::res_array_unit_currents $p]
+    set own_via [lindex [dict get [ermine::res_array_head_cuts $p] Via1] 1]
 
     set saved_units [units]
     units internal
@@ -129,13 +209,39 @@ proc ermine::res_array {params} {
     set extblock 36
     set margin 60
     set tap_height 100
+    set strap_least [expr {$own_via ? 120 : 60}]
 
-    # EXTBlock starts 0.5 um above the tap row's diffusion, clear of EXTB.c
-    set cy [expr {200 + $extblock + $head + $half_l}]
+    # straps as {net side first last height}, net - for a link in the string
+    set straps {}
+    if {$wiring eq "parallel"} {
+        foreach net {A B} side {top bottom} {
+            set amperes [ermine::current_of $currents $net]
+            lappend straps [list $net $side 0 [expr {$units - 1}] [ermine::line_width Metal2 $amperes $strap_least]]
+        }
+    } else {
+        for {set unit 0} {$unit < $units - 1} {incr unit} {
+            set net [expr {$unit + 1 == $tap ? "TAP" : "-"}]
+            set amperes [expr {max([lindex $flows $unit], [lindex $flows [expr {$unit + 1}]], [ermine::current_of $currents $net])}]
+            set side [expr {$unit % 2 == 0 ? "bottom" : "top"}]
+            lappend straps [list $net $side $unit [expr {$unit + 1}] [ermine::line_width Metal2 $amperes $strap_least]]
+        }
+        set last [expr {$units - 1}]
+        lappend straps [list A top 0 0 [ermine::line_width Metal2 [ermine::current_of $currents A] $strap_least]]
+        lappend straps [list B [expr {$units % 2 == 1 ? "bottom" : "top"}] $last $last \
+            [ermine::line_width Metal2 [ermine::current_of $currents B] $strap_least]]
+    }
+    set lowest 0
+    foreach strap $straps {
+        if {[lindex $strap 1] eq "bottom"} {
+            set lowest [expr {max($lowest, [lindex $strap 4])}]
+        }
+    }
+
+    # EXTBlock starts 0.5 um above the tap row's diffusion, clear of EXTB.c,
+    # and the row rises further when the bottom straps would reach the tap row
+    set cy [expr {max(200 + $extblock + $head, $tap_height + $lowest + 41) + $half_l}]
     set width [expr {2 * $margin + ($count - 1) * $pitch + $w_i}]
     set height [expr {$cy + $half_l + $head + $extblock + 40}]
-    set top_band [list [expr {$cy + $half_l + 41}] [expr {$cy + $half_l + 101}]]
-    set bottom_band [list [expr {$cy - $half_l - 101}] [expr {$cy - $half_l - 41}]]
 
     # substrate tap row
     ermine::rect psd 0 0 $width $tap_height
@@ -151,7 +257,17 @@ proc ermine::res_array {params} {
         if {[lindex $order $index] eq "D"} {
             ermine::rect m1 [expr {$cx - 40}] 0 [expr {$cx + 40}] [expr {$cy + $half_l + 60}]
             # a lone head pad of a narrow unit is under the Metal2 area rule M2.d
-            ermine::rect m2 [expr {$cx - $pad_half}] [lindex $bottom_band 0] [expr {$cx + $pad_half}] [lindex $top_band 1]
+            ermine::rect m2 [expr {$cx - $pad_half}] [lindex [ermine::res_array_band bottom $cy $half_l $strap_least] 0] \
+                [expr {$cx + $pad_half}] [lindex [ermine::res_array_band top $cy $half_l $strap_least] 1]
+        }
+
+        # second Via1 past a single-cut head, dummies alike
+        if {$own_via} {
+            foreach sign {1 -1} {
+                set edge [expr {$cy + $sign * $half_l}]
+                ermine::res_array_head_rect m1 $cx $edge $sign [expr {$w_i / 2 - 4}] 70 160
+                ermine::res_array_head_rect via1 $cx $edge $sign 20 110 150
+            }
         }
     }
 
@@ -166,40 +282,39 @@ proc ermine::res_array {params} {
 
     # straps on Metal2
     set active [lrange $centres $dummies [expr {$dummies + $units - 1}]]
-    set terminals {}
-    if {$wiring eq "parallel"} {
-        set x0 [expr {[lindex $active 0] - $pad_half}]
-        set x1 [expr {[lindex $active end] + $pad_half}]
-        dict set terminals A [list metal2 $x0 [lindex $top_band 0] $x1 [lindex $top_band 1]]
-        dict set terminals B [list metal2 $x0 [lindex $bottom_band 0] $x1 [lindex $bottom_band 1]]
-    } else {
-        for {set unit 0} {$unit < $units - 1} {incr unit} {
-            set band [expr {$unit % 2 == 0 ? $bottom_band : $top_band}]
-            set x0 [expr {[lindex $active $unit] - $pad_half}]
-            set x1 [expr {[lindex $active [expr {$unit + 1}]] + $pad_half}]
-            set strap [list metal2 $x0 [lindex $band 0] $x1 [lindex $band 1]]
-            if {$unit + 1 == $tap} {
-                dict set terminals TAP $strap
-            } else {
-                ermine::rect {*}$strap
-            }
+    set pins {}
+    foreach strap $straps {
+        lassign $strap net side first last strap_height
+        lassign [ermine::res_array_band $side $cy $half_l $strap_height] y0 y1
+        set x0 [expr {[lindex $active $first] - $pad_half}]
+        set x1 [expr {[lindex $active $last] + $pad_half}]
+        set height [expr {max($height, $y1)}]
+        if {$net eq "-"} {
+            ermine::rect m2 $x0 $y0 $x1 $y1
+        } elseif {$first == $last || [ermine::current_of $currents $net] == 0} {
+            lappend pins [list $net metal2 $x0 $y0 $x1 $y1]
+        } else {
+            # a band that carries current has a pin at each end
+            ermine::rect m2 $x0 $y0 $x1 $y1
+            set side_length [expr {min($y1 - $y0, ($x1 - $x0) / 2)}]
+            lappend pins [list $net metal2 $x0 $y0 [expr {$x0 + $side_length}] $y1]
+            lappend pins [list $net metal2 [expr {$x1 - $side_length}] $y0 $x1 $y1]
         }
-        set first [lindex $active 0]
-        dict set terminals A [list metal2 [expr {$first - $pad_half}] [lindex $top_band 0] [expr {$first + $pad_half}] [lindex $top_band 1]]
-        set last [lindex $active end]
-        set band [expr {$units % 2 == 1 ? $bottom_band : $top_band}]
-        dict set terminals B [list metal2 [expr {$last - $pad_half}] [lindex $band 0] [expr {$last + $pad_half}] [lindex $band 1]]
     }
-    dict set terminals VSS [list metal1 0 0 $tap_height $tap_height]
+    lappend pins [list VSS metal1 0 0 $tap_height $tap_height]
 
-    dict for {net terminal} $terminals {
-        ermine::pin $net {*}$terminal
+    set terminals {}
+    foreach pin $pins {
+        ermine::pin {*}$pin
+        if {![dict exists $terminals [lindex $pin 0]]} {
+            dict set terminals [lindex $pin 0] [lrange $pin 1 end]
+        }
     }
 
     units {*}$saved_units
     set ports [expr {$tap ? {A B TAP VSS} : {A B VSS}}]
     return [dict create bbox [list 0 0 [ermine::um $width] [ermine::um $height]] \
-        order $order nets $nets terminals [ermine::to_um $terminals] \
+        order $order nets $nets terminals [ermine::to_um $terminals] pins [ermine::pins_um $pins] \
         device $device ports $ports bulk VSS value [ermine::res_array_value $p] \
         carriers [expr {$tap ? {A B TAP} : {A B}}]]
 }

@@ -126,6 +126,24 @@ proc readback_ports {gds cell} {
     return $ports
 }
 
+# labels of the top cell as {name layer x0 y0 x1 y1}, internal units, sorted
+proc readback_labels {gds cell} {
+    readback_load $gds $cell
+    set folder [file join [pwd] labels_$cell]
+    file mkdir $folder
+    # saved under its own name, so the cell in memory is not renamed
+    save [file join $folder $cell]
+    set channel [open [file join $folder $cell.mag]]
+    set labels {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^[rf]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> layer x0 y0 x1 y1 name]} {
+            lappend labels [list $name $layer $x0 $y0 $x1 $y1]
+        }
+    }
+    close $channel
+    return [lsort $labels]
+}
+
 # paint of the flattened cell as a dict of layer -> rectangles, internal units
 proc readback_tiles {cell} {
     set flat ${cell}_tiles
