@@ -14,6 +14,8 @@ import scipy.sparse.linalg as linalg
 from scipy import ndimage
 from scipy.sparse.csgraph import connected_components
 
+from gds_file import read_cell
+
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_LIMITS = ROOT / "lib" / "current_limits.txt"
 
@@ -46,7 +48,6 @@ VIAS = {
 }
 CUTS = ["Cont", *VIAS]
 LABEL_DATATYPE = 25
-GDS_HEADER = bytes([0, 6, 0, 2])
 
 # Sheet resistances in ohm per square and resistances of one cut in ohms,
 # from RESISTANCE of each layer in the kit's technology LEF
@@ -174,22 +175,8 @@ def load_currents(path):
 
 class Cell:
     def __init__(self, path, name):
-        if not path.is_file():
-            raise CheckError(f"{path}: no such GDS file")
-        with open(path, "rb") as handle:
-            start = handle.read(4)
-        if start != GDS_HEADER:
-            raise CheckError(f"{path}: not a GDS file (it does not start with a HEADER record)")
-        self.layout = db.Layout()
-        try:
-            self.layout.read(str(path))
-        except RuntimeError as error:
-            raise CheckError(f"{path}: cannot be read as GDS ({str(error).splitlines()[0]})")
+        self.layout, self.top = read_cell(path, name, CheckError)
         self.dbu = self.layout.dbu
-        self.top = self.layout.cell(name)
-        if self.top is None:
-            found = ", ".join(sorted(cell.name for cell in self.layout.each_cell())) or "none"
-            raise CheckError(f"{path}: no cell {name} (cells: {found})")
         self.path = path
         self.name = name
 

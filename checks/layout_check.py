@@ -8,6 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from gds_file import read_cell
+
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -27,7 +29,6 @@ LAYERS = {
 }
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5"}
 IGNORED_DATATYPES = {2: "pin", 25: "label"}
-GDS_HEADER = bytes([0, 6, 0, 2])
 
 SYMMETRY_LAYERS = [
     "Activ", "GatPoly", "Cont", "nSD", "pSD", "NWell",
@@ -179,22 +180,8 @@ def check_entry(where, entry):
 
 class Cell:
     def __init__(self, path, name):
-        if not path.is_file():
-            raise CheckError(f"{path}: no such GDS file")
-        with open(path, "rb") as handle:
-            start = handle.read(4)
-        if start != GDS_HEADER:
-            raise CheckError(f"{path}: not a GDS file (it does not start with a HEADER record)")
-        self.layout = db.Layout()
-        try:
-            self.layout.read(str(path))
-        except RuntimeError as error:
-            raise CheckError(f"{path}: cannot be read as GDS ({str(error).splitlines()[0]})")
+        self.layout, self.top = read_cell(path, name, CheckError)
         self.dbu = self.layout.dbu
-        self.top = self.layout.cell(name)
-        if self.top is None:
-            found = ", ".join(sorted(cell.name for cell in self.layout.each_cell())) or "none"
-            raise CheckError(f"{path}: no cell {name} (cells: {found})")
         self.path = path
         self.name = name
 

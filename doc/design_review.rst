@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row gives a failing case found before design work, its severity, the fix, and the test or run that covers it. Findings 14 and 15 came from a second reading of the design, findings 16 to 20 from the review of the changed tank, findings 21 to 25 from the review of the built sizing with transients of the core, and finding 36 from the review of the bench plan. Findings 26, 27, 29 to 32 and 35 came from the review of the built layouts and the spiral extraction, which probed the own checks with modified copies of the built GDS files. Findings 28, 33 and 34 from the same review are not in this table yet. No finding is covered in full yet, because most tests named below belong to a block or bench that is not built. Findings 2 and 3 set the width and finger of the design-size pair case (pair_n77_l013), and the mirror cases share its finger. The tests of finding 2 come with the sizing code, and finding 3 is covered so far only at tt and only for the mirror's ratio. Findings 5 and 6 concern the cross-coupled pMOS pair and the quad, which are now drawn, but not yet the benches that cover them. The sizing code (``make sizing``, doc/sizing.rst) covers the parts of findings 2 to 6, 12 and 16 to 20 that an operating point and a small-signal run can show. The pair, mirror, quad and ring cells are held to DRC, LVS and extraction by ``signoff run signoff/mixer.toml``, to their read-back tests by ``make unit`` and to ring closure and symmetry by ``make check``. The spiral cases and the tank are held to the same run and to the deck's own measures of each spiral in ``make unit``.
+Each row gives a failing case found before design work, its severity, the fix, and the test or run that covers it. Findings 14 and 15 came from a second reading of the design, findings 16 to 20 from the review of the changed tank, findings 21 to 25 from the review of the built sizing with transients of the core, and finding 36 from the review of the bench plan. Findings 26, 27, 29 to 32 and 35 came from the review of the built layouts and the spiral extraction, which probed the own checks with modified copies of the built GDS files. Finding 28 came from the same review, and findings 33 and 34 from it are not in this table yet. No finding is covered in full yet, because most tests named below belong to a block or bench that is not built. Findings 2 and 3 set the width and finger of the design-size pair case (pair_n77_l013), and the mirror cases share its finger. The tests of finding 2 come with the sizing code, and finding 3 is covered so far only at tt and only for the mirror's ratio. Findings 5 and 6 concern the cross-coupled pMOS pair and the quad, which are now drawn, but not yet the benches that cover them. The sizing code (``make sizing``, doc/sizing.rst) covers the parts of findings 2 to 6, 12 and 16 to 20 that an operating point and a small-signal run can show. The pair, mirror, quad and ring cells are held to DRC, LVS and extraction by ``signoff run signoff/mixer.toml``, to their read-back tests by ``make unit`` and to ring closure and symmetry by ``make check``. The spiral cases and the tank are held to the same run and to the deck's own measures of each spiral in ``make unit``.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +147,11 @@ Each row gives a failing case found before design work, its severity, the fix, a
      - serious
      - Each contact row is followed on its own centre line, corners included, and no stretch of it without a cut may be longer than 0.36 um. The rows are found from the cuts on the middle of each side, so a row missing on one side opens its whole loop.
      - ``make pytest`` (commit fe8acf2): test_built_ring_outer_row_removed removes the 206 and 119 cuts and test_built_ring_corner_cuts_removed one or both corner cuts of ring_pair_min, and every copy fails at the row 0.25 um in from the outer edge. test_contact_gap_at_the_limit passes two cuts 0.360 um apart and fails them 0.361 um apart.
+   * - 28
+     - Buses carried more DC current than the kit's limits allow (SG13G2 Process Specification, section 2.15: Metal2 0.6 mA up to 0.3 um wide, 0.4 mA per Via2 or Via3 cut). The source bus of pair_n77_l013 carried 3.2 mA on 0.3 um, its drain buses and the output of mirror_1to32 1.6 mA, the quad's source buses 0.9 mA, and single Via2 and Via3 cuts carried a whole switch. The pair was one row 67.6 um long, with about 20 ohm along its source bus.
+     - blocking
+     - Each case states the DC current of its ports, and the mixer's cases read them from sizing/mixer.param (doc/sizing.rst). The pair, mirror, quad and resistor array size every bus width and via stack from that current by the limits of section 2.15, land every stub of a carrying net on two Via1 cuts, give every carrying branch at least two cuts per via layer and pin each carrying bus at both ends. The pair and the mirror fold into rows with Metal3 straps at both ends (pair_n77_l013 in 4 rows, mirror_1to32 in 3, and the sized transconductors as pair_mixer in 3). The limits are stated for 105 C, and the specification gives no figure for 125 C.
+     - ``make check`` (commit 302e2d6): checks/current_density.py passes on all 38 built cases. Its highest figures on the design cases are 99.8 percent on the IF straps of quad_mixer (0.619 mA on 0.31 um of Metal3), 50 percent on the source stacks of pair_n77_l013 and 41 to 47 percent elsewhere. Its tests fail a bus one database unit under its width and a stack one cut short, order two findings by how far they pass in both drawing orders, and stop with exit 2 on a port without a stated current. ``make unit`` holds each folded cell's device centroids within one finger pitch of its centre, its rows and dummies, and its sides within 4 to 1 (bounding boxes of 29.26 by 24.94 um for pair_n77_l013 and 19.22 by 19.63 um for mirror_1to32), and signoff passes drc, lvs and pex on every case.
    * - 29
      - The symmetry check named the wrong place when the quad failed, because its worst mismatch was taken over every layer, the allowed Via2 included, and the Via2 allowance was an area (0.29 um2) that left 0.0012 um2 spare. A 5 nm move of an LO Via2 was reported at the IF crossover cut.
      - serious
@@ -171,7 +176,7 @@ Each row gives a failing case found before design work, its severity, the fix, a
      - The quad's IF nets were not mirror images: IFN had two Via3 cuts and a 2.1 um Metal4 bar that IFP did not, and the sized quad had no ring case.
      - minor
      - IFP and IFN each cross on a Metal4 bar of 2.1 um joined to their straps by two Via3 cuts, at two heights in the channel. The symmetry check traces both nets from their labels and holds them to the same metal area on every layer and the same cuts. ring_quad_mixer puts a substrate ring around quad_mixer.
-     - ``make check`` (commit fe8acf2) finds IFP and IFN equal on all six quad cells (2 Via2 and 2 Via3 cuts each), while the same check on the quads built at commit c9c95f7 found them differing by 2 Via3 cuts, 0.63 um2 of Metal4 and 0.09 um2 of Metal3. test_built_quad_if_nets_differ removes one Via3 cut and fails. signoff holds ring_quad_mixer to drc, lvs and pex.
+     - ``make check`` (commit fe8acf2) finds IFP and IFN equal on all six quad cells (2 Via2 and 2 Via3 cuts each), while the same check on the quads built at commit c9c95f7 found them differing by 2 Via3 cuts, 0.63 um2 of Metal4 and 0.09 um2 of Metal3. test_built_quad_if_nets_differ removes one Via3 cut and fails, and since the stacks of finding 28 it removes the two-cut Via3 stack of one joint. signoff holds ring_quad_mixer to drc, lvs and pex.
    * - 36
      - The sizing tuned the tank on a node whose switch gates float: LOP and LON were tied to L through 0 V sources, and L reached AC ground only through the replica, so most of the switches' Cgs dropped out of the 96.2 fF at tt.
      - blocking

@@ -122,9 +122,9 @@ The cross-coupled switching quad of a Gilbert cell, four sg13_lv_nmos switches o
 
 The quad is two rows of fingers mirrored in y about a routing channel. The upper row holds M3 on the left and M4 on the right, both on source A. The lower row holds M6 on the left and M5 on the right, both on source B, with its poly contacts at the bottom. Each row has its dummies at both ends, strapped to its own source. The Metal2 source buses (A, B) and the drain buses run in the channel, and the LO buses run along the top and bottom edges.
 
-Mirrored about the vertical axis, the layout maps M3 onto M4 and M6 onto M5. LOP then lies wholly on the left and LON wholly on the right, joined top to bottom by a Metal3 strap each, so the two LO nets are mirror images with the same length, layers, vias and coupling to A, B and their own IF side. A net that crosses the axis is mapped onto itself, so a layout in which the mirror exchanges two nets can't have either of them cross the axis. In a Gilbert quad one pair of exchanged nets must cross, and this generator lets IFP and IFN do so because they carry only the IF. They cross in the channel, each on a Metal4 bar of its own that two Via3 stacks join to its two Metal3 straps, IFP to the inner pair and IFN to the outer. Both bars span the outer straps, and the IFP bar passes over the IFN straps without a cut, so each net has two Via2 stacks, two Via3 stacks, two straps of the same length and one bar of the same length, with every metal shape mirrored. Only the four Via2 stacks that land the straps on the drain buses have no mirror image.
+Mirrored about the vertical axis, the layout maps M3 onto M4 and M6 onto M5. LOP then lies wholly on the left and LON wholly on the right, joined top to bottom by a Metal3 strap each, so the two LO nets are mirror images with the same length, layers, vias and coupling to A, B and their own IF side. A net that crosses the axis is mapped onto itself, so a layout in which the mirror exchanges two nets can't have either of them cross the axis. In a Gilbert quad one pair of exchanged nets must cross, and this generator lets IFP and IFN do so because they carry only the IF. They cross in the channel, each on a Metal4 bar of its own that two Via3 stacks join to its two Metal3 straps, IFP to the inner pair and IFN to the outer. Both bars span the outer straps, and the IFP bar passes over the IFN straps without a cut, so each net has two Via2 stacks, two Via3 stacks, two straps of the same length and one bar of the same length, with every metal shape mirrored. Only the four Via2 stacks that land the straps on the drain buses have no mirror image. The symmetry check leaves out exactly those, listed by their boxes in ``checks/layout.toml``, and holds IFP and IFN to the same metal area on every layer and the same cuts. The two bars sit at different heights in the channel, so their coupling is not the same: in signoff's pex netlist of quad_mixer (clean-clone ``bash .ci/run`` at commit 302e2d6) IFN has 2.685 fF to VSS and IFP 2.549 fF, while their coupling to A and B agrees within 0.2 percent.
 
-Each source bus carries its whole node current and is pinned at both ends. Each drain bus, strap, stack and bar carries half of its IF current, the share of one row. With the sizing's currents (quad_mixer: 1.238 mA per source node and per IF output) the source buses are 0.62 um wide, the drain buses 0.61 um (two stacked Via1 cuts), the straps and bars 0.31 um, and each Via2 and Via3 stack has two cuts. The symmetry check leaves out exactly those, listed by their boxes in ``checks/layout.toml``, and holds IFP and IFN to the same metal area on every layer and the same cuts. The two bars sit at different heights in the channel, so their coupling is not the same: in signoff's pex netlist of quad_mixer (clean-clone ``bash .ci/run`` at commit b5ab716) IFN has 1.844 fF to VSS and IFP 1.754 fF, while their coupling to A and B agrees within 0.1 percent.
+Each source bus carries its whole node current and is pinned at both ends. Each drain bus, strap, stack and bar carries half of its IF current, the share of one row. With the sizing's currents (quad_mixer: 1.238 mA per source node and per IF output) the source buses are 0.62 um wide, the drain buses 0.61 um (two stacked Via1 cuts), the straps and bars 0.31 um, and each Via2 and Via3 stack has two cuts.
 
 A p+ tap row along the bottom edge ties the substrate.
 
