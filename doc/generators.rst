@@ -124,7 +124,7 @@ The quad is two rows of fingers mirrored in y about a routing channel. The upper
 
 Mirrored about the vertical axis, the layout maps M3 onto M4 and M6 onto M5. LOP then lies wholly on the left and LON wholly on the right, joined top to bottom by a Metal3 strap each, so the two LO nets are mirror images with the same length, layers, vias and coupling to A, B and their own IF side. A net that crosses the axis is mapped onto itself, so a layout in which the mirror exchanges two nets can't have either of them cross the axis. In a Gilbert quad one pair of exchanged nets must cross, and this generator lets IFP and IFN do so because they carry only the IF. They cross in the channel, each on a Metal4 bar of its own that two Via3 stacks join to its two Metal3 straps, IFP to the inner pair and IFN to the outer. Both bars span the outer straps, and the IFP bar passes over the IFN straps without a cut, so each net has two Via2 stacks, two Via3 stacks, two straps of the same length and one bar of the same length, with every metal shape mirrored. Only the four Via2 stacks that land the straps on the drain buses have no mirror image. The symmetry check leaves out exactly those, listed by their boxes in ``checks/layout.toml``, and holds IFP and IFN to the same metal area on every layer and the same cuts. The two bars sit at different heights in the channel, so their coupling is not the same: in signoff's pex netlist of quad_mixer (clean-clone ``bash .ci/run`` at commit 302e2d6) IFN has 2.685 fF to VSS and IFP 2.549 fF, while their coupling to A and B agrees within 0.2 percent.
 
-Each source bus carries its whole node current and is pinned at both ends. Each drain bus, strap, stack and bar carries half of its IF current, the share of one row. With the sizing's currents (quad_mixer: 1.238 mA per source node and per IF output) the source buses are 0.62 um wide, the drain buses 0.61 um (two stacked Via1 cuts), the straps and bars 0.31 um, and each Via2 and Via3 stack has two cuts.
+Each source bus carries its whole node current and is pinned at both ends. Each drain bus, strap, stack and bar carries half of its IF current, the share of one row. With the sizing's currents (quad_mixer: 1.238 mA per source node and per IF output, as built in the clean-clone ``bash .ci/run`` at commit 302e2d6) the source buses are 0.62 um wide, the drain buses 0.61 um (two stacked Via1 cuts), the straps and bars 0.31 um, and each Via2 and Via3 stack has two cuts.
 
 A p+ tap row along the bottom edge ties the substrate.
 
@@ -278,7 +278,7 @@ Magic writes rppd without EXTBlock (111/0), and without that layer neither the k
 
 The stated DC currents (``currents``, net and amperes) size the Metal2 straps by the limits of lib/current_limits.txt: each strap is as tall as ``ermine::line_width Metal2`` makes it for its current, never under 0.3 um. In series the units from A to the tap carry the current of A and the rest that of B, the larger of both without a tap. In parallel each unit carries its share, and each band the whole current of its port, with a pin at each end of a band that carries current. With no current stated the drawing is the one above.
 
-The kit draws one row of Cont and one row of Via1 cuts on each head: floor((w + 0.04) / 0.34) contacts and floor((w + 0.07) / 0.41) vias across a head w um wide. The generator refuses a current that needs more cuts per head than that, at 0.3 mA per contact and 0.4 mA per via, and at least two of each. Where the kit draws a single Via1 cut (w under 0.75 um) and current flows, a second cut stands 0.41 um further out on Metal1 drawn past the head, on every unit, and the straps over the heads grow to 0.6 um to cover it. No contact can be added: Rppd.c holds every contact of a head at 0.20 um from SalBlock, so a head under 0.64 um wide keeps the kit's single contact and is held to its 0.3 mA.
+The kit draws one row of Cont and one row of Via1 cuts on each head: floor((w + 0.04) / 0.34) contacts and floor((w + 0.07) / 0.41) vias across a head w um wide. The generator refuses a current that needs more cuts per head than that, at 0.3 mA per contact and 0.4 mA per via, and at least two of each where the head is wide enough for two. Where the kit draws a single Via1 cut (w under 0.75 um) and current flows, a second cut stands 0.41 um further out on Metal1 drawn past the head, on every unit, and the straps over the heads grow to 0.6 um to cover it. No contact can be added: Rppd.c holds every contact of a head at 0.20 um from SalBlock, so a head under 0.64 um wide keeps the kit's single contact and is held to its 0.3 mA.
 
 The nominal value comes from the kit's ngspice models at the typical corner (``res_typ`` in cornerRES.lib, the rppd subcircuit and its r3_cmc model in resistors_mod.lib). A unit of w by l um has
 

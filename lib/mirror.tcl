@@ -35,15 +35,7 @@ proc ermine::mirror_check {params} {
 # a palindrome, so both centroids lie on the axis, with the reference units
 # spread evenly over each half
 proc ermine::mirror_order {ratio units} {
-    set total [expr {$units * (1 + $ratio)}]
-    set half [expr {$total / 2}]
-    set reference_half [expr {$units / 2}]
-    set first [lrepeat $half O]
-    for {set index 0} {$index < $reference_half} {incr index} {
-        lset first [expr {int(($index + 0.5) * $half / $reference_half)}] R
-    }
-    set middle [expr {$total % 2 == 0 ? "" : "R"}]
-    return [concat $first $middle [lreverse $first]]
+    return [ermine::spread [expr {$units * (1 + $ratio)}] $units]
 }
 
 # n units with k reference units spread evenly over a palindrome

@@ -17,17 +17,6 @@ proc ermine::row_rect {layer cx cy flip x0 y0 x1 y1} {
     ermine::rect $layer [expr {$cx + $x0}] [expr {min($ya, $yb)}] [expr {$cx + $x1}] [expr {max($ya, $yb)}]
 }
 
-# y of a Metal2 row in row coordinates: sd rows count down from the
-# diffusion, gate rows count up from the gate pads
-proc ermine::row_offsets {geometry bus_i} {
-    dict with geometry {}
-    set step [expr {$bus_i + 50}]
-    return [dict create \
-        sd [expr {$diff_bot + 14 - 60 - $bus_i / 2}] \
-        gate [expr {$diff_top + 60 + 60 + $bus_i / 2}] \
-        step $step]
-}
-
 # y of each Metal2 row in row coordinates from its width: sd rows count
 # down from the diffusion, gate rows count up from the gate pads, 50 apart
 proc ermine::row_levels {geometry below above widths} {
@@ -138,10 +127,6 @@ proc ermine::bus {xs y bus_i {from ""} {to ""}} {
 # a Via2 cut with its Metal3 pad
 proc ermine::via2 {x y} {
     ermine::rect via2 [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
-}
-
-proc ermine::via3 {x y} {
-    ermine::rect via3 [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
 }
 
 # finger width, length, dummies and bus width, common to every row generator,
