@@ -1,12 +1,16 @@
 namespace eval sizing {
-    # p_w and p_l are chosen by the sizing; the rest was set by the study
-    # in doc/sizing.rst
+    # p_w, p_l, sw_fingers (with the replica switches scaled to it),
+    # split_l and split_fingers are chosen by the sizing; the rest was set
+    # by the study in doc/sizing.rst
     variable seed {
         tc_w 2.4 tc_fingers 84 tc_l 0.13
-        ref_fingers 3 diode_fingers 1 shift_fingers 4
+        ref_fingers 2 diode_fingers 1
+        split_w 2.0 split_l 1.0 split_fingers 6
+        sense_fingers 8 hold_w 0.15 hold_l 60.0
+        start_l_w 0.5 start_l_l 1.0 start_n_w 0.15 start_n_l 1.0
         sw_w 2.0 sw_fingers 28 sw_l 0.13
         p_w 0.9 p_fingers 28 p_l 0.2
-        replica_p_fingers 2 replica_s_fingers 3 cascode_fingers 2
+        replica_p_fingers 2 replica_s_fingers 3 cascode_fingers 2 diode_cascode_fingers 1
         sink_fingers 6 feed_fingers 3
         source_w 4.0 source_fingers 128 source_l 1.0
         drop_w 1.0 drop_l 15.0
@@ -15,13 +19,13 @@ namespace eval sizing {
         gate_r_w 1.0 gate_r_l 30.0
         lo_cc_w 25.8 lo_cc_units 2
         rf_cc_w 25.8 rf_cc_units 3
-        l_dec_w 25.8 l_dec_units 2
+        l_dec_w 25.8 l_dec_units 2 m_dec_w 25.8 m_dec_units 1
         ibias 50e-6
     }
 
     # bias devices held in saturation, and their kit device
     variable bias_devices {
-        ref nmos c nmos shift nmos dio nmos sink nmos feed nmos fc nmos
+        ref nmos c nmos split pmos dio nmos sink nmos feed nmos fc nmos
         pref pmos psrc pmos prep pmos srep nmos
     }
     variable core_devices {m1 nmos m3 nmos p1 pmos}
@@ -32,35 +36,97 @@ proc sizing::nmos {name d g s w l fingers} {
     return "X$name $d $g $s 0 sg13_lv_nmos w=[expr {$w * $fingers}]u l=${l}u ng=$fingers"
 }
 
-proc sizing::pmos {name d g s w l fingers} {
-    return "X$name $d $g $s vdd sg13_lv_pmos w=[expr {$w * $fingers}]u l=${l}u ng=$fingers"
+proc sizing::pmos {name d g s w l fingers {bulk vdd}} {
+    return "X$name $d $g $s $bulk sg13_lv_pmos w=[expr {$w * $fingers}]u l=${l}u ng=$fingers"
 }
 
-# The bias, the replica and the core, with the loads of both IF outputs.
+# The bias, the replica, the start-up and the core, with the loads of both
+# IF outputs.
 #
-# IBIAS enters the drain of a replica switch (c) whose source holds the
-# reference's drain at the level of node A; a follower (shift) takes the
-# mirror gate n from that drain, so all of IBIAS reaches the reference.
+# IBIAS enters the pin m, the drain of a replica switch (c, gate at L) whose
+# source holds the reference's drain r at the level of node A. A pMOS (split,
+# gate at r, in its own well with its source at m) takes the rest of IBIAS
+# from m into n, the top of a diode of one mirror finger (dio) whose drain is
+# held at the level of node A by a switch finger (cd, gate at L). Reference
+# and diode share the gate n and their drain level, so IBIAS divides between
+# them in the ratio of their fingers, and the pin sits one pMOS source-gate
+# voltage above node A's level: it follows the supply as node A does, and
+# no gate-source voltage is stacked on the mirror gate's.
+#
 # The replica branch sets the LO common level L: a sink at Q takes two pMOS
 # fingers and three switch fingers at the core's current density, the
 # latter fed from a pMOS mirror through a drop resistor that puts the
 # replica switch at the Vds of the core's switches. The feed of that
 # mirror is cascoded to the same level.
 #
-# pins terminated: each gate line takes its DC through rppd (the LO gates
-# from L plus and minus lo_offset) and its signal through cap_cmim from a
-# 50 ohm source, L is decoupled, as in the cell. lo_wave is the waveform of
-# the LOP source (LON gets its negative); the RF sources stand at 0 V.
-# pins tied: the gates are tied to their DC level through 0 V sources, as
-# the first sizing had them, for comparison only.
-proc sizing::core_netlist {design lo_offset {lo_wave "dc 0"} {pins terminated}} {
+# Start-up: from a cold supply both loops can stall. With L near 0 V the
+# feed's cascode is off and no current feeds L; with n near 0 V the
+# reference is off, r floats up and the split turns off. A copy of the pMOS
+# mirror that feeds L (sense, a few of its fingers, gate at p) pulls the
+# node s up against a long nMOS (hold, gate at VDD) once that mirror
+# carries a sixth or so of its current; until then s sits near VSS and two
+# pMOS start devices feed L (startl) and the mirror gate n (startn). Biased,
+# s sits at VDD, the start devices are off, and the start-up draws the
+# hold device's current.
+#
+# options (a dict, each key optional):
+#   pins terminated: each gate line takes its DC through rppd (the LO gates
+#     from L plus and minus lo_offset) and its signal through cap_cmim from
+#     a 50 ohm source, L is decoupled, as in the cell; pins tied: the gates
+#     are tied to their DC level through 0 V sources, as the first sizing
+#     had them, for comparison only.
+#   lo_wave: the waveform of the LOP source (LON gets its negative).
+#   rf: a list of tones {frequency amplitude phase}, each a source in series
+#     on the RFP side (RFN gets the negative), amplitude per side in V and
+#     phase in degrees; none when empty, the sources standing at 0 V.
+#   source ideal: IBIAS from an ideal source; mirror: from a bench pMOS
+#     mirror of the device that feeds L (1 to 1, on its own copy of the
+#     supply, its reference an ideal sink of IBIAS). With ramp above 0 the
+#     ideal source or the mirror's reference rises from 0 with the supply
+#     over ramp seconds.
+#   startup 1, or 0 to leave the start device out (a test of the measures).
+#   nodeset given: the sizing's start near the bias point; none; or zero,
+#     every node of the netlist set to 0 V.
+proc sizing::core_netlist {design lo_offset {lo_wave "dc 0"} {pins terminated} {options {}}} {
+    set options [dict merge {rf {} source ideal startup 1 nodeset given ramp 0} $options]
+    dict for {key value} $options {
+        if {$key ni {rf source startup nodeset ramp}} {
+            error "sizing: no core option named $key"
+        }
+    }
     dict with design {}
-    set lines [list \
-        "Ibias vdd m $ibias" \
+    set lines {}
+    switch -- [dict get $options source] {
+        ideal {
+            set ramp [dict get $options ramp]
+            lappend lines "Ibias vdd m [expr {$ramp > 0 ? "pwl(0 0 $ramp $ibias)" : $ibias}]"
+        }
+        mirror {
+            set ramp [dict get $options ramp]
+            set reference [expr {$ramp > 0 ? "pwl(0 0 $ramp $ibias)" : "dc $ibias"}]
+            lappend lines \
+                [sizing::pmos bref br br vbench $source_w $source_l $source_fingers vbench] \
+                [sizing::pmos bout m br vbench $source_w $source_l $source_fingers vbench] \
+                "Ibref br 0 $reference"
+        }
+        default {
+            error "sizing: the IBIAS source is ideal or mirror, not [dict get $options source]"
+        }
+    }
+    lappend lines \
         [sizing::nmos c m l r $sw_w $sw_l $cascode_fingers] \
         [sizing::nmos ref r n 0 $tc_w $tc_l $ref_fingers] \
-        [sizing::nmos shift vdd m n $sw_w $sw_l $shift_fingers] \
-        [sizing::nmos dio n n 0 $tc_w $tc_l $diode_fingers] \
+        [sizing::pmos split n r m $split_w $split_l $split_fingers m] \
+        [sizing::nmos cd n m y $sw_w $sw_l $diode_cascode_fingers] \
+        [sizing::nmos dio y n 0 $tc_w $tc_l $diode_fingers] \
+        [sizing::pmos sense s p vdd $source_w $source_l $sense_fingers] \
+        [sizing::nmos hold s vdd 0 $hold_w $hold_l 1]
+    if {[dict get $options startup]} {
+        lappend lines \
+            [sizing::pmos startl l s vdd $start_l_w $start_l_l 1] \
+            [sizing::pmos startn n s vdd $start_n_w $start_n_l 1]
+    }
+    lappend lines \
         [sizing::nmos sink q n 0 $tc_w $tc_l $sink_fingers] \
         [sizing::nmos feed pf n 0 $tc_w $tc_l $feed_fingers] \
         [sizing::nmos fc p l pf $sw_w $sw_l $cascode_fingers] \
@@ -83,7 +149,7 @@ proc sizing::core_netlist {design lo_offset {lo_wave "dc 0"} {pins terminated}} 
         [sizing::pmos p1 dp1 b vdd $p_w $p_l $p_fingers] \
         [sizing::pmos p2 b a vdd $p_w $p_l $p_fingers] \
         "Vfp fp l dc $lo_offset" \
-        "Vfn fn l dc [expr {-$lo_offset}]"]
+        "Vfn fn l dc [expr {-$lo_offset}]"
 
     # gate feeds and pin terminations
     switch -- $pins {
@@ -96,10 +162,21 @@ proc sizing::core_netlist {design lo_offset {lo_wave "dc 0"} {pins terminated}} 
                 "Vlos los 0 $lo_wave" \
                 "Elon lons 0 los 0 -1" \
                 "Rslop lopin los 50" \
-                "Rslon lonin lons 50" \
-                "Vrfs rfs 0 dc 0" \
+                "Rslon lonin lons 50"
+            # the RF tones in series on the RFP side, RFN driven in antiphase
+            set node rfs
+            set index 0
+            foreach tone [dict get $options rf] {
+                lassign $tone frequency amplitude phase
+                lappend lines "Vrf$index $node rft$index dc 0 sin(0 $amplitude $frequency 0 0 $phase)"
+                set node rft$index
+                incr index
+            }
+            lappend lines \
+                "Vrfs $node 0 dc 0" \
+                "Erfn rfns 0 rfs 0 -1" \
                 "Rsrfp rfpin rfs 50" \
-                "Rsrfn rfnin rfs 50"
+                "Rsrfn rfnin rfns 50"
             foreach {pin gate units width} [list lopin lop $lo_cc_units $lo_cc_w lonin lon $lo_cc_units $lo_cc_w \
                     rfpin g1 $rf_cc_units $rf_cc_w rfnin g2 $rf_cc_units $rf_cc_w] {
                 for {set unit 0} {$unit < $units} {incr unit} {
@@ -108,6 +185,9 @@ proc sizing::core_netlist {design lo_offset {lo_wave "dc 0"} {pins terminated}} 
             }
             for {set unit 0} {$unit < $l_dec_units} {incr unit} {
                 lappend lines "Xdec$unit l 0 cap_cmim w=${l_dec_w}u l=${l_dec_w}u"
+            }
+            for {set unit 0} {$unit < $m_dec_units} {incr unit} {
+                lappend lines "Xdecm$unit m 0 cap_cmim w=${m_dec_w}u l=${m_dec_w}u"
             }
         }
         tied {
@@ -127,9 +207,64 @@ proc sizing::core_netlist {design lo_offset {lo_wave "dc 0"} {pins terminated}} 
         }
     }
 
-    # the follower loop needs a start near the bias point at ss
-    lappend lines ".nodeset v(n)=0.6 v(m)=1.0 v(l)=0.85 v(a)=0.3 v(b)=0.3 v(q)=0.3 v(r)=0.27 v(p)=0.7 v(pf)=0.3 v(ld)=0.79 v(ifp)=0.7 v(ifn)=0.7"
+    switch -- [dict get $options nodeset] {
+        given {
+            lappend lines ".nodeset v(n)=0.55 v(m)=0.75 v(l)=0.85 v(s)=0 v(a)=0.3 v(b)=0.3 v(q)=0.3 v(r)=0.27 v(y)=0.27 v(p)=0.7 v(pf)=0.3 v(ld)=0.79 v(ifp)=0.7 v(ifn)=0.7"
+        }
+        none {}
+        zero {
+            set nodes {}
+            foreach node [sizing::netlist_nodes $lines] {
+                if {$node ni {0 vdd vbench}} {
+                    lappend nodes "v($node)=0"
+                }
+            }
+            lappend lines ".nodeset [join $nodes]"
+        }
+        default {
+            error "sizing: nodeset is given, none or zero, not [dict get $options nodeset]"
+        }
+    }
     return [join $lines \n]
+}
+
+# The nodes of netlist lines: the terminals of each X line up to its model,
+# the two nodes of V, I and R lines and the four of E lines. A line of
+# another kind stops it, so no node is missed.
+proc sizing::netlist_nodes {lines} {
+    set nodes {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        switch -regexp -- [string index [lindex $fields 0] 0] {
+            {[Xx]} {
+                set terminals {}
+                foreach field [lrange $fields 1 end] {
+                    if {$field in {sg13_lv_nmos sg13_lv_pmos rppd cap_cmim inductor2}} {
+                        break
+                    }
+                    lappend terminals $field
+                }
+                if {[llength $terminals] == [llength $fields] - 1} {
+                    error "sizing: the netlist line \"$line\" names no known model"
+                }
+            }
+            {[VvIiRr]} {
+                set terminals [lrange $fields 1 2]
+            }
+            {[Ee]} {
+                set terminals [lrange $fields 1 4]
+            }
+            default {
+                error "sizing: no node list for the netlist line \"$line\""
+            }
+        }
+        foreach node $terminals {
+            if {$node ni $nodes} {
+                lappend nodes $node
+            }
+        }
+    }
+    return $nodes
 }
 
 proc sizing::device_vector {name type quantity} {

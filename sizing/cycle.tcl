@@ -8,17 +8,22 @@ namespace eval sizing {
 }
 
 # The core with its bias and no tank, the LO running from its 50 ohm
-# sources as in the benches and no RF, averaged over whole LO periods.
-proc sizing::cycle {design corners folder} {
+# sources as in the benches, averaged over whole LO periods. options: the
+# core's options (source, rf) and periods, the number of LO periods of the
+# record after settling.
+proc sizing::cycle {design corners folder {options {}}} {
     variable settle
     variable periods
     variable f_lo
     variable lo_amplitude
-    lassign [sizing::cycle_control $settle $periods $f_lo] control stop
+    set count [expr {[dict exists $options periods] ? [dict get $options periods] : $periods}]
+    set core_options [dict remove $options periods]
+    set source [expr {[dict exists $options source] ? [dict get $options source] : "ideal"}]
+    lassign [sizing::cycle_control $settle $count $f_lo] control stop
     set decks {}
     foreach corner $corners {
         set wave "dc 0 sin(0 $lo_amplitude $f_lo)"
-        dict set decks $corner "[sizing::header {core over the LO cycle} $corner]\n[sizing::core_netlist $design 0 $wave]\n$control"
+        dict set decks $corner "[sizing::state_header {core over the LO cycle} $corner $source 0]\n[sizing::core_netlist $design 0 $wave terminated $core_options]\n$control"
     }
     set results [sizing::run $folder $decks]
     set figures {}
@@ -26,6 +31,27 @@ proc sizing::cycle {design corners folder} {
         dict set figures $corner [sizing::cycle_check $corner [dict get $results $corner] $stop]
     }
     return $figures
+}
+
+# Two RF tones of one power each, in phase at time peak, so the record
+# around it holds the envelope's crest; the power is referred to 50 ohm at
+# the RF pins, P = V^2 / (2 x 50 ohm) for the differential peak V, and
+# pin_ratio is the pin's share of the source voltage at the RF frequency.
+# Returns the core's rf option: {frequency amplitude phase} per tone, the
+# amplitude per side at the source.
+proc sizing::two_tones {power_dbm frequencies peak pin_ratio} {
+    if {!($pin_ratio > 0 && $pin_ratio <= 1)} {
+        error "sizing: the RF pin takes $pin_ratio of the source voltage, not a share above 0"
+    }
+    set differential [expr {sqrt(2 * 50.0 * 1e-3 * pow(10, $power_dbm / 10.0))}]
+    set amplitude [expr {$differential / 2 / $pin_ratio}]
+    set tones {}
+    foreach frequency $frequencies {
+        set turns [expr {$frequency * $peak}]
+        set phase [expr {-360.0 * ($turns - floor($turns))}]
+        lappend tones [list $frequency [format %.6g $amplitude] [format %.6f $phase]]
+    }
+    return $tones
 }
 
 # every figure of a cycle run, from a run that reached its last time point
@@ -82,12 +108,15 @@ proc sizing::trapezoid_mean {values} {
     return [expr {$sum / ($count - 1)}]
 }
 
-# voltage divider of the RF coupling at the LO frequency, gate over pin
+# voltage divider of the RF coupling at the LO frequency, gate over pin,
+# and the pin's share of the 50 ohm source's voltage: corner -> {divider
+# pin_ratio}
 proc sizing::rf_divider {design corners folder} {
     variable f_lo
     set decks {}
     set control [join [list ".control" "set num_threads=1" "ac lin 1 $f_lo $f_lo" \
-        "let divider = abs(v(g1) / v(rfpin))" "echo \"divider = \$&divider\"" ".endc" ".end"] \n]
+        "let divider = abs(v(g1) / v(rfpin))" "echo \"divider = \$&divider\"" \
+        "let pin_ratio = abs(v(rfpin) / v(rfs))" "echo \"pin_ratio = \$&pin_ratio\"" ".endc" ".end"] \n]
     foreach corner $corners {
         set core [string map {"Vrfs rfs 0 dc 0" "Vrfs rfs 0 dc 0 ac 1"} [sizing::core_netlist $design 0]]
         dict set decks $corner "[sizing::header {RF coupling} $corner]\n$core\n$control"
@@ -95,7 +124,8 @@ proc sizing::rf_divider {design corners folder} {
     set results [sizing::run $folder $decks]
     set dividers {}
     foreach corner $corners {
-        dict set dividers $corner [sizing::get $results $corner divider]
+        dict set dividers $corner [dict create divider [sizing::get $results $corner divider] \
+            pin_ratio [sizing::get $results $corner pin_ratio]]
     }
     return $dividers
 }

@@ -11,6 +11,8 @@ namespace eval sizing {
         tc_current_tolerance 0.05
         m1_margin_min_v 0.1
         bias_margin_min_v 0.05
+        ibias_head_min_v 0.2
+        startup_current_max_ua 1.0
         latch_g_min_ms 1.0
         gain_min_db 9.0
         zero_min_ghz 4.311
@@ -149,8 +151,18 @@ proc sizing::hold {corner figure value} {
             }
         }
         core_current_ma {
-            if {$corner eq "ff" && $value > [sizing::limit core_current_ff_max_ma]} {
-                error "sizing: core current at ff is [format %.2f $value] mA on the cycle mean, over 3.8 mA"
+            if {[string match ff* $corner] && $value > [sizing::limit core_current_ff_max_ma]} {
+                error "sizing: core current at $corner is [format %.2f $value] mA on the cycle mean, over 3.8 mA"
+            }
+        }
+        ibias_head_v {
+            if {$value < [sizing::limit ibias_head_min_v]} {
+                error "sizing: at $corner the IBIAS pin sits [format %.3f $value] V below VDD, less than 0.2 V"
+            }
+        }
+        startup_current_ua {
+            if {$value > [sizing::limit startup_current_max_ua]} {
+                error "sizing: at $corner the start-up circuit draws [format %.3f $value] uA at the biased point, more than 1 uA"
             }
         }
         m1_margin_v {

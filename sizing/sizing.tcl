@@ -2,7 +2,7 @@ set here [file dirname [file normalize [info script]]]
 namespace eval sizing {
     variable root [file dirname $here]
 }
-foreach file {spice design core cycle latch} {
+foreach file {spice design core bias cycle latch} {
     source [file join $here $file.tcl]
 }
 
@@ -13,7 +13,28 @@ namespace eval sizing {
     variable dc_block {dc_w 25.8 dc_units 5}
     variable spiral_space 2.1
     variable spiral_widths {5.0 6.0 8.0}
-    variable sizing_corners {tt ss ff ss_bcs ss_wcs}
+    variable sizing_corners {tt ss ff ss_bcs ss_wcs ss_cold ff_hot ff_wcs}
+    # the corners of the cycle runs with the bench's pMOS mirror as the
+    # IBIAS source and with two RF tones
+    variable source_corners {ss ss_cold}
+    variable rf_corners {ss ss_cold}
+    variable rf_power_dbm -20
+    variable rf_tones {2.400e9 2.401e9}
+    # the record of the RF run: whole LO periods over one period of the
+    # 5 MHz IF beat, centred on the crest of the two-tone envelope
+    variable rf_periods 479
+    # The choice holds M1's margin at the crossing this far above its limit,
+    # for the dip that the two tones add over the cycle; the cycle run with
+    # the tones then holds the limit itself. The dip from the crossing to
+    # the least margin with the tones was 0.030 V at ss and 0.032 V at
+    # ss_cold on the first design sized with this bias.
+    variable rf_allowance 0.035
+    variable transconductor_counts {84 112}
+    variable pmos_widths {0.9 0.95 1.0 1.05 1.1 1.2}
+    variable pmos_lengths {0.2 0.3}
+    variable switch_counts {28 42 56}
+    variable split_lengths {0.5 1.0}
+    variable split_counts {4 6 8 12}
     # the parameter of each DC current and the run figure it is taken from
     variable dc_figures {tc_current i_m1 node_current i_node p_current i_p1 if_current i_if}
 }
@@ -56,20 +77,30 @@ proc sizing::m1_op_margin {results corner} {
 
 # The smallest margin of a design over the corners, each margin scaled to
 # its own limit: bleed inside 40 to 50 percent, gm ratio under 0.7, every
-# bias device 0.05 V into saturation, and M1 0.1 V into saturation at ss.
+# bias device 0.05 V into saturation, the IBIAS pin 0.2 V below VDD, M1
+# 0.1 V into saturation at the ss corners with the RF allowance on top,
+# and, where the results hold it, the latch conductance above 1 mS.
 # M1 is judged here at the crossing operating point; the limit itself is
-# held on the cycle run.
+# held on the cycle runs, with and without RF.
 proc sizing::margin {results corners} {
+    variable rf_allowance
     set worst 1e9
     foreach corner $corners {
         set judged [sizing::judge $results $corner]
         set bias [lindex [sizing::saturation $results $corner] 1 1]
+        set head [expr {[dict get [sizing::corner $corner] vdd] - [sizing::get $results $corner v_ibias]}]
         set values [list \
             [expr {([dict get $judged bleed] - 0.40) / 0.05}] [expr {(0.50 - [dict get $judged bleed]) / 0.05}] \
             [expr {(0.7 - [dict get $judged ratio]) / 0.7}] \
-            [expr {($bias - [sizing::limit bias_margin_min_v]) / [sizing::limit bias_margin_min_v]}]]
+            [expr {($bias - [sizing::limit bias_margin_min_v]) / [sizing::limit bias_margin_min_v]}] \
+            [expr {($head - [sizing::limit ibias_head_min_v]) / [sizing::limit ibias_head_min_v]}]]
         if {[string match ss* $corner]} {
-            lappend values [expr {([sizing::m1_op_margin $results $corner] - [sizing::limit m1_margin_min_v]) / [sizing::limit m1_margin_min_v]}]
+            lappend values [expr {([sizing::m1_op_margin $results $corner] - [sizing::limit m1_margin_min_v] - $rf_allowance) \
+                / [sizing::limit m1_margin_min_v]}]
+        }
+        if {[dict exists $results $corner latch_g]} {
+            set level [expr {1e-3 * [sizing::limit latch_g_min_ms]}]
+            lappend values [expr {([dict get $results $corner latch_g] - $level) / $level}]
         }
         foreach value $values {
             set worst [expr {min($worst, $value)}]
@@ -78,21 +109,123 @@ proc sizing::margin {results corners} {
     return $worst
 }
 
-# pMOS finger width and length with the best worst-corner margin
-proc sizing::choose_pmos {design folder} {
-    set best ""
-    set index 0
-    foreach p_l {0.2 0.3} {
-        foreach p_w {0.6 0.7 0.8 0.9 1.0 1.1 1.2} {
-            set candidate [dict merge $design [list p_w $p_w p_l $p_l]]
-            set results [sizing::operating $candidate {tt ss ff} [file join $folder choose_[incr index]]]
-            set margin [sizing::margin $results {tt ss ff}]
-            if {$best eq "" || $margin > [lindex $best 0]} {
-                set best [list $margin $candidate]
+# The switch finger count of a design, with the replica switches scaled
+# from the seed's counts so that they keep the seed's current density.
+proc sizing::switch_variant {design sw_fingers} {
+    variable seed
+    set scale [expr {double($sw_fingers) / [dict get $seed sw_fingers]}]
+    set variant [dict replace $design sw_fingers $sw_fingers]
+    foreach key {cascode_fingers replica_s_fingers diode_cascode_fingers} {
+        dict set variant $key [expr {max(1, int(round([dict get $seed $key] * $scale)))}]
+    }
+    return $variant
+}
+
+# The transconductor finger count of a design, with the mirror ratio held
+# and every branch of the bias at the seed's current: the reference and
+# its diode share IBIAS, so each mirror finger carries IBIAS over their
+# count, and the sink and the feed take the seed's count of those currents.
+proc sizing::transconductor_variant {design tc_fingers} {
+    variable seed
+    set ratio [expr {[dict get $seed tc_fingers] / double([dict get $seed ref_fingers] + [dict get $seed diode_fingers])}]
+    set units [expr {$tc_fingers / $ratio}]
+    if {abs($units - round($units)) > 1e-9} {
+        error "sizing: $tc_fingers transconductor fingers are no whole multiple of the mirror ratio [format %g $ratio]"
+    }
+    set scale [expr {$units / ([dict get $seed ref_fingers] + [dict get $seed diode_fingers])}]
+    set variant [dict replace $design tc_fingers $tc_fingers \
+        ref_fingers [expr {int(round($units)) - [dict get $seed diode_fingers]}]]
+    foreach key {sink_fingers feed_fingers} {
+        set count [expr {[dict get $seed $key] * $scale}]
+        if {abs($count - round($count)) > 1e-9} {
+            error "sizing: $tc_fingers transconductor fingers give [format %g $count] $key, no whole count"
+        }
+        dict set variant $key [expr {int(round($count))}]
+    }
+    return $variant
+}
+
+# operating points and latch conductances of several designs at several
+# corners, run side by side; designs: name -> design. Returns name ->
+# corner -> figures, the op figures with latch_g, the least differential
+# conductance at 1 kHz over the LO offsets.
+proc sizing::operating_many {designs corners folder} {
+    variable latch_frequency
+    variable lo_amplitude
+    set offsets [list 0 $lo_amplitude [expr {-$lo_amplitude}]]
+    set decks {}
+    dict for {name design} $designs {
+        foreach corner $corners {
+            dict set decks ${name}_$corner "[sizing::header {core at the LO crossing} $corner]\n[sizing::core_netlist $design 0]\n[sizing::op_control]"
+            foreach offset $offsets index {0 1 2} {
+                dict set decks ${name}_${corner}_latch$index "[sizing::header {latch conductance} $corner]\n[sizing::core_netlist $design $offset]\n[sizing::drive dm]\n[sizing::ac_control $latch_frequency]"
             }
         }
     }
+    set results [sizing::run $folder $decks]
+    set all {}
+    dict for {name design} $designs {
+        foreach corner $corners {
+            set figures [dict get $results ${name}_$corner]
+            set least ""
+            foreach index {0 1 2} {
+                set g [sizing::get $results ${name}_${corner}_latch$index g]
+                if {$least eq "" || $g < $least} {
+                    set least $g
+                }
+            }
+            dict set figures latch_g $least
+            dict set all $name $corner $figures
+        }
+    }
+    return $all
+}
+
+# the candidate of the largest margin: {margin design}
+proc sizing::best {designs results corners} {
+    set best ""
+    dict for {name design} $designs {
+        set margin [sizing::margin [dict get $results $name] $corners]
+        if {$best eq "" || $margin > [lindex $best 0]} {
+            set best [list $margin $design]
+        }
+    }
     return $best
+}
+
+# transconductor finger count, pMOS finger width and length and switch
+# finger count with the best worst-corner margin
+proc sizing::choose_core {design corners folder} {
+    variable transconductor_counts
+    variable pmos_widths
+    variable pmos_lengths
+    variable switch_counts
+    set designs {}
+    foreach tc_fingers $transconductor_counts {
+        foreach sw_fingers $switch_counts {
+            set variant [sizing::switch_variant [sizing::transconductor_variant $design $tc_fingers] $sw_fingers]
+            foreach p_l $pmos_lengths {
+                foreach p_w $pmos_widths {
+                    dict set designs c[dict size $designs] [dict merge $variant [list p_w $p_w p_l $p_l]]
+                }
+            }
+        }
+    }
+    return [sizing::best $designs [sizing::operating_many $designs $corners $folder] $corners]
+}
+
+# the split device's finger count and length with the best worst-corner
+# margin, which holds the pin's headroom and the split's saturation
+proc sizing::choose_split {design corners folder} {
+    variable split_lengths
+    variable split_counts
+    set designs {}
+    foreach split_l $split_lengths {
+        foreach split_fingers $split_counts {
+            dict set designs s[dict size $designs] [dict merge $design [list split_l $split_l split_fingers $split_fingers]]
+        }
+    }
+    return [sizing::best $designs [sizing::operating_many $designs $corners $folder] $corners]
 }
 
 # admittance of node A without the tank: common mode at 2fo, differential
@@ -202,7 +335,7 @@ proc sizing::choose_spiral {target folder {widest 250.0}} {
             }
             set d [expr {max(10.0, round($next * 100) / 100.0)}]
         }
-        set outer [expr {$d + 2 * $nr_r * $w + 2 * ($nr_r - 1) * $s}]
+        set outer [expr {round(($d + 2 * $nr_r * $w + 2 * ($nr_r - 1) * $s) * 100) / 100.0}]
         if {$outer > $widest || abs($inductance / $target - 1) > 0.01} {
             continue
         }
@@ -258,13 +391,21 @@ proc sizing::main {folder param_path} {
     variable sizing_corners
     variable latch_widths
     variable bias_devices
+    variable source_corners
+    variable rf_corners
+    variable rf_power_dbm
+    variable rf_tones
+    variable rf_periods
+    variable settle
     variable printed {}
     variable seed
     set corners $sizing_corners
     file mkdir $folder
 
-    # pMOS pair, operating point at the LO crossing and saturation column
-    lassign [sizing::choose_pmos $seed [file join $folder choose]] margin design
+    # pMOS pair and switches, then the split device of the reference, then
+    # the operating point at the LO crossing and saturation column
+    lassign [sizing::choose_core $seed $corners [file join $folder choose]] margin design
+    lassign [sizing::choose_split $design $corners [file join $folder choose_split]] split_margin design
     set op [sizing::operating $design $corners [file join $folder op]]
     set loads [sizing::loads $design $corners [file join $folder load]]
     set judged {}
@@ -287,6 +428,9 @@ proc sizing::main {folder param_path} {
         sizing::print $corner quad_vds_v [expr {[sizing::get $op $corner v_if] - [dict get $figures v_a]}]
         sizing::print $corner reference_drain_v [sizing::get $op $corner v_ref]
         sizing::print $corner ibias_v [sizing::get $op $corner v_ibias]
+        set head [expr {[dict get [sizing::corner $corner] vdd] - [sizing::get $op $corner v_ibias]}]
+        sizing::print $corner ibias_head_v $head
+        sizing::hold $corner ibias_head_v $head
         sizing::print $corner rl_ohm [dict get $loads $corner]
         lassign [sizing::saturation $op $corner] saturation least
         foreach {device type} $bias_devices {
@@ -303,7 +447,29 @@ proc sizing::main {folder param_path} {
     sizing::print all pmos_margin $margin
     sizing::print all pmos_finger_um [dict get $design p_w]
     sizing::print all pmos_l_um [dict get $design p_l]
-    sizing::print all mirror_ratio [expr {[dict get $design tc_fingers] / double([dict get $design ref_fingers])}]
+    sizing::print all switch_fingers [dict get $design sw_fingers]
+    sizing::print all split_margin $split_margin
+    sizing::print all split_fingers [dict get $design split_fingers]
+    sizing::print all split_l_um [dict get $design split_l]
+    sizing::print all mirror_ratio [expr {[dict get $design tc_fingers] / double([dict get $design ref_fingers] + [dict get $design diode_fingers])}]
+
+    # one state from any start and from a cold supply, and the start-up's
+    # current at the biased point
+    set states [sizing::bias_states $design $corners [file join $folder states]]
+    foreach corner $corners {
+        set state [dict get $states $corner]
+        set startup [expr {1e6 * [dict get $state points ${corner}_ideal_given i_startup]}]
+        sizing::print $corner startup_current_ua $startup
+        sizing::hold $corner startup_current_ua $startup
+        foreach figure {v_l v_a} {
+            set spread [expr {max([dict get $state spreads ideal $figure], [dict get $state spreads mirror $figure])}]
+            sizing::print $corner state_spread_${figure}_mv [expr {1e3 * $spread}]
+        }
+        dict for {ramp time} [dict get $state settle] {
+            sizing::print $corner ${ramp}_settle_us [expr {1e6 * $time}]
+        }
+        sizing::print $corner ibias_mirror_v [dict get $state points ${corner}_mirror_given v_ibias]
+    }
 
     # the LO running: means over whole periods
     set cycle [sizing::cycle $design $corners [file join $folder cycle]]
@@ -329,6 +495,30 @@ proc sizing::main {folder param_path} {
         sizing::hold $corner tc_current_ma $tc_ma
         sizing::hold $corner core_current_ma $core_ma
         sizing::hold $corner m1_margin_v $m1_margin_min
+    }
+
+    # the cycle again with IBIAS from the bench's pMOS mirror
+    set sourced [sizing::cycle $design $source_corners [file join $folder cycle_mirror] {source mirror}]
+    foreach corner $source_corners {
+        set tc_ma [expr {1e3 * [dict get $sourced $corner i_m1]}]
+        sizing::print $corner tc_current_mirror_ma $tc_ma
+        sizing::print $corner m1_margin_least_mirror_v [dict get $sourced $corner m1_margin_min]
+        sizing::hold $corner tc_current_ma $tc_ma
+        sizing::hold $corner m1_margin_v [dict get $sourced $corner m1_margin_min]
+    }
+
+    # and with two RF tones, their envelope's crest in the middle of a
+    # record of one IF beat
+    set dividers [sizing::rf_divider $design $corners [file join $folder rf_divider]]
+    set peak [expr {$settle + $rf_periods / 2.0 / $f_lo}]
+    foreach corner $rf_corners {
+        set tones [sizing::two_tones $rf_power_dbm $rf_tones $peak [dict get $dividers $corner pin_ratio]]
+        set toned [sizing::cycle $design $corner [file join $folder cycle_rf_$corner] [list rf $tones periods $rf_periods]]
+        set m1_margin [dict get $toned $corner m1_margin_min]
+        sizing::print $corner m1_margin_least_rf_v $m1_margin
+        sizing::print $corner node_a_least_rf_v [dict get $toned $corner v_a_min]
+        sizing::print $corner tc_current_rf_ma [expr {1e3 * [dict get $toned $corner i_m1]}]
+        sizing::hold $corner m1_margin_v $m1_margin
     }
 
     # DC currents of the terminals for the layout's buses and vias
@@ -417,7 +607,6 @@ proc sizing::main {folder param_path} {
     # with the tank: share of RF current at the crossing and over the cycle,
     # gain, and the differential loss against the pair's negative
     # conductance at three LO phases
-    set dividers [sizing::rf_divider $design $corners [file join $folder rf_divider]]
     set shares [sizing::share_cycle $design $tank $amplitudes $corners [file join $folder share_cycle]]
     foreach {phase offset} [list crossing 0 high $lo_amplitude low [expr {-$lo_amplitude}]] {
         set tuned [sizing::node $design $corners [file join $folder tuned_$phase] $tank $offset]
@@ -429,7 +618,7 @@ proc sizing::main {folder param_path} {
             if {$phase eq "crossing"} {
                 set gm [sizing::get $op $corner gm_m1]
                 set rl [dict get $loads $corner]
-                set divider [dict get $dividers $corner]
+                set divider [dict get $dividers $corner divider]
                 set share [sizing::get $tuned ${corner}_dm share]
                 sizing::print $corner rf_divider $divider
                 sizing::print $corner node_share_crossing $share
@@ -477,8 +666,8 @@ proc sizing::main {folder param_path} {
 
     # the node's omega C / G over the pMOS and switch widths
     foreach p_w {0.5 0.9 1.5 3.0} {
-        foreach sw_fingers {18 28 36} {
-            set variant [dict merge $design [list p_w $p_w sw_fingers $sw_fingers]]
+        foreach sw_fingers {28 42 56} {
+            set variant [dict merge [sizing::switch_variant $design $sw_fingers] [list p_w $p_w]]
             set result [sizing::node $variant tt [file join $folder table_${p_w}_$sw_fingers]]
             set g [sizing::get $result tt_cm g]
             set b [sizing::get $result tt_cm b]

@@ -1,11 +1,16 @@
 namespace eval sizing {
-    # the crossings ss_bcs and ss_wcs bound the gain and the headroom
+    # the crossings ss_bcs and ss_wcs bound the gain and the headroom;
+    # ss_cold, ff_hot and ff_wcs are the other crossings that the
+    # specification's ranges allow (design review finding 42)
     variable corners {
-        tt     {mos tt res typ cap typ vdd 1.2  temp 27}
-        ss     {mos ss res wcs cap wcs vdd 1.08 temp 125}
-        ff     {mos ff res bcs cap bcs vdd 1.32 temp -40}
-        ss_bcs {mos ss res bcs cap bcs vdd 1.08 temp 125}
-        ss_wcs {mos ss res wcs cap wcs vdd 1.08 temp 125}
+        tt      {mos tt res typ cap typ vdd 1.2  temp 27}
+        ss      {mos ss res wcs cap wcs vdd 1.08 temp 125}
+        ff      {mos ff res bcs cap bcs vdd 1.32 temp -40}
+        ss_bcs  {mos ss res bcs cap bcs vdd 1.08 temp 125}
+        ss_wcs  {mos ss res wcs cap wcs vdd 1.08 temp 125}
+        ss_cold {mos ss res wcs cap wcs vdd 1.08 temp -40}
+        ff_hot  {mos ff res bcs cap bcs vdd 1.08 temp 125}
+        ff_wcs  {mos ff res wcs cap wcs vdd 1.32 temp -40}
     }
 }
 

@@ -10,12 +10,24 @@ mixer core over the LO cycle, tt
 .temp 27
 Vdd vdd 0 1.2
 
-* reference with its replica switch and the follower that drives the gate
+* reference: IBIAS into the pin m, a replica switch holding the reference's
+* drain near node A, the pMOS split into the diode of one mirror finger
+* whose drain a switch finger holds near the same level, and the pin's
+* decoupling
 Ibias vdd m {ibias}
 Xc m l r 0 sg13_lv_nmos w={sw_w*cascode_fingers*1e-6} l={sw_l*1e-6} ng={cascode_fingers}
 Xref r n 0 0 sg13_lv_nmos w={tc_w*ref_fingers*1e-6} l={tc_l*1e-6} ng={ref_fingers}
-Xshift vdd m n 0 sg13_lv_nmos w={sw_w*shift_fingers*1e-6} l={sw_l*1e-6} ng={shift_fingers}
-Xdio n n 0 0 sg13_lv_nmos w={tc_w*diode_fingers*1e-6} l={tc_l*1e-6} ng={diode_fingers}
+Xsplit n r m m sg13_lv_pmos w={split_w*split_fingers*1e-6} l={split_l*1e-6} ng={split_fingers}
+Xcd n m y 0 sg13_lv_nmos w={sw_w*diode_cascode_fingers*1e-6} l={sw_l*1e-6} ng={diode_cascode_fingers}
+Xdio y n 0 0 sg13_lv_nmos w={tc_w*diode_fingers*1e-6} l={tc_l*1e-6} ng={diode_fingers}
+Xdecm0 m 0 cap_cmim w={m_dec_w*1e-6} l={m_dec_w*1e-6}
+
+* start-up: a few fingers of the L feed's mirror sense its current against
+* a long nMOS, and two pMOS devices feed L and n until it flows
+Xsense s p vdd vdd sg13_lv_pmos w={source_w*sense_fingers*1e-6} l={source_l*1e-6} ng={sense_fingers}
+Xhold s vdd 0 0 sg13_lv_nmos w={hold_w*1e-6} l={hold_l*1e-6} ng=1
+Xstartl l s vdd vdd sg13_lv_pmos w={start_l_w*1e-6} l={start_l_l*1e-6} ng=1
+Xstartn n s vdd vdd sg13_lv_pmos w={start_n_w*1e-6} l={start_n_l*1e-6} ng=1
 
 * LO common level
 Xfeed pf n 0 0 sg13_lv_nmos w={tc_w*feed_fingers*1e-6} l={tc_l*1e-6} ng={feed_fingers}
@@ -84,7 +96,7 @@ Xcln1 vdd ifn cap_cmim w={cl_w*1e-6} l={cl_w*1e-6}
 Xcln2 vdd ifn cap_cmim w={cl_w*1e-6} l={cl_w*1e-6}
 Xcln3 vdd ifn cap_cmim w={cl_w*1e-6} l={cl_w*1e-6}
 
-.nodeset v(n)=0.6 v(m)=1.0 v(l)=1.0 v(a)=0.45 v(b)=0.45 v(q)=0.45 v(ifp)=0.9 v(ifn)=0.9
+.nodeset v(n)=0.55 v(m)=0.95 v(l)=1.0 v(s)=1.2 v(a)=0.45 v(b)=0.45 v(q)=0.45 v(ifp)=0.9 v(ifn)=0.9
 
 * 80 ns to settle, then 24 LO periods
 .control

@@ -274,10 +274,14 @@ def test_missing_netlist_or_layout_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("w=15.410u", "w=15.410", "is not name=number u"),
-    (" l=15.410u", "", "lacks w or l"),
+    ("w={ab_w}u", "w={ab_w}", "is not name=number u"),
+    (" l={ab_w}u", "", "lacks w or l"),
 ])
 def test_garbled_cap_line_fails(tmp_path, old, new, message):
+    # the C_AB line of the netlist, its width as the sizing wrote it
+    ab_w = f"{read_param(PARAM)['ab_w']:.3f}"
+    old = old.format(ab_w=ab_w)
+    new = new.format(ab_w=ab_w)
     text = (BUILD / "spice" / "tank_mixer.spice").read_text()
     assert old in text
     path = tmp_path / "tank_mixer.spice"

@@ -127,18 +127,39 @@ proc quad_cuts {tile} {
     return [expr {(max($x1 - $x0, $y1 - $y0) - 40) / 82 + 1}]
 }
 
-# 1.238 mA of node current on Metal2 at 2 mA/um is 0.619 um, 0.62 um on
-# the 10 nm grid; half the IF current, 0.619 mA, takes 2 cuts of 0.4 mA on
-# each Via2 and Via3 joint, beside one Via2 cut at each end of the two LO
-# straps
+# Magic may split one contact tile where another layer's edge crosses it;
+# pieces side by side with the same rows are joined again before counting
+proc quad_join_tiles {tiles} {
+    set joined {}
+    foreach tile [lsort -integer -index 0 $tiles] {
+        lassign $tile x0 y0 x1 y1
+        set index [lsearch -exact -index 2 $joined $x0]
+        if {$index >= 0 && [lindex $joined $index 1] == $y0 && [lindex $joined $index 3] == $y1} {
+            lset joined $index 2 $x1
+        } else {
+            lappend joined $tile
+        }
+    }
+    return $joined
+}
+
+test quad-join-tiles {a tile split at one x is joined, tiles of other rows are not} -body {
+    quad_join_tiles {{5954 1494 5993 1616} {5953 1494 5954 1616} {6205 1494 6245 1616} {5953 1322 5993 1444}}
+} -result {{5953 1494 5993 1616} {5953 1322 5993 1444} {6205 1494 6245 1616}}
+
+# The node current of the sizing on Metal2 at 2 mA/um, rounded up to the
+# 10 nm grid, is the source bus width (1.303 mA gives 0.66 um); half the IF
+# current, 0.65 mA, takes 2 cuts of 0.4 mA on each Via2 and Via3 joint,
+# beside one Via2 cut at each end of the two LO straps
 test quad-sized-mixer {quad_mixer's source bus width and IF cut counts} -body {
     set sized [read_param $sized_path]
     set result [read_result quad_mixer]
     set pin [lsearch -inline -index 0 [dict get $result pins] A]
     readback_load [file join $build gds quad_mixer.gds] quad_mixer
     set tiles [readback_tiles quad_mixer]
-    list [format %.3f [expr {[lindex $pin 5] - [lindex $pin 3]}]] \
-        [format %.3f [expr {ceil([dict get $sized node_current] * 1e3 / 2.0 * 100 - 1e-9) / 100}]] \
-        [lsort -integer [lmap tile [dict get $tiles via3] {quad_cuts $tile}]] \
-        [lsort -integer [lmap tile [dict get $tiles via2] {quad_cuts $tile}]]
-} -result {0.620 0.620 {2 2 2 2} {1 1 1 1 2 2 2 2}}
+    set width [format %.3f [expr {[lindex $pin 5] - [lindex $pin 3]}]]
+    set expected [format %.3f [expr {ceil([dict get $sized node_current] * 1e3 / 2.0 * 100 - 1e-9) / 100}]]
+    list [expr {$width == $expected ? "width as the current asks" : "width $width against $expected"}] \
+        [lsort -integer [lmap tile [quad_join_tiles [dict get $tiles via3]] {quad_cuts $tile}]] \
+        [lsort -integer [lmap tile [quad_join_tiles [dict get $tiles via2]] {quad_cuts $tile}]]
+} -result {{width as the current asks} {2 2 2 2} {1 1 1 1 2 2 2 2}}

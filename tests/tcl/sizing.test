@@ -360,7 +360,7 @@ set sized_design [dict filter $sized script {key value} {dict exists $sizing::se
 # The cycle means at tt against the hand-written deck of the same core,
 # which is run straight by ngspice. The deck writes out its unit counts.
 test sizing-cycle-second-deck {M1 and core current at tt within 2 percent of a second deck} -body {
-    foreach {key units} {rl_units 4 cl_units 4 lo_cc_units 2 rf_cc_units 3 l_dec_units 2} {
+    foreach {key units} {rl_units 4 cl_units 4 lo_cc_units 2 rf_cc_units 3 l_dec_units 2 m_dec_units 1} {
         if {[dict get $sized $key] != $units} {
             error "tests/cases/core_cycle.spice draws $units for $key, the parameter file [dict get $sized $key]"
         }
@@ -530,3 +530,235 @@ foreach {name psrc c expected} {
 test sizing-saturation-missing {a device the run did not print} -body {
     sizing::saturation [dict create tt [dict remove [dict get [saturation_results 0.3 0.3] tt] vdsat_fc]] tt
 } -returnCodes error -result {sizing: run tt printed no vdsat_fc}
+
+# The settle measure on an RC step of 100 ns, sampled every nanosecond to
+# 3 us: within 1 mV of 1 V from tau ln(1000) = 690.8 ns, the first sample
+# after it being 691 ns.
+namespace eval sizing_test {
+    proc samples {expression {stop 3e-6} {step 1e-9}} {
+        set times {}
+        set values {}
+        for {set index 0} {$index * $step <= $stop * (1 + 1e-12)} {incr index} {
+            set t [expr {$index * $step}]
+            lappend times $t
+            lappend values [expr $expression]
+        }
+        return [list $times $values]
+    }
+}
+
+test sizing-settle-rc {an RC step settles at tau ln(1000)} -body {
+    lassign [sizing_test::samples {1 - exp(-$t / 100e-9)}] times values
+    format %.4g [sizing::settle rc $times $values 1.0 1e-3 2e-6 3e-6]
+} -result 6.91e-07
+
+test sizing-settle-rc-slow {an RC step of 400 ns settles after a 2 us deadline} -body {
+    lassign [sizing_test::samples {1 - exp(-$t / 400e-9)}] times values
+    sizing::settle slow $times $values 1.0 1e-3 2e-6 3e-6
+} -returnCodes error -result {sizing: slow settles at 2.764 us, after 2.000 us}
+
+test sizing-settle-never {a response that keeps ringing never settles} -body {
+    lassign [sizing_test::samples {1 + 0.01 * cos(2 * 3.141592653589793 * $t / 100e-9)}] times values
+    sizing::settle ringing $times $values 1.0 1e-3 2e-6 3e-6
+} -returnCodes error -match glob -result {sizing: ringing ends at 1.01, not within 0.001 of 1, so it never settles}
+
+test sizing-settle-off-target {a response that settles beside its target never reaches it} -body {
+    lassign [sizing_test::samples {0.9985 * (1 - exp(-$t / 100e-9))}] times values
+    sizing::settle beside $times $values 1.0 1e-3 2e-6 3e-6
+} -returnCodes error -match glob -result {*so it never settles}
+
+test sizing-settle-short {a record that ends before its finish} -body {
+    lassign [sizing_test::samples {1 - exp(-$t / 100e-9)} 2.5e-6] times values
+    sizing::settle short $times $values 1.0 1e-3 2e-6 3e-6
+} -returnCodes error -result {sizing: the record of short ends at 2.500 us, short of 3.000 us}
+
+test sizing-settle-times {times that do not rise} -body {
+    sizing::settle back {0 2e-9 1e-9} {0 1 1} 1.0 1e-3 2e-6 1e-9
+} -returnCodes error -result {sizing: the times of back do not rise (2e-9, then 1e-9)}
+
+test sizing-settle-lengths {more times than values} -body {
+    sizing::settle odd {0 1e-9 2e-9} {0 1} 1.0 1e-3 2e-6 1e-9
+} -returnCodes error -result {sizing: odd has 3 times and 2 values}
+
+test sizing-settle-tolerance {a tolerance of 0} -body {
+    sizing::settle zero {0 1e-9} {1 1} 1.0 0 2e-6 1e-9
+} -returnCodes error -result {sizing: zero has a tolerance of 0, not above 0}
+
+# one state: 1.1 mV apart fails in both orders, 0.9 mV passes; the core
+# current 1.01 percent apart fails in both orders
+foreach {name first second code} {
+    l-apart {v_l 1.0000 v_a 0.4 i_core 3.0e-3} {v_l 1.0011 v_a 0.4 i_core 3.0e-3} 1
+    l-apart-swapped {v_l 1.0011 v_a 0.4 i_core 3.0e-3} {v_l 1.0000 v_a 0.4 i_core 3.0e-3} 1
+    a-apart {v_l 1.0 v_a 0.4000 i_core 3.0e-3} {v_l 1.0 v_a 0.4011 i_core 3.0e-3} 1
+    a-apart-swapped {v_l 1.0 v_a 0.4011 i_core 3.0e-3} {v_l 1.0 v_a 0.4000 i_core 3.0e-3} 1
+    current-apart {v_l 1.0 v_a 0.4 i_core 3.0e-3} {v_l 1.0 v_a 0.4 i_core 3.0303e-3} 1
+    current-apart-swapped {v_l 1.0 v_a 0.4 i_core 3.0303e-3} {v_l 1.0 v_a 0.4 i_core 3.0e-3} 1
+    near {v_l 1.0000 v_a 0.4000 i_core 3.0e-3} {v_l 1.0009 v_a 0.4009 i_core 3.0297e-3} 0
+    near-swapped {v_l 1.0009 v_a 0.4009 i_core 3.0297e-3} {v_l 1.0000 v_a 0.4000 i_core 3.0e-3} 0
+} {
+    test sizing-one-state-$name "two operating points: $first and $second" -body {
+        list [catch {sizing::one_state tt [dict create first $first second $second]} message] \
+            [string match "sizing: at tt the bias has more than one state*" $message]
+    } -result [list $code $code]
+}
+
+test sizing-one-state-names {the message names both points} -body {
+    sizing::one_state ss_cold {given {v_l 0.9 v_a 0.3 i_core 3e-3} none {v_l 0.5 v_a 0.01 i_core 6e-3}}
+} -returnCodes error -result {sizing: at ss_cold the bias has more than one state: v_l is 0.5 at none and 0.9 at given}
+
+test sizing-one-state-missing {a point without node A} -body {
+    sizing::one_state tt {given {v_l 0.9 v_a 0.3 i_core 3e-3} none {v_l 0.9 i_core 3e-3}}
+} -returnCodes error -result {sizing: the point none at tt has no v_a}
+
+test sizing-one-state-garbled {a point whose L is no number} -body {
+    sizing::one_state tt {given {v_l 0.9 v_a 0.3 i_core 3e-3} none {v_l nan v_a 0.3 i_core 3e-3}}
+} -returnCodes error -result {sizing: the point none at tt has no v_l}
+
+test sizing-one-state-single {one point is no comparison} -body {
+    sizing::one_state tt {given {v_l 0.9 v_a 0.3 i_core 3e-3}}
+} -returnCodes error -result {sizing: one state at tt needs two points or more, not 1}
+
+# the pin's headroom, the start-up's current and the core current at the
+# crossings, just past and just inside each limit
+foreach {name corner figure value code} {
+    head-low ss_cold ibias_head_v 0.199 1
+    head-held ss_cold ibias_head_v 0.201 0
+    head-at-limit ff ibias_head_v 0.2 0
+    startup-over ff startup_current_ua 1.01 1
+    startup-held ff_wcs startup_current_ua 0.99 0
+    core-ff-hot ff_hot core_current_ma 3.81 1
+    core-ff-wcs ff_wcs core_current_ma 3.79 0
+    m1-ss-cold ss_cold m1_margin_v 0.099 1
+} {
+    test sizing-bias-limit-$name "$figure $value at $corner" -body {
+        list [catch {sizing::hold $corner $figure $value} message] [string match "sizing: *" $message]
+    } -result [list $code $code]
+}
+
+test sizing-nodes {the nodes of every kind of line, each once} -body {
+    sizing::netlist_nodes {
+        "Xm1 d1 g1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1"
+        "Xr a b 0 rppd w=1u l=2u b=0"
+        "Vm1 a d1 dc 0"
+        "Elon lons 0 los 0 -1"
+    }
+} -result {d1 g1 0 a b lons los}
+
+test sizing-nodes-no-model {an X line of an unknown model} -body {
+    sizing::netlist_nodes {"Xq a b c nokit_nmos w=1u"}
+} -returnCodes error -result {sizing: the netlist line "Xq a b c nokit_nmos w=1u" names no known model}
+
+test sizing-nodes-unknown {a line of a kind with no node list} -body {
+    sizing::netlist_nodes {"Dd a b diode"}
+} -returnCodes error -result {sizing: no node list for the netlist line "Dd a b diode"}
+
+# -20 dBm at the pins: 31.6 mV differential peak, 15.8 mV per side, and the
+# two tones in phase at the peak time
+test sizing-two-tones-amplitude {a pin that takes all of the source} -body {
+    lmap tone [sizing::two_tones -20 {2.400e9 2.401e9} 160e-9 1.0] {lindex $tone 1}
+} -result {0.0158114 0.0158114}
+
+test sizing-two-tones-ratio {a pin that takes half of the source doubles the source} -body {
+    lindex [sizing::two_tones -20 {2.400e9} 160e-9 0.5] 0 1
+} -result 0.0316228
+
+test sizing-two-tones-phase {each tone at phase 0 at the peak time} -body {
+    set phases {}
+    foreach tone [sizing::two_tones -20 {2.400e9 2.401e9} 160.0e-9 1.0] {
+        lassign $tone frequency amplitude phase
+        set turns [expr {$frequency * 160.0e-9 + $phase / 360.0}]
+        lappend phases [format %.6f [expr {abs($turns - round($turns))}]]
+    }
+    set phases
+} -result {0.000000 0.000000}
+
+test sizing-two-tones-no-ratio {a pin ratio of 0} -body {
+    sizing::two_tones -20 {2.4e9} 160e-9 0
+} -returnCodes error -result {sizing: the RF pin takes 0 of the source voltage, not a share above 0}
+
+# wrdata columns
+namespace eval sizing_test {
+    proc write {name text} {
+        set path [file join [pwd] $name]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        return $path
+    }
+}
+
+test sizing-columns {three vectors of two points} -body {
+    sizing::read_columns [sizing_test::write columns.txt "0 1 0 2 0 3\n1e-9 4 1e-9 5 1e-9 6\n"] 3 2
+} -result {{0 1e-9} {1 4} {2 5} {3 6}}
+
+test sizing-columns-garbled {a value that is no number} -body {
+    sizing::read_columns [sizing_test::write garbled.txt "0 1 0 x\n"] 2 1
+} -returnCodes error -match glob -result {sizing: line "0 1 0 x" of * holds x, which is not a number}
+
+test sizing-columns-two-times {a line with two times} -body {
+    sizing::read_columns [sizing_test::write times.txt "0 1 1e-9 2\n1e-9 1 1e-9 2\n"] 2 2
+} -returnCodes error -match glob -result {sizing: line "0 1 1e-9 2" of * holds two times}
+
+test sizing-columns-short {fewer points than the run printed} -body {
+    sizing::read_columns [sizing_test::write short.txt "0 1\n1e-9 2\n"] 1 3
+} -returnCodes error -match glob -result {sizing: * holds 2 points of the run's 3}
+
+test sizing-columns-missing {a run that wrote no file} -body {
+    sizing::read_columns [file join [pwd] no_such_ramp.txt] 3 2
+} -returnCodes error -match glob -result {sizing: the run wrote no *no_such_ramp.txt}
+
+# variants of the seed
+test sizing-transconductor-variant {112 fingers keep the ratio of 28 and each branch's current} -body {
+    dict filter [sizing::transconductor_variant $sizing::seed 112] key tc_fingers ref_fingers diode_fingers sink_fingers feed_fingers
+} -result {tc_fingers 112 ref_fingers 3 diode_fingers 1 sink_fingers 8 feed_fingers 4}
+
+test sizing-transconductor-variant-ratio {100 fingers are no whole multiple of 28} -body {
+    sizing::transconductor_variant $sizing::seed 100
+} -returnCodes error -result {sizing: 100 transconductor fingers are no whole multiple of the mirror ratio 28}
+
+test sizing-switch-variant {56 switch fingers double the replica switches} -body {
+    dict filter [sizing::switch_variant $sizing::seed 56] key sw_fingers cascode_fingers replica_s_fingers diode_cascode_fingers
+} -result {sw_fingers 56 replica_s_fingers 6 cascode_fingers 4 diode_cascode_fingers 2}
+
+test sizing-core-option {an option the core netlist does not know} -body {
+    sizing::core_netlist $sizing::seed 0 "dc 0" terminated {startup 1 nokit 1}
+} -returnCodes error -result {sizing: no core option named nokit}
+
+# The repaired bias with its start-up devices left out stalls after a
+# supply ramp at tt: L does not reach the operating point of the same
+# bias with them. This tests the settle measure on a real stall; the
+# product keeps its start-up devices.
+test sizing-stall-without-startup {L never settles after a 1 us ramp without the start devices} -body {
+    set folder [file join [pwd] sizing_stall]
+    set ramp 1e-6
+    set stop [expr {$ramp + $sizing::ramp_deadline + $sizing::ramp_hold}]
+    set decks [dict create \
+        op "[sizing::state_header {bias state} tt mirror 0]\n[sizing::core_netlist $sized_design 0 {dc 0} terminated {source mirror}]\n[sizing::state_control]" \
+        ramp "[sizing::state_header {supply ramp} tt mirror $ramp]\n[sizing::core_netlist $sized_design 0 {dc 0} terminated [list source mirror nodeset none ramp $ramp startup 0]]\n[sizing::ramp_control $stop]"]
+    set results [sizing::run $folder $decks]
+    lassign [sizing::read_columns [file join $folder ramp ramp.txt] 3 [sizing::get $results ramp points]] times l a current
+    set target [sizing::get $results op v_l]
+    puts "stall without the start devices at tt: L [format %.3f [lindex $l end]] V at [format %.2f [expr {1e6 * [lindex $times end]}]] us against [format %.3f $target] V"
+    sizing::settle "v_l without the start devices" $times $l $target 1e-3 [expr {$ramp + $sizing::ramp_deadline}] $stop
+} -returnCodes error -match glob -result {sizing: v_l without the start devices ends at *, so it never settles}
+
+# The start-up's current at the biased point at tt is the hold device's,
+# which the sense device sources in triode. The hand estimate is the
+# square law of the hold device from its operating point, gm (Vgs - Vth) / 2.
+test sizing-startup-hand {the start-up's current within 25 percent of the hold device's square law} -body {
+    set folder [file join [pwd] sizing_startup]
+    set hold "@n.xhold.nsg13_lv_nmos"
+    set control [join [list ".control" "set num_threads=1" "op" \
+        "let i_startup = abs([sizing::device_vector sense pmos ids]) + abs([sizing::device_vector startl pmos ids]) + abs([sizing::device_vector startn pmos ids])" \
+        "echo \"i_startup = \$&i_startup\"" \
+        "echo \"gm = \$&$hold\[gm\]\"" "echo \"vgs = \$&$hold\[vgs\]\"" "echo \"vth = \$&$hold\[vth\]\"" \
+        "echo \"vds = \$&$hold\[vds\]\"" "echo \"vdss = \$&$hold\[vdss\]\"" ".endc" ".end"] \n]
+    set results [sizing::run $folder [dict create tt "[sizing::header {start-up current} tt]\n[sizing::core_netlist $sized_design 0]\n$control"]]
+    dict with results tt {}
+    if {$vds < $vdss} {
+        error "the hold device is not in saturation ($vds V against $vdss V), so the square law does not apply"
+    }
+    set hand [expr {$gm * ($vgs - $vth) / 2}]
+    puts "start-up current at tt: [format %.3f [expr {1e6 * $i_startup}]] uA, hand estimate [format %.3f [expr {1e6 * $hand}]] uA (gm [format %.3g $gm] S, Vgs [format %.3f $vgs] V, Vth [format %.3f $vth] V)"
+    expr {abs($i_startup / $hand - 1) <= 0.25 ? "ok" : "$i_startup against $hand"}
+} -result ok
