@@ -621,6 +621,7 @@ proc sizing::main {folder param_path} {
                 set divider [dict get $dividers $corner divider]
                 set share [sizing::get $tuned ${corner}_dm share]
                 sizing::print $corner rf_divider $divider
+                sizing::print $corner rf_pin_ratio [dict get $dividers $corner pin_ratio]
                 sizing::print $corner node_share_crossing $share
                 sizing::print $corner node_share [dict get $shares $corner]
                 sizing::print $corner gain_crossing_db [sizing::gain_db $gm $rl [expr {$share * $divider}]]

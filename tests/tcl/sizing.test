@@ -762,3 +762,22 @@ test sizing-startup-hand {the start-up's current within 25 percent of the hold d
     puts "start-up current at tt: [format %.3f [expr {1e6 * $i_startup}]] uA, hand estimate [format %.3f [expr {1e6 * $hand}]] uA (gm [format %.3g $gm] S, Vgs [format %.3f $vgs] V, Vth [format %.3f $vth] V)"
     expr {abs($i_startup / $hand - 1) <= 0.25 ? "ok" : "$i_startup against $hand"}
 } -result ok
+
+# The same bias without the pin's decoupling rings with an ideal source on
+# the pin: after the supply ramp L does not hold within 1 mV of its
+# operating point at ss. This tests the ramp with the ideal source, which
+# is there to find such a ring; the product keeps the decoupling.
+test sizing-ring-without-pin-decoupling {L does not settle after a 1 us ramp at ss without the pin's cap} -body {
+    set folder [file join [pwd] sizing_ring]
+    set design [dict replace $sized_design m_dec_units 0]
+    set ramp 1e-6
+    set stop [expr {$ramp + $sizing::ramp_deadline + $sizing::ramp_hold}]
+    set decks [dict create \
+        op "[sizing::state_header {bias state} ss ideal 0]\n[sizing::core_netlist $design 0]\n[sizing::state_control]" \
+        ramp "[sizing::state_header {supply ramp} ss ideal $ramp]\n[sizing::core_netlist $design 0 {dc 0} terminated [list source ideal nodeset none ramp $ramp]]\n[sizing::ramp_control $stop]"]
+    set results [sizing::run $folder $decks]
+    lassign [sizing::read_columns [file join $folder ramp ramp.txt] 3 [sizing::get $results ramp points]] times l a current
+    set tail [lmap time $times value $l {expr {$time > $ramp + $sizing::ramp_deadline ? $value : [continue]}}]
+    puts "ring without the pin's decoupling at ss: L moves [format %.1f [expr {1e3 * ([tcl::mathfunc::max {*}$tail] - [tcl::mathfunc::min {*}$tail])}]] mV peak to peak after the deadline"
+    sizing::settle "v_l without the pin's decoupling" $times $l [sizing::get $results op v_l] 1e-3 [expr {$ramp + $sizing::ramp_deadline}] $stop
+} -returnCodes error -match glob -result {sizing: v_l without the pin's decoupling *settle*}
