@@ -9,21 +9,26 @@ namespace eval sizing {
 
 # The core with its bias and no tank, the LO running from its 50 ohm
 # sources as in the benches, averaged over whole LO periods. options: the
-# core's options (source, rf) and periods, the number of LO periods of the
-# record after settling.
+# core's options (source, rf), periods, the number of LO periods of the
+# record after settling, and rf_by_corner, each corner's rf option where
+# the tones differ by corner.
 proc sizing::cycle {design corners folder {options {}}} {
     variable settle
     variable periods
     variable f_lo
     variable lo_amplitude
     set count [expr {[dict exists $options periods] ? [dict get $options periods] : $periods}]
-    set core_options [dict remove $options periods]
+    set core_options [dict remove $options periods rf_by_corner]
     set source [expr {[dict exists $options source] ? [dict get $options source] : "ideal"}]
     lassign [sizing::cycle_control $settle $count $f_lo] control stop
     set decks {}
     foreach corner $corners {
         set wave "dc 0 sin(0 $lo_amplitude $f_lo)"
-        dict set decks $corner "[sizing::state_header {core over the LO cycle} $corner $source 0]\n[sizing::core_netlist $design 0 $wave terminated $core_options]\n$control"
+        set corner_options $core_options
+        if {[dict exists $options rf_by_corner]} {
+            dict set corner_options rf [dict get $options rf_by_corner $corner]
+        }
+        dict set decks $corner "[sizing::state_header {core over the LO cycle} $corner $source 0]\n[sizing::core_netlist $design 0 $wave terminated $corner_options]\n$control"
     }
     set results [sizing::run $folder $decks]
     set figures {}

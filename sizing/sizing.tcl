@@ -14,10 +14,6 @@ namespace eval sizing {
     variable spiral_space 2.1
     variable spiral_widths {5.0 6.0 8.0}
     variable sizing_corners {tt ss ff ss_bcs ss_wcs ss_cold ff_hot ff_wcs}
-    # the corners of the cycle runs with the bench's pMOS mirror as the
-    # IBIAS source and with two RF tones
-    variable source_corners {ss ss_cold}
-    variable rf_corners {ss ss_cold}
     variable rf_power_dbm -20
     variable rf_tones {2.400e9 2.401e9}
     # the record of the RF run: whole LO periods over one period of the
@@ -391,8 +387,6 @@ proc sizing::main {folder param_path} {
     variable sizing_corners
     variable latch_widths
     variable bias_devices
-    variable source_corners
-    variable rf_corners
     variable rf_power_dbm
     variable rf_tones
     variable rf_periods
@@ -498,8 +492,8 @@ proc sizing::main {folder param_path} {
     }
 
     # the cycle again with IBIAS from the bench's pMOS mirror
-    set sourced [sizing::cycle $design $source_corners [file join $folder cycle_mirror] {source mirror}]
-    foreach corner $source_corners {
+    set sourced [sizing::cycle $design $corners [file join $folder cycle_mirror] {source mirror}]
+    foreach corner $corners {
         set tc_ma [expr {1e3 * [dict get $sourced $corner i_m1]}]
         sizing::print $corner tc_current_mirror_ma $tc_ma
         sizing::print $corner m1_margin_least_mirror_v [dict get $sourced $corner m1_margin_min]
@@ -511,9 +505,12 @@ proc sizing::main {folder param_path} {
     # record of one IF beat
     set dividers [sizing::rf_divider $design $corners [file join $folder rf_divider]]
     set peak [expr {$settle + $rf_periods / 2.0 / $f_lo}]
-    foreach corner $rf_corners {
-        set tones [sizing::two_tones $rf_power_dbm $rf_tones $peak [dict get $dividers $corner pin_ratio]]
-        set toned [sizing::cycle $design $corner [file join $folder cycle_rf_$corner] [list rf $tones periods $rf_periods]]
+    set tones {}
+    foreach corner $corners {
+        dict set tones $corner [sizing::two_tones $rf_power_dbm $rf_tones $peak [dict get $dividers $corner pin_ratio]]
+    }
+    set toned [sizing::cycle $design $corners [file join $folder cycle_rf] [list rf_by_corner $tones periods $rf_periods]]
+    foreach corner $corners {
         set m1_margin [dict get $toned $corner m1_margin_min]
         sizing::print $corner m1_margin_least_rf_v $m1_margin
         sizing::print $corner node_a_least_rf_v [dict get $toned $corner v_a_min]
