@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row gives a failing case found before design work, its severity, the fix, and the test or run that covers it. Findings 14 and 15 came from a second reading of the design, findings 16 to 20 from the review of the changed tank, findings 21 to 25 from the review of the built sizing with transients of the core, and finding 36 from the review of the bench plan. Findings 26, 27, 29 to 32 and 35 came from the review of the built layouts and the spiral extraction, which probed the own checks with modified copies of the built GDS files. Finding 28 came from the same review, and findings 33 and 34 from it are not in this table yet. No finding is covered in full yet, because most tests named below belong to a block or bench that is not built. Findings 2 and 3 set the width and finger of the design-size pair case (pair_n77_l013), and the mirror cases share its finger. The tests of finding 2 come with the sizing code, and finding 3 is covered so far only at tt and only for the mirror's ratio. Findings 5 and 6 concern the cross-coupled pMOS pair and the quad, which are now drawn, but not yet the benches that cover them. The sizing code (``make sizing``, doc/sizing.rst) covers the parts of findings 2 to 6, 12 and 16 to 20 that an operating point and a small-signal run can show. The pair, mirror, quad and ring cells are held to DRC, LVS and extraction by ``signoff run signoff/mixer.toml``, to their read-back tests by ``make unit`` and to ring closure and symmetry by ``make check``. The spiral cases and the tank are held to the same run and to the deck's own measures of each spiral in ``make unit``.
+Each row gives a failing case found before design work, its severity, the fix, and the test or run that covers it. Findings 14 and 15 came from a second reading of the design, findings 16 to 20 from the review of the changed tank, findings 21 to 25 from the review of the built sizing with transients of the core, finding 36 from the review of the bench plan, and findings 41 to 44 from the review of the sizing over the LO cycle at the corners and crossings, with a real source on the IBIAS pin, supply ramps and two RF tones. Findings 26, 27, 29 to 32 and 35 came from the review of the built layouts and the spiral extraction, which probed the own checks with modified copies of the built GDS files. Finding 28 came from the same review, and findings 33 and 34 from it are not in this table yet. No finding is covered in full yet, because most tests named below belong to a block or bench that is not built. Findings 2 and 3 set the width and finger of the design-size pair case (pair_n77_l013), and the mirror cases share its finger. The tests of finding 2 come with the sizing code, and finding 3 is covered so far only at tt and only for the mirror's ratio. Findings 5 and 6 concern the cross-coupled pMOS pair and the quad, which are now drawn, but not yet the benches that cover them. The sizing code (``make sizing``, doc/sizing.rst) covers the parts of findings 2 to 6, 12 and 16 to 20 that an operating point and a small-signal run can show. The pair, mirror, quad and ring cells are held to DRC, LVS and extraction by ``signoff run signoff/mixer.toml``, to their read-back tests by ``make unit`` and to ring closure and symmetry by ``make check``. The spiral cases and the tank are held to the same run and to the deck's own measures of each spiral in ``make unit``.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,23 @@ Each row gives a failing case found before design work, its severity, the fix, a
      - blocking
      - Every node and tank deck of the sizing terminates the pins as the cell will: rppd feeds from L and from the mirror gate, two cap_cmim units of 25.8 um on each LO gate and three on each RF gate from 50 ohm, and L decoupled by two units. The spirals and C_AB are sized on that node, and the node with tied gates is printed beside it.
      - ``make sizing`` (commit 2e8a060) reads 271 fF and 18.8 mS in common mode at tt with the pins terminated, against 200 fF and 21.8 mS with the gates tied, and retunes the spirals from 7.26 to 3.88 nH. The test sizing-node-c-hand holds the terminated capacitance at tt to a hand estimate from the operating point's device capacitances, with the gate lines' motion through their terminations, within 10 percent, and ``make unit`` prints both (271.4 against 267.9 fF at commit a7384c0). The tank bench on mixer_inject against the sizing within 2 percent is covered when that bench is built.
+   * - 41
+     - The L loop had no start-up device. With the supply ramped from 0 V in 1 us or 100 ns, L stayed at 0.05 to 0.10 V and node A near 10 mV 1 us after the ramp at tt, ss, ff, ss_cold, ss_bcs and ff_wcs, and an operating point without .nodeset hid the stall.
+     - blocking
+     - A start-up circuit (doc/sizing.rst, Start-up): a copy of 8 fingers of the pMOS mirror that feeds L senses its current against a long nMOS, and two pMOS start devices feed L and the mirror gate until that mirror carries a sixth or so of its current. Biased it draws the long nMOS's current, 1 uA held.
+     - ``make sizing`` (commit d96b77d) ramps the supply in 1 us and 100 ns with a bench pMOS mirror on the pin and in 1 us with the ideal source at all eight corners, and every ramp reaches its operating point (L and node A within 1 mV, the core current within 1 percent) 0.19 to 0.98 us after its end; the start-up draws 0.14 to 0.65 uA biased. The test sizing-stall-without-startup leaves the start devices out and finds L at 0.08 V 3 us after the ramp at tt, which the settle measure fails; sizing-startup-hand holds the start-up's current at tt to the hold device's square law within 25 percent (0.325 against 0.346 uA, ``make unit`` at commit eeffcdb). The settle measure is tested on an RC step, a ringing response and a record that ends early.
+   * - 42
+     - At ss_cold the IBIAS pin sat at 1.236 V, above the 1.08 V supply, because the follower's gate-source voltage was stacked on the mirror gate's, and the bias was bistable; its operating point at ss_cold put the pin at 3.85 V and node A at 10 mV.
+     - blocking
+     - The follower is gone. IBIAS divides at the pin between the reference, through its replica switch, and a diode of one mirror finger, through a pMOS whose gate sits at the reference's drain, so the pin rides one pMOS source-gate voltage over node A's level. The diode's drain is held near node A's level by a switch finger. One cap_cmim unit decouples the pin. The crossings ss_cold, ff_hot and ff_wcs are in the sizing's corner list, and the sizing finds the operating point three ways with each source.
+     - ``make sizing`` (commit d96b77d) puts the pin 0.220 to 0.230 V under VDD at all eight corners, with 0.2 V held (tests sizing-bias-limit-head-low and -head-held at 0.199 and 0.201 V), and finds the three operating points of each source within 0.29 mV of L (ss_bcs). sizing-one-state-* fail two points 1.1 mV apart in L or node A, or 1.01 percent apart in current, in both orders. sizing-ring-without-pin-decoupling finds the bias without the pin's decoupling ringing after the ideal-source ramp at ss (commit d96b77d).
+   * - 43
+     - At ss a real pMOS source on the pin was 66 mV into triode and delivered 43.3 uA; M1's cycle mean was 1.408 mA against 1.6 mA within 5 percent.
+     - serious
+     - The reference of finding 42, which leaves the pin 0.22 V under VDD, and the cycle run repeated at every corner with IBIAS from the bench pMOS mirror.
+     - ``make sizing`` (commit d96b77d) reads M1's mean with the bench mirror on the pin at 1.582 mA at ss and 1.581 mA at ss_cold (1.597 and 1.628 mA with the ideal source), 1.565 to 1.613 mA over all eight corners, and holds each to 1.6 mA within 5 percent.
+   * - 44
+     - With two RF tones of -20 dBm each at ss, M1's least Vds - Vdsat over the cycle was 0.087 V against 0.1 V.
+     - serious
+     - The cycle run at every corner is repeated with the two tones, in phase at the middle of a record of one IF beat, the power referred to 50 ohm at the pins; M1's least margin is held there. The choice of the core holds M1's crossing margin 35 mV above the limit for the tones' dip. The switches doubled to 56 fingers, the pMOS finger widened to 0.95 um and the transconductors went to 112 fingers, with the bias scaled so that the ratio stays 28.
+     - ``make sizing`` (commit d96b77d) reads M1's least margin with the tones at 0.115 V (ss), 0.121 V (ss_bcs and ss_cold) and at least 0.230 V at the other corners, node A falling to 0.288 V at ss and 0.251 V at ss_cold. The two-tone bench's node_a_min_v is covered when that bench is built.

@@ -30,14 +30,14 @@ Each case states the DC current of every port that carries one (``currents`` in 
 
 A bus is sized for the whole current of its net leaving at either end, since the cell does not know which end the block's wiring takes, and a bus that carries current has a pin at both ends. Every stub of a carrying net lands on its bus with two Via1 cuts stacked across it, so its bus is at least 0.61 um wide, and every via stack of a carrying branch has at least two cuts. Nets that carry no DC current (gates, LO lines) keep single cuts and the width of ``bus``. The cut arrays fill whole columns, so a stack stays its own mirror image. ``make check`` holds every built case to the same limits (README, own checks).
 
-Cut counts are rounded up from the current, and widths are rounded up to the 10 nm grid. For example, the quad_mixer source bus carries the sizing's node current of 1.238 mA, which needs 0.619 um of Metal2 and is drawn 0.62 um wide.
+Cut counts are rounded up from the current, and widths are rounded up to the 10 nm grid. For example, the quad_mixer source bus carries the sizing's node current of 1.303 mA (``make sizing`` at commit d96b77d), which needs 0.652 um of Metal2 and is drawn 0.66 um wide (test quad-sized-mixer).
 
 ermine::pair
 ------------
 
 Two matched devices in common-centroid order. Two-finger units (source, drain, source) are placed A B B A along the row, so both centroids lie on the vertical axis and both row ends are source. Dummy fingers at both ends of every row have gate, source and drain on S. A bulk tap row under the buses ties the substrate (nMOS) or the n-well (pMOS), so the cell meets LU.b and LU.a on its own. Drains and the source run on Metal2 rows below the devices and the gates on Metal2 rows above them.
 
-With ``rows`` above 1 the fingers are folded into rows of equal length stacked upwards, A B B A in the first row, B A A B in the second and so on, so A and B also alternate across the rows. Each row keeps its own dummies and its own tap row, and the tap rows are joined by Metal1 at both ends of the cell. The rows above the middle of the cell are mirror images in y of those below it, so every other row is drawn upside down with its tap row on top, and the middle row of an odd count gets an empty strip over its gate buses as tall as the difference between its two sides. Every row holds as many fingers of A as of B, so both centroids lie on the centre of the cell's bounding box in both axes. Every net then runs on a Metal3 strap at each end of the cell, which joins its buses in all rows through Via2 stacks sized from each row's share of the current, and each strap carries a pin at its top end. The design-size transconductor cases are folded (pair_n77_l013 in 4 rows, pair_mixer in 3), so that the cell's sides stay within 4 to 1.
+With ``rows`` above 1 the fingers are folded into rows of equal length stacked upwards, A B B A in the first row, B A A B in the second and so on, so A and B also alternate across the rows. Each row keeps its own dummies and its own tap row, and the tap rows are joined by Metal1 at both ends of the cell. The rows above the middle of the cell are mirror images in y of those below it, so every other row is drawn upside down with its tap row on top, and the middle row of an odd count gets an empty strip over its gate buses as tall as the difference between its two sides. Every row holds as many fingers of A as of B, so both centroids lie on the centre of the cell's bounding box in both axes. Every net then runs on a Metal3 strap at each end of the cell, which joins its buses in all rows through Via2 stacks sized from each row's share of the current, and each strap carries a pin at its top end. The design-size transconductor cases are folded (pair_n77_l013 and pair_mixer in 4 rows), so that the cell's sides stay within 4 to 1.
 
 With ``wiring cross`` each gate row is joined to the other device's drain row by Metal3 straps at both ends of the row (G1 to D2 on the outer strap, G2 to D1 on the inner one). The straps are repeated at both ends, so the cell stays a mirror image of itself. This is the cross-coupled pMOS injection pair MP1, MP2 of the mixer, with S and B both on VDD in use.
 
@@ -124,7 +124,7 @@ The quad is two rows of fingers mirrored in y about a routing channel. The upper
 
 Mirrored about the vertical axis, the layout maps M3 onto M4 and M6 onto M5. LOP then lies wholly on the left and LON wholly on the right, joined top to bottom by a Metal3 strap each, so the two LO nets are mirror images with the same length, layers, vias and coupling to A, B and their own IF side. A net that crosses the axis is mapped onto itself, so a layout in which the mirror exchanges two nets can't have either of them cross the axis. In a Gilbert quad one pair of exchanged nets must cross, and this generator lets IFP and IFN do so because they carry only the IF. They cross in the channel, each on a Metal4 bar of its own that two Via3 stacks join to its two Metal3 straps, IFP to the inner pair and IFN to the outer. Both bars span the outer straps, and the IFP bar passes over the IFN straps without a cut, so each net has two Via2 stacks, two Via3 stacks, two straps of the same length and one bar of the same length, with every metal shape mirrored. Only the four Via2 stacks that land the straps on the drain buses have no mirror image. The symmetry check leaves out exactly those, listed by their boxes in ``checks/layout.toml``, and holds IFP and IFN to the same metal area on every layer and the same cuts. The two bars sit at different heights in the channel, so their coupling is not the same: in signoff's pex netlist of quad_mixer (clean-clone ``bash .ci/run`` at commit 302e2d6) IFN has 2.685 fF to VSS and IFP 2.549 fF, while their coupling to A and B agrees within 0.2 percent.
 
-Each source bus carries its whole node current and is pinned at both ends. Each drain bus, strap, stack and bar carries half of its IF current, the share of one row. With the sizing's currents (quad_mixer: 1.238 mA per source node and per IF output, as built in the clean-clone ``bash .ci/run`` at commit 302e2d6) the source buses are 0.62 um wide, the drain buses 0.61 um (two stacked Via1 cuts), the straps and bars 0.31 um, and each Via2 and Via3 stack has two cuts.
+Each source bus carries its whole node current and is pinned at both ends. Each drain bus, strap, stack and bar carries half of its IF current, the share of one row. With the sizing's currents of commit 302e2d6 (quad_mixer: 1.238 mA per source node and per IF output, as built in the clean-clone ``bash .ci/run`` at that commit) the source buses were 0.62 um wide, the drain buses 0.61 um (two stacked Via1 cuts), the straps and bars 0.31 um, and each Via2 and Via3 stack had two cuts. The bias repair raised both currents to 1.303 mA, and the source buses to 0.66 um; each Via2 and Via3 stack of the crossover still has two cuts (test quad-sized-mixer).
 
 A p+ tap row along the bottom edge ties the substrate.
 

@@ -89,17 +89,17 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params`, for a ring `inne
 | quad_n36_l013 | quad | w 2.0, l 0.13, 18 fingers per switch (36 um, the first sizing's switch), 2 dummies | A, B, IFP, IFN 0.9 mA | 261 |
 | pmos_pair_n22_l020 | pair | sg13_lv_pmos, cross, w 0.8, l 0.2, 28 fingers per device (22.4 um, the first sizing's pair), 2 dummies | D1, D2 0.72 mA, S 1.44 mA | 235.58 |
 | ring_pmos_pair_n22_l020 | ring_nwell | pmos_pair_n22_l020 inside, gap 0.6, width 0.84, 2 rows | as pmos_pair_n22_l020 | 396.64 |
-| quad_mixer | quad | from sizing/mixer.param, w 2.0, l 0.13, 28 fingers per switch (56 um), 2 dummies | A, B node_current, IFP, IFN if_current (1.238 mA) | 384.55 |
-| ring_quad_mixer | ring_sub | quad_mixer inside, gap 0.6, width 0.84, 2 rows | as quad_mixer | 520.41 |
-| pmos_pair_mixer | pair | from sizing/mixer.param, sg13_lv_pmos, cross, w 0.9, l 0.2, 28 fingers per device (25.2 um), 2 dummies | D1, D2 p_current (0.7032 mA), S twice that | 239.01 |
-| ring_pmos_pair_mixer | ring_nwell | pmos_pair_mixer inside, gap 0.6, width 0.84, 2 rows | as pmos_pair_mixer | 400.38 |
-| pair_mixer | pair | from sizing/mixer.param, w 2.4, l 0.13, 84 fingers per device (201.6 um), 2 dummies, 3 rows | D1, D2 tc_current (1.635 mA), S twice that | 1017.6 |
-| ring_pair_mixer | ring_sub | pair_mixer inside, gap 0.6, width 0.84, 2 rows | as pair_mixer | 1216.2 |
+| quad_mixer | quad | from sizing/mixer.param, w 2.0, l 0.13, 56 fingers per switch (112 um), 2 dummies | A, B node_current, IFP, IFN if_current (1.303 mA) | 734.1 |
+| ring_quad_mixer | ring_sub | quad_mixer inside, gap 0.6, width 0.84, 2 rows | as quad_mixer | 953.3 |
+| pmos_pair_mixer | pair | from sizing/mixer.param, sg13_lv_pmos, cross, w 0.95, l 0.2, 28 fingers per device (26.6 um), 2 dummies | D1, D2 p_current (0.7012 mA), S twice that | 240.92 |
+| ring_pmos_pair_mixer | ring_nwell | pmos_pair_mixer inside, gap 0.6, width 0.84, 2 rows | as pmos_pair_mixer | 402.47 |
+| pair_mixer | pair | from sizing/mixer.param, w 2.4, l 0.13, 112 fingers per device (268.8 um), 2 dummies, 4 rows | D1, D2 tc_current (1.629 mA), S twice that | 1242.7 |
+| ring_pair_mixer | ring_sub | pair_mixer inside, gap 0.6, width 0.84, 2 rows | as pair_mixer | 1456.9 |
 | mirror_1to1 | mirror | w 1.2, l 0.13, ratio 1, 2 reference units, 2 dummies | REF, OUT 50 uA, S 100 uA | 43.315 |
 | mirror_1to8 | mirror | w 1.2, l 0.13, ratio 8, 1 reference unit, 2 dummies | REF 50 uA, OUT 400 uA, S 450 uA | 72.079 |
 | mirror_1to32 | mirror | w 1.2, l 0.13, ratio 32, 1 reference unit (64 output fingers, 76.8 um), 2 dummies, 3 rows | REF 50 uA, OUT 1.6 mA, S 1.65 mA | 379.62 |
 | mirror_1to8_gate | mirror | as mirror_1to8 with 2 reference units and the gate as a port | as mirror_1to8 | 113.97 |
-| res_if_load | res_array | rppd w 2.0, l 12.1, 4 units in parallel (399.65 ohm), 1 dummy per end | A, B if_current (1.238 mA) | 219.35 |
+| res_if_load | res_array | rppd w 2.0, l 12.1, 4 units in parallel (399.65 ohm), 1 dummy per end | A, B if_current (1.303 mA) | 219.95 |
 | res_lo_bias | res_array | rppd w 1.0, l 5.0, 12 units in series (16.255 kohm), tap after 4 units from A, 1 dummy per end | A, B 73.8 uA | 151.53 |
 | res_min | res_array | rppd w 0.5, l 0.5, 2 units in series (787.81 ohm), 1 dummy per end | A, B 0.1 mA | 12.075 |
 | cap_dc_block | cap_array | cap_cmim 25.8 by 25.8 um, 5 units (5.013 pF) | none | 4108.3 |
@@ -110,12 +110,12 @@ Each file in `tests/cases/` sets `cell`, `generator`, `params`, for a ring `inne
 | spiral_half | spiral | as spiral_tank with 3 turns, 179.4 um across (2.65 nH) | none | 59594 |
 | spiral_small | spiral | w 6, s 2.1, d 94, 3 turns, 138.4 um across (2.02 nH) | none | 40857 |
 | tank | tank | two spiral_tank spirals 70 um apart, DC block as cap_dc_block (5.013 pF), C_AB of one 10.6 by 10.6 um unit (170.2 fF) | none | 237660 |
-| spiral_mixer | spiral | from sizing/mixer.param, w 8, s 2.1, d 104.87, 4 turns, 181.5 um across (3.88 nH) | none | 60609 |
-| tank_mixer | tank | from sizing/mixer.param, two spiral_mixer spirals, DC block 5 units of 25.8 um, C_AB one unit of 15.41 um, gap 70, clearance 30 | none | 165570 |
+| spiral_mixer | spiral | from sizing/mixer.param, w 8, s 2.1, d 84.7, 4 turns, 161.3 um across (3.12 nH) | none | 51083 |
+| tank_mixer | tank | from sizing/mixer.param, two spiral_mixer spirals, DC block 5 units of 25.8 um, C_AB one unit of 16.86 um, gap 70, clearance 30 | none | 143550 |
 
-The transconductor case and the mirrors share one 1.2 um finger, so that 50 uA into one reference unit of two fingers sets 1.6 mA in 64 transconductor fingers. The areas are signoff's `CELL.area_um2` figures from `bash .ci/run` with an empty `HOME` on a clean clone at commit 302e2d6, where all 38 cells passed drc, lvs and pex and the run ended `SIGNOFF OPEN` on the spec rows of `signoff/pending`. The currents are those that each case states, and a ring takes those of its inner case.
+The transconductor case and the mirrors share one 1.2 um finger, so that 50 uA into one reference unit of two fingers sets 1.6 mA in 64 transconductor fingers. The areas are signoff's `CELL.area_um2` figures from `bash .ci/run` with an empty `HOME` on a clean clone at commit 302e2d6, and those of the nine cases that read `sizing/mixer.param` from the same run at commit eeffcdb, after the bias repair resized them; in both runs all 38 cells passed drc, lvs and pex and the run ended `SIGNOFF OPEN` on the spec rows of `signoff/pending`. The currents are those that each case states, and a ring takes those of its inner case.
 
-quad_mixer, ring_quad_mixer, pmos_pair_mixer, ring_pmos_pair_mixer, pair_mixer, ring_pair_mixer, spiral_mixer, tank_mixer and res_if_load read their sizes or currents from `sizing/mixer.param`, so they follow the sizing, and the table gives the values of the committed file. The pair generator takes a multiple of 4 fingers per row (A B B A units of two fingers), so the sizing keeps the pair's finger count to one. The transconductor case pair_n77_l013 and the mirrors draw the first sizing's 1.2 um finger, and pair_mixer draws the current sizing's transconductors (84 fingers of 2.4 um). The design-size transconductor cases and mirror_1to32 are folded into rows, so that no side of the cell is more than 4 times the other (doc/generators.rst).
+quad_mixer, ring_quad_mixer, pmos_pair_mixer, ring_pmos_pair_mixer, pair_mixer, ring_pair_mixer, spiral_mixer, tank_mixer and res_if_load read their sizes or currents from `sizing/mixer.param`, so they follow the sizing, and the table gives the values of the committed file. The pair generator takes a multiple of 4 fingers per row (A B B A units of two fingers), so the sizing keeps the pair's finger count to one. The transconductor case pair_n77_l013 and the mirrors draw the first sizing's 1.2 um finger, and pair_mixer draws the current sizing's transconductors (112 fingers of 2.4 um, in 4 rows). The design-size transconductor cases and mirror_1to32 are folded into rows, so that no side of the cell is more than 4 times the other (doc/generators.rst).
 
 The inductances in parentheses are the modified-Wheeler values of the drawn squares, which pick the geometry. The tank spiral is the first sizing of the mixer's tank, and spiral_half is the geometry of the half_spiral fault. signoff holds every spiral cell and the tank to the kit's KLayout deck in LVS and to the own extracted netlist in pex (doc/generators.rst). The spiral's model is the project's analytical subcircuit in `models/inductor2.spice` ([doc/inductor_model.rst](doc/inductor_model.rst)), which signoff reads through `[spice] include`.
 
@@ -123,7 +123,7 @@ The IF load of each side is res_if_load with cap_if_load across it, which puts t
 
 ## Sizing
 
-`make sizing` sizes the mixer core from the kit's operating points, from transients of the core with the LO running and from small-signal runs, at tt, ss, ff and the crossings ss_bcs and ss_wcs, with the pins terminated as in the cell. It writes `sizing/mixer.param` for the schematics and the layout cases and the figure table of [doc/sizing.rst](doc/sizing.rst), and stops when a design limit is missed: the bleed and the pMOS to quad gm at the LO crossing, the transconductor current and the core current at ff on the mean over the LO cycle, M1's least Vds - Vdsat over the cycle at ss, the saturation of every bias device, the differential conductance that bounds the pMOS pair against latching, and the tank's phase zero. Both outputs are generated and committed. `make sizing-check`, part of `make test`, runs it again into `build/` and fails if the parameter file differs. `make sizing` at commit 2e8a060 took 43 s on 8 cores.
+`make sizing` sizes the mixer core from the kit's operating points, from transients of the core with the LO running and from small-signal runs, at tt, ss, ff and the crossings ss_bcs, ss_wcs, ss_cold, ff_hot and ff_wcs, with the pins terminated as in the cell. It writes `sizing/mixer.param` for the schematics and the layout cases and the figure table of [doc/sizing.rst](doc/sizing.rst), and stops when a design limit is missed: the bleed and the pMOS to quad gm at the LO crossing, the transconductor current and the core current at the ff corners on the mean over the LO cycle, M1's least Vds - Vdsat over the cycle at the ss corners, also with IBIAS from a pMOS mirror and with two RF tones of -20 dBm each, the transconductor current with that mirror, the saturation of every bias device, the IBIAS pin 0.2 V under VDD, the start-up's current at the biased point, one operating point from three starts and from supply ramps of 1 us and 100 ns, the differential conductance that bounds the pMOS pair against latching, and the tank's phase zero. Both outputs are generated and committed. `make sizing-check`, part of `make test`, runs it again into `build/` and fails if the parameter file differs. `make sizing` at commit d96b77d took 168 s on 8 cores.
 
 ## Own checks
 
@@ -149,7 +149,7 @@ The labels are the exits of the current. A case thus holds the wiring of the cel
 
 ## Unit tests
 
-`make unit` runs `tests/tcl/*.test` with tcltest inside Magic, and `make pytest` runs `tests/python` on the own checks, drawing its own small GDS fixtures. The tests read the built GDS back: the finger order and the dummies of every row and the bulk from a flat extraction of each pair, mirror and quad, the centroid of each device of a folded cell within one finger pitch of the centre of its bounding box in both axes and its sides within 4 to 1, the unit order, dummies, sizes and string of each resistor array and the units of each MIM array from the same extraction, the centroids of both pair devices, the cross-coupled gates, the mirror image of every quad finger on the other LO net, every port label on metal drawn in the top cell, and the coverage of each side of each ring by diffusion, contacts and Metal1 (and of a well ring by n-well) from the flattened tiles. The ratio of mirror_1to8 and mirror_1to32 is simulated in ngspice at tt from their netlists, 50 uA into REF with OUT held at the voltage of REF, and must lie within 2 percent of 8 and 32. The sizing's expressions are held to hand values and its phase zero to an ngspice AC run of the same network, and every design limit is tried just past its bound. Its cycle means at tt are held within 2 percent to a hand-written deck of the same core (`tests/cases/core_cycle.spice`) that ngspice runs directly, its terminated node capacitance within 10 percent to a hand estimate from the devices' capacitances, and its latch bound to a forced A - B DC sweep at ff (one solution at the bound, three where the conductance turns negative). They also check the generators' refusal of every bad parameter and the build's refusal of bad case files, a ring case that states currents among them. The width and cut count rules of `lib/current.tcl` are tried at and just past each limit, the quad_mixer source bus and IF stacks and the res_if_load bands are read back at their sized width and cut count, and the current-density check is run on a built cell whose currents file lacks a port (exit 2). Each array case's netlist is run in ngspice at the typical corner, one thread, in its own folder under `build/run/ngspice/`, and its resistance (operating point) or capacitance (AC at 1 MHz) must lie within 2 percent of the nominal value. A missing model, an ngspice error or a figure that the run does not print fails such a test, and four tests hold the check to that. The bounding box and terminal grid test reads the dict that the generator returned, not the layout.
+`make unit` runs `tests/tcl/*.test` with tcltest inside Magic, and `make pytest` runs `tests/python` on the own checks, drawing its own small GDS fixtures. The tests read the built GDS back: the finger order and the dummies of every row and the bulk from a flat extraction of each pair, mirror and quad, the centroid of each device of a folded cell within one finger pitch of the centre of its bounding box in both axes and its sides within 4 to 1, the unit order, dummies, sizes and string of each resistor array and the units of each MIM array from the same extraction, the centroids of both pair devices, the cross-coupled gates, the mirror image of every quad finger on the other LO net, every port label on metal drawn in the top cell, and the coverage of each side of each ring by diffusion, contacts and Metal1 (and of a well ring by n-well) from the flattened tiles. The ratio of mirror_1to8 and mirror_1to32 is simulated in ngspice at tt from their netlists, 50 uA into REF with OUT held at the voltage of REF, and must lie within 2 percent of 8 and 32. The sizing's expressions are held to hand values and its phase zero to an ngspice AC run of the same network, and every design limit is tried just past its bound. Its settle measure is held to an RC step of 100 ns, a ringing response and a record that ends early, its one-state check to two operating points 1.1 mV apart in both orders, the bias without its start devices must stall after a supply ramp and the bias without its pin decoupling must ring after one, and the start-up's current at tt lies within 25 percent of the square law of its hold device. Its cycle means at tt are held within 2 percent to a hand-written deck of the same core (`tests/cases/core_cycle.spice`) that ngspice runs directly, its terminated node capacitance within 10 percent to a hand estimate from the devices' capacitances, and its latch bound to a forced A - B DC sweep at ff (one solution at the bound, three where the conductance turns negative). They also check the generators' refusal of every bad parameter and the build's refusal of bad case files, a ring case that states currents among them. The width and cut count rules of `lib/current.tcl` are tried at and just past each limit, the quad_mixer source bus and IF stacks and the res_if_load bands are read back at their sized width and cut count, and the current-density check is run on a built cell whose currents file lacks a port (exit 2). Each array case's netlist is run in ngspice at the typical corner, one thread, in its own folder under `build/run/ngspice/`, and its resistance (operating point) or capacitance (AC at 1 MHz) must lie within 2 percent of the nominal value. A missing model, an ngspice error or a figure that the run does not print fails such a test, and four tests hold the check to that. The bounding box and terminal grid test reads the dict that the generator returned, not the layout.
 
 Each spiral is measured in its built GDS as the kit's LVS deck measures an inductor2, by `checks/spiral_measure.py` in KLayout Python. The TopMetal2 pieces inside the IND marker must number nr_r, the minimum TopMetal2 width and space must equal w and s, and d derived from the outer extent must lie within 5 percent. The segments file must parse, run end to end from LA to LB, hold as many TopVia2 cuts as the GDS, and have a total length within 2 percent of the centreline length that the test works out from the parameters. The own extracted netlist must hold the device line with `cplate=0` and the plate capacitance on both terminals. `tests/python/test_extracted_plate.py` holds that capacitance on each side to the model's within 10 percent, the model's area part to Magic's figure on the netlist's comment line within 10 percent, and the figure of spiral_tank to a hand calculation within 2 percent. `tests/python/test_mixer_sizes.py` holds tank_mixer and spiral_mixer to `sizing/mixer.param`, in both netlists and as drawn, and a changed or garbled parameter file must fail it. For the tank the tests also read both spirals, their distance apart, the distance from either spiral to the nearest MIM plate and the nets of every device in the own extraction. `tests/python/test_spiral_measure.py` holds the measuring script to small drawn fixtures.
 
