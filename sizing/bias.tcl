@@ -8,15 +8,18 @@ namespace eval sizing {
     variable ramp_hold 1e-6
     # one state: node L and node A within 1 mV, the core current within 1 percent
     variable state_tolerance {v_l 1e-3 v_a 1e-3 i_core 0.01}
-    variable state_figures {v_l v_a i_core v_ibias i_startup}
 }
 
 # The deck's header with the supply as a ramp from 0 V when ramp is above 0,
 # and the bench mirror's own copy of the supply when the source is the mirror.
 proc sizing::state_header {title corner source ramp} {
     set header [sizing::header $title $corner]
+    set supply "Vdd vdd 0 {vdd}"
+    if {[string first $supply $header] < 0} {
+        error "sizing: the deck's header holds no line \"$supply\" to ramp"
+    }
     set wave [expr {$ramp > 0 ? "pwl(0 0 $ramp {vdd})" : "dc {vdd}"}]
-    set header [string map [list "Vdd vdd 0 {vdd}" "Vdd vdd 0 $wave"] $header]
+    set header [string map [list $supply "Vdd vdd 0 $wave"] $header]
     if {$source eq "mirror"} {
         append header "\nVbench vbench 0 $wave"
     }
@@ -51,9 +54,9 @@ proc sizing::ramp_control {stop} {
         ".endc" ".end"] \n]
 }
 
-# the columns of a wrdata file of several vectors: time -> {value ...}
-# as lists {times column ...}; every line holds a time and a value for
-# each vector, all times equal, or a clear stop
+# The columns of a wrdata file of count vectors, as a list {times column
+# ...}. Every line must hold a time and a value for each vector, the same
+# time for all, and the file the run's count of points, or a clear stop.
 proc sizing::read_columns {path count points} {
     if {![file readable $path]} {
         error "sizing: the run wrote no $path"

@@ -781,3 +781,17 @@ test sizing-ring-without-pin-decoupling {L does not settle after a 1 us ramp at 
     puts "ring without the pin's decoupling at ss: L moves [format %.1f [expr {1e3 * ([tcl::mathfunc::max {*}$tail] - [tcl::mathfunc::min {*}$tail])}]] mV peak to peak after the deadline"
     sizing::settle "v_l without the pin's decoupling" $times $l [sizing::get $results op v_l] 1e-3 [expr {$ramp + $sizing::ramp_deadline}] $stop
 } -returnCodes error -match glob -result {sizing: v_l without the pin's decoupling *settle*}
+
+test sizing-state-header-ramp {the supply line ramps from 0 V} -body {
+    lsearch -inline [split [sizing::state_header ramp tt mirror 1e-6] \n] V*
+} -result {Vdd vdd 0 pwl(0 0 1e-6 {vdd})}
+
+test sizing-state-header-no-supply {a header whose supply line reads otherwise is refused} -setup {
+    rename sizing::header sizing::header_saved
+    proc sizing::header {title corner} {return "$title\nVdd vdd 0 1.2"}
+} -body {
+    sizing::state_header ramp tt mirror 1e-6
+} -cleanup {
+    rename sizing::header {}
+    rename sizing::header_saved sizing::header
+} -returnCodes error -result {sizing: the deck's header holds no line "Vdd vdd 0 {vdd}" to ramp}
