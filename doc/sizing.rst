@@ -179,7 +179,7 @@ The limits on DC currents are held on these means. The bleed and the gm ratio st
 
 M1 must stay 0.1 V into saturation over the whole cycle at the ss MOS corners. M1 sits lowest at the crossing, and its Vdsat is highest at ss, where VDD is 1.08 V.
 
-At every corner the cycle run is repeated twice. Once with IBIAS from the bench pMOS mirror of the one-state runs, where M1's mean must still be 1.6 mA within 5 percent and M1 0.1 V into saturation at the ss corners. Once with two RF tones of -20 dBm each at 2.400 and 2.401 GHz, from 50 ohm per side with RFN in antiphase, the power referred to 50 ohm at the pins as the plan states (31.6 mV differential peak per tone; each source is raised by the pin's share of its voltage at 2.395 GHz, read from an AC run, 0.907 at ff_wcs to 0.924 at ss_bcs). The tones are set in phase at the middle of a record of 479 LO periods (200 ns, one period of the 5 MHz beat between RF and LO), so the record holds the crest of the envelope (within 5 percent of it at both ends) with the RF at every phase of the LO. M1's least Vds - Vdsat over that record must be 0.1 V at the ss corners; elsewhere it is printed. The tones raise M1's mean by 1 to 2 percent, which is printed and not held.
+At every corner the cycle run is repeated twice. Once with IBIAS from the bench pMOS mirror of the one-state runs, where M1's mean must still be 1.6 mA within 5 percent and M1 0.1 V into saturation at the ss corners. Once with two RF tones of -20 dBm each at 2.400 and 2.401 GHz, from 50 ohm per side with RFN in antiphase, the power referred to 50 ohm at the pins, P = V^2 / (2 x 50 ohm) for the differential peak V (31.6 mV differential peak per tone; each source is raised by the pin's share of its voltage at 2.395 GHz, read from an AC run, 0.907 at ff_wcs to 0.924 at ss_bcs). The tones are set in phase at the middle of a record of 479 LO periods (200 ns, one period of the 5 MHz beat between RF and LO), so the record holds the crest of the envelope (within 5 percent of it at both ends) with the RF at every phase of the LO. M1's least Vds - Vdsat over that record must be 0.1 V at the ss corners; elsewhere it is printed. The tones raise M1's mean by 1 to 2 percent, which is printed and not held.
 
 Saturation column
 -----------------
@@ -274,7 +274,7 @@ With the pins terminated and the LO running, the first sizing (64 transconductor
 - A follower at the reference, the feed cascode and the drop resistor were added, for the saturation of the reference's replica switch at ff and the tracking of the bleed over the corners.
 - The mirror ratio went from 32 to 28, so that M1's mean current is 1.6 mA.
 
-That bias worked only from its .nodeset and with an ideal IBIAS source (design review findings 41 to 44). From a supply ramp L stayed near 0.1 V; at ss_cold the IBIAS pin sat at 1.236 V, above the 1.08 V supply, because the follower's gate-source voltage was stacked on the mirror gate's, and its operating point at ss_cold collapsed, .nodeset and all (node A at 10 mV, the pin at 3.85 V and 5.67 mA of core current, in the sizing's operating-point deck of commit 823257a run at ss_cold outside the committed flow); a real pMOS source on the pin was 66 mV into triode at ss; and with two RF tones of -20 dBm each M1 came within 0.087 V of Vdsat at ss in the reviewer's run. The repair moved these knobs.
+That bias worked only from its .nodeset and with an ideal IBIAS source (design review findings 41 to 44). From a supply ramp L stayed near 0.1 V; at ss_cold the IBIAS pin sat at 1.236 V, above the 1.08 V supply, because the follower's gate-source voltage was stacked on the mirror gate's, and its operating point at ss_cold collapsed, .nodeset and all (node A at 10 mV, the pin at 3.85 V and 5.67 mA of core current, in the sizing's operating-point deck of commit 823257a run at ss_cold outside the committed flow); a real pMOS source on the pin was 66 mV into triode at ss; and with two RF tones of -20 dBm each M1 came within 0.087 V of Vdsat at ss (finding 44). The repair moved these knobs.
 
 - The follower is gone. The pin takes IBIAS into the reference through its replica switch and into the diode through the split, a pMOS whose gate sits at the reference's drain, so the pin rides one pMOS source-gate voltage over node A's level and 0.220 to 0.230 V under VDD at every corner and crossing (it sat at 1.001 V at tt and 1.026 V at ss, 0.054 V under VDD, at commit 2e8a060). The diode's drain is held at node A's level by a switch finger, so the 3 to 1 division of IBIAS holds over the corners: M1 carries 1.405 to 1.466 mA at the crossing.
 - A start-up circuit senses the current of the pMOS mirror that feeds L and feeds L and the mirror gate until it flows. Every corner reaches its point 0.19 to 0.98 us after a supply ramp, and the three operating points of each source agree within 0.29 mV.
