@@ -96,20 +96,24 @@ def counted(count, word):
 
 # limits
 
-def load_limits(path):
+def text_lines(path, name, comment):
+    """The lines of a UTF-8 text file that are neither blank nor comments,
+    each as (number, where, line) with where naming the file and line."""
     try:
         text = Path(path).read_text(encoding="utf-8")
     except OSError as error:
-        raise CheckError(f"limits {path}: cannot be read ({error.strerror})")
+        raise CheckError(f"{name}: cannot be read ({error.strerror})")
     except UnicodeDecodeError:
-        raise CheckError(f"limits {path}: not UTF-8 text")
-
-    limits = {}
+        raise CheckError(f"{name}: not UTF-8 text")
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
-        if not line or line.startswith("#"):
-            continue
-        where = f"limits {path} line {number}"
+        if line and not line.startswith(comment):
+            yield number, f"{name} line {number}", line
+
+
+def load_limits(path):
+    limits = {}
+    for _, where, line in text_lines(path, f"limits {path}", "#"):
         fields = line.split()
         if len(fields) != 5:
             raise CheckError(f"{where}: expected layer, kind, value, unit and narrow width, not \"{line}\"")
@@ -146,19 +150,9 @@ def load_limits(path):
 def load_currents(path):
     if not path.is_file():
         raise CheckError(f"{path}: no such currents file")
-    try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as error:
-        raise CheckError(f"{path}: cannot be read ({error.strerror})")
-    except UnicodeDecodeError:
-        raise CheckError(f"{path}: not UTF-8 text")
 
     currents = {}
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        where = f"{path} line {number}"
+    for number, where, line in text_lines(path, f"{path}", "*"):
         fields = line.split()
         if len(fields) != 2:
             raise CheckError(f"{where}: expected NET VALUE, not \"{line}\"")
