@@ -71,7 +71,7 @@ Every deck terminates the pins as the cell will. Each gate line takes its DC thr
 Bias and replica
 ----------------
 
-IBIAS (50 uA) enters the pin m. A replica switch (c, 4 switch fingers, gate at L) passes part of it to the reference (3 fingers of the transconductor's finger), and its source holds the reference's drain one switch gate-source voltage under L, at the level of node A at the LO crossing. The rest of IBIAS leaves the pin through a pMOS (the split, 4 fingers of 2 um at 1 um, gate at the reference's drain, in its own n-well with its source at m) into the mirror gate n, which is the top of a diode of one mirror finger. A switch of 2 fingers (cd, gate at the pin) between n and the diode's drain holds that drain at about node A's level where n lies above it, and passes the current in triode at ff, where n lies below node A. Reference and diode share the gate n and about the same drain level, so IBIAS divides between them as 3 to 1, and each transconductor is 112 / 4 = 28 times IBIAS at the crossing. The pin sits one pMOS source-gate voltage over node A's level, so it follows the supply as node A does, and no gate-source voltage is stacked on the mirror gate's: it sits 0.220 to 0.230 V under VDD at every corner and crossing, with 0.2 V held. The pin is decoupled to VSS by one cap_cmim unit of 25.8 um (about 1 pF). Without it the split and the diode ring against each other with an ideal source on the pin (0.80 V peak to peak on the pin at ss with the LO running and M1's mean at 1.678 mA, in a cycle run of the chosen design with the unit left out, against 0.5 mV and 1.597 mA with a unit of 12 um, a fifth of the area). The supply ramp with the ideal source finds that ring (test sizing-ring-without-pin-decoupling: L moves 17 mV peak to peak after the deadline at ss without the unit).
+IBIAS (50 uA) enters the pin m. A replica switch (c, 4 switch fingers, gate at L) passes part of it to the reference (3 fingers of the transconductor's finger), and its source holds the reference's drain one switch gate-source voltage under L, at the level of node A at the LO crossing. The rest of IBIAS leaves the pin through a pMOS (the split, 4 fingers of 2 um at 1 um, gate at the reference's drain, in its own n-well with its source at m) into the mirror gate n, which is the top of a diode of one mirror finger. A switch of 2 fingers (cd, gate at the pin) between n and the diode's drain holds that drain at about node A's level where n lies above it, and passes the current in triode at ff, where n lies below node A. Reference and diode share the gate n and about the same drain level, so IBIAS divides between them as 3 to 1, and each transconductor is 112 / 4 = 28 times IBIAS at the crossing. The pin sits one pMOS source-gate voltage over node A's level, so it follows the supply as node A does, and no gate-source voltage is stacked on the mirror gate's: it sits 0.220 to 0.230 V under VDD at every corner and crossing, with 0.2 V held. The pin is decoupled to VSS by one cap_cmim unit of 25.8 um (about 1 pF). Without it the split and the diode ring against each other with an ideal source on the pin (0.80 V peak to peak on the pin at ss with the LO running and M1's mean at 1.678 mA, in the sizing's cycle deck of the sizes of commit eeffcdb with the unit left out, run outside the committed flow, against 0.5 mV and 1.597 mA with a unit of 12 um, a fifth of the area). The supply ramp with the ideal source finds that ring (test sizing-ring-without-pin-decoupling, commit 0ad0233: L moves 17 mV peak to peak after the deadline at ss without the unit).
 
 The ratio of 28 sets the mean, not the crossing, current. The reference copies M1 at the LO crossing, but with the LO running node A sits about 0.1 V higher on average, and M1 draws about 12 percent more than at the crossing (1.427 mA at the crossing, 1.608 mA on the mean at tt).
 
@@ -156,7 +156,7 @@ The LO common level comes from a replica of node A at the crossing. A sink of 8 
      - 25.8
      - 25.8
 
-The transconductor finger count (84 or 112, the reference, diode, sink and feed scaled with it so that the ratio stays 28 and each bias branch keeps its current), the switch finger count (28, 42 or 56, the replica switches scaled with it) and the pMOS finger width and length (0.9 to 1.2 um and 0.2 or 0.3 um) are chosen together, the set that gives the largest worst-corner margin over all eight corners against six bounds, each scaled to its own limit: the bleed inside 40 to 50 percent, the gm of one pMOS device under 0.7 of the gm of the two switches on its node, every bias device 50 mV into saturation, the IBIAS pin 0.2 V under VDD, the differential conductance of node A at 1 kHz above 1 mS with the LO at the crossing and 0.4 V above and below it, and M1 at the crossing 0.135 V into saturation at the ss corners. That is the limit of 0.1 V with an allowance of 35 mV for the dip that two RF tones add over the cycle, taken from the first design sized with this bias (0.030 V at ss and 0.032 V at ss_cold); the cycle run with the tones then holds the limit itself. The split's finger count (4 to 12) and length (0.5 or 1 um) are chosen next on the same margin, where they set the pin's headroom against the split's own saturation. The pair's finger count is a multiple of 4, which its common-centroid layout needs.
+The transconductor finger count (84 or 112, the reference, diode, sink and feed scaled with it so that the ratio stays 28 and each bias branch keeps its current), the switch finger count (28, 42 or 56, the replica switches scaled with it) and the pMOS finger width and length (0.9 to 1.2 um and 0.2 or 0.3 um) are chosen together, the set that gives the largest worst-corner margin over all eight corners against six bounds, each scaled to its own limit: the bleed inside 40 to 50 percent, the gm of one pMOS device under 0.7 of the gm of the two switches on its node, every bias device 50 mV into saturation, the IBIAS pin 0.2 V under VDD, the differential conductance of node A at 1 kHz above 1 mS with the LO at the crossing and 0.4 V above and below it, and M1 at the crossing 0.135 V into saturation at the ss corners. That is the limit of 0.1 V with an allowance of 35 mV for the dip that two RF tones add over the cycle, taken from the first design sized with this bias (0.030 V at ss and 0.032 V at ss_cold, in a run of the sizing without the allowance, outside the committed flow); the cycle run with the tones then holds the limit itself. The split's finger count (4 to 12) and length (0.5 or 1 um) are chosen next on the same margin, where they set the pin's headroom against the split's own saturation. The pair's finger count is a multiple of 4, which its common-centroid layout needs.
 
 Start-up
 --------
@@ -168,7 +168,7 @@ One state
 
 At every corner the operating point is found three ways, with the sizing's .nodeset, with none and with every node of the netlist set to 0 V, once with the ideal IBIAS source and once with a bench pMOS mirror as the source (1 to 1, 128 fingers of 4 um at 1 um as the device that feeds L, on its own copy of the supply, its reference an ideal 50 uA sink). The three of each source must agree: L and node A within 1 mV and the core current within 1 percent. The supply is then ramped from 0 V in 1 us and in 100 ns with the bench mirror (its reference ramped with the supply) and in 1 us with the ideal source, which rises with the supply. Each ramp's L, node A and core current must be within those tolerances of the operating point of its own source by 2 us after the ramp's end and stay there to the record's end 1 us later; a record that ends early, a response that ends outside the band and one that enters it after the deadline each stop the sizing. The settle measure is tested on an RC step of 100 ns (691 ns to 1 mV), on a response that keeps ringing and on a record that ends early.
 
-The operating points agree within 0.29 mV of L (ss_bcs) and the ramps settle 0.19 to 0.98 us after their end (the 100 ns ramp at ss is the slowest). The same bias without its start devices stalls after the 1 us ramp at tt, with L at 0.08 V 3 us after the ramp against 0.98 V (test sizing-stall-without-startup, a test of the measure, not a fault of the product).
+The operating points agree within 0.29 mV of L (ss_bcs) and the ramps settle 0.19 to 0.98 us after their end (the 100 ns ramp at ss is the slowest). The same bias without its start devices stalls after the 1 us ramp at tt, with L at 0.08 V 3 us after the ramp against 0.98 V (test sizing-stall-without-startup in ``make unit`` at commit eeffcdb, a test of the measure, not a fault of the product).
 
 The LO cycle
 ------------
