@@ -202,3 +202,8 @@ Each row gives a failing case found before design work, its severity, the fix, a
      - serious
      - The cycle run at every corner is repeated with the two tones, in phase at the middle of a record of one IF beat, the power referred to 50 ohm at the pins; M1's least margin is held there. The choice of the core holds M1's crossing margin 35 mV above the limit for the tones' dip. The switches doubled to 56 fingers, the pMOS finger widened to 0.95 um and the transconductors went to 112 fingers, with the bias scaled so that the ratio stays 28.
      - ``make sizing`` (commit d96b77d) reads M1's least margin with the tones at 0.115 V (ss), 0.121 V (ss_bcs and ss_cold) and at least 0.230 V at the other corners, node A falling to 0.288 V at ss and 0.251 V at ss_cold. The two-tone bench's node_a_min_v is covered when that bench is built.
+   * - 45
+     - The sizing tunes the tank on kit devices without layout capacitance; on the extracted cells, the sized tank's phase zero falls below the window.
+     - blocking
+     - Not fixed; the documents say so.
+     - signoff/pending lists mixer:spec:tank_peak* as failing.

@@ -189,7 +189,7 @@ Vds and Vdsat of every bias device (the mirror reference and its diode, the repl
 Node admittance and tank
 ------------------------
 
-With the LO held at its common level (the crossing), the admittance of node A is read from an AC run at 4.79 GHz with a common-mode current into A and B, and at 2.395 GHz with a differential current, as a conductance G and a capacitance C. The node is read with the pins terminated, and once more with the gates tied to their DC level through 0 V sources, as the first sizing had them. Tied, the LO gates reach AC ground only through the replica, so they follow node A and most of the switches' Cgs drops out. The terminated node holds about 70 fF more.
+With the LO held at its common level (the crossing), the admittance of node A is read, from the kit's devices without layout parasitics, in an AC run at 4.79 GHz with a common-mode current into A and B, and at 2.395 GHz with a differential current, as a conductance G and a capacitance C. The node is read with the pins terminated, and once more with the gates tied to their DC level through 0 V sources, as the first sizing had them. Tied, the LO gates reach AC ground only through the replica, so they follow node A and most of the switches' Cgs drops out. The terminated node holds about 70 fF more.
 
 The ratio omega C / G is printed for the chosen widths and as a table over the pMOS and switch widths. Where it is small, the node is set by its conductance and no tank can raise its impedance by much.
 
@@ -301,7 +301,7 @@ That bias worked only from its .nodeset and with an ideal IBIAS source (design r
      - largest worst-corner margin, 0.091, set by the latch conductance at ff_wcs
    * - tank spirals
      - w 8, s 2.1, d 84.7, 4 turns, 161.3 um across, 3.12 nH
-     - lossy inductance at tt on the terminated node, highest Q at 4.79 GHz of the even turn counts within 250 um
+     - lossy inductance at tt on the terminated node of the sizing's kit devices, without layout capacitance, highest Q at 4.79 GHz of the even turn counts within 250 um
    * - C_AB
      - one cap_cmim of 16.86 um, 426 fF
      - differential resonance at 2.395 GHz with the node at tt
@@ -387,7 +387,7 @@ That bias worked only from its .nodeset and with an ideal IBIAS source (design r
 
 Over the cycle M1 carries 1.592 to 1.629 mA on the mean at every corner, the core draws 3.39 to 3.46 mA with the bias, the pair bleeds 20 to 25 percent on the mean against 44 to 48 percent at the crossing, and M1 keeps at least 0.166 V above Vdsat (ss). With the bench mirror on the pin M1 carries 1.565 (ff_wcs) to 1.613 mA (ss_bcs), and with the two RF tones it keeps at least 0.115 V at ss and 0.121 V at ss_bcs and ss_cold, node A falling to 0.288 V at ss and 0.251 V at ss_cold. At tt the IF sits at 0.70 V on the mean and node A at 0.56 V, at least 0.48 V. Every bias device is at least 69 mV into saturation (the L replica switch at ff_hot). The pMOS pair has at most 0.30 of the quad's gm at the crossing.
 
-The terminated node holds 369 fF and 22.0 mS in common mode at tt, against 286 fF and 23.6 mS with the gates tied; the wider switches and transconductors raised it from the 271 fF of commit 2e8a060, and the spirals fell from 3.88 to 3.12 nH. The phase zero lies between 4.722 (ss_cold) and 4.822 GHz (ff_hot) over the corners, at 4.771 GHz with 2.5 times the model's loss and at 4.687 GHz with five times. omega C / G is 0.51 at tt. The gain estimate is 10.95 dB at ss_bcs (10.97 dB at the crossing) and 13.29 dB at tt, with an RF coupling divider of 0.87 at tt. The differential node keeps at least 15.9 mS of net loss at the crossing and 30.2 mS with the LO held at either extreme.
+In the sizing's deck, the terminated node holds 369 fF and 22.0 mS in common mode at tt, against 286 fF and 23.6 mS with the gates tied; the wider switches and transconductors raised it from the 271 fF of commit 2e8a060, and the spirals fell from 3.88 to 3.12 nH. In the same deck, the phase zero lies between 4.722 (ss_cold) and 4.822 GHz (ff_hot) over the corners, at 4.771 GHz with 2.5 times the model's loss and at 4.687 GHz with five times. On the extracted cells the node holds more capacitance, and the sized tank's phase zero falls below the specification's window (failing). omega C / G is 0.51 at tt. The gain estimate is 10.95 dB at ss_bcs (10.97 dB at the crossing) and 13.29 dB at tt, with an RF coupling divider of 0.87 at tt. The differential node keeps at least 15.9 mS of net loss at the crossing and 30.2 mS with the LO held at either extreme.
 
 The chosen pair keeps at least 1.09 mS of differential conductance at 1 kHz (ff_wcs). The bound of the pMOS sweep is 1.0 um, where the forced A - B sweep finds one solution (at ff_wcs), and the conductance is negative from 1.8 um, where it finds three (at ff_wcs). With ff_wcs among the corners and the wider switches the bound fell from the 1.857 um of commit 2e8a060, so the pMOS width sweep has little room above the design point.
 
